@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile  Builds the GADSEL cells and runs signoff
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM  := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+CELLS   := gadsel_pair gadsel_tap gadsel_bit8t
+
+LAYOUTS  := $(CELLS:%=build/mag/%.mag)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all views signoff test clean
+
+all: signoff
+
+views: $(LAYOUTS) $(NETLISTS)
+
+signoff: views
+	signoff run signoff/gadsel.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+# Magic can end with status 0 after a script error, so the saved view is
+# checked as well.
+
+build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/draw.tcl lib/sizes.tcl
+	@mkdir -p build/log
+	@rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
+	GADSEL_CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+	@test -s $@ || { cat build/log/$*.log; exit 1; }
+
+build/mag/gadsel_pair.mag: layout/pair.tcl
+build/mag/gadsel_bit8t.mag: layout/bit8t.tcl
+build/mag/gadsel_tap.mag: layout/tap.tcl build/mag/gadsel_bit8t.mag
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+# lvs_netlist keeps the .subckt lines and leaves out the kit's diffusion area
+# expressions. Runs that start together need undo_type memory.
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc lib/sizes.tcl
+	@mkdir -p build/netlist $$HOME/.xschem
+	@rm -f $@
+	$(XSCHEM) -o build/netlist -N $*.spice xschem/$*.sch
+	@test -s $@

@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# bit8t.tcl  Single-ended 8T leaf with a WL-gated loop
+# ----------------------------------------------------------------------------
+
+proc gadsel_bit8t {args} {
+    set devices {M1 M2 M3 M4 M5 M6 M7 M8}
+    set wanted [dict create name name]
+    foreach device $devices { dict set wanted $device device }
+    set given [dict create]
+    foreach {key value} $args { dict set given $key $value }
+    foreach device $devices {
+        if {[dict exists $given $device]} {
+            set sizes [gadsel::arguments "gadsel_bit8t $device" [dict get $given $device] {w width l length fingers fingers}]
+            dict set given $device $sizes
+        }
+    }
+    set a [gadsel::arguments gadsel_bit8t [concat {*}[dict map {k v} $given {list $v}]] $wanted]
+    foreach device $devices {
+        if {[dict get $a $device fingers] > 1} {
+            gadsel::fail "gadsel_bit8t $device" "argument fingers [dict get $a $device fingers]: the leaf draws one finger a device so far"
+        }
+    }
+    set name [dict get $a name]
+    foreach device $devices {
+        set w($device) [dict get $a $device w]
+        set l($device) [dict get $a $device l]
+    }
+    gadsel::start $name
+
+    set size  [gadsel::rule licon.size]
+    set half  [expr {$size / 2.0}]
+    set over  [gadsel::rule li.encl_dir]
+    set lispc [gadsel::rule li.space]
+    set m1pad [expr {$size + 2 * [gadsel::rule m1.mcon_encl]}]
+    set track [expr {$m1pad + [gadsel::rule m1.space]}]
+    set rail  [gadsel::rule rail.width]
+    set margin [expr {[gadsel::rule diff.space] / 2.0}]
+    set pcpad [expr {$half + $over}]
+
+    # ------------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------------
+    # WL runs below the n strip, WWL and RWL in the gap between the strips.
+    set wn [tcl::mathfunc::max $w(M2) $w(M3) $w(M4) $w(M5) $w(M7) $w(M8)]
+    set wp [tcl::mathfunc::max $w(M1) $w(M6)]
+    set wl_y  [expr {$rail + [gadsel::rule m1.space] + [gadsel::rule m1.mcon_encl]}]
+    set bar_top [expr {$wl_y + $size + [gadsel::rule licon.poly_encl]}]
+    set yn1   [expr {$bar_top + [gadsel::rule poly.space] + [gadsel::rule poly.endcap] + $wn}]
+    set yn0   [expr {$yn1 - $wn}]
+    set y1    [expr {$yn1 + [gadsel::rule licon.pc_ndiff]}]
+    set y2    [expr {$y1 + $track}]
+    set yp0   [expr {$y2 + $size + [gadsel::rule licon.pc_pdiff]}]
+    set yp1   [expr {$yp0 + $wp}]
+    set yt    [expr {$yp1 + [gadsel::rule licon.pc_pdiff]}]
+    set top   [expr {max($yt + $size + [gadsel::rule licon.poly_encl] + [gadsel::rule poly.space] / 2.0,
+                         $yp1 + $margin)}]
+    set top   [gadsel::snap $top]
+    set well  [expr {$yp0 - [gadsel::rule nwell.pdiff_encl]}]
+
+    # ------------------------------------------------------------------------
+    # n strip: WBL M4 Q M3 n1 M2 n2 M5 VSS M7 QB M8 RBL
+    # ------------------------------------------------------------------------
+    set n_items [list \
+        {net WBL contact 1} [dict create w $w(M4) l $l(M4)] \
+        {net Q contact 1}   [dict create w $w(M3) l $l(M3)] \
+        {net n1 contact 0}  [dict create w $w(M2) l $l(M2)] \
+        {net n2 contact 0}  [dict create w $w(M5) l $l(M5)] \
+        {net VSS contact 1} [dict create w $w(M7) l $l(M7)] \
+        {net QB contact 1}  [dict create w $w(M8) l $l(M8)] \
+        {net RBL contact 1}]
+    set n [gadsel::strip n $margin $yn1 -1 $n_items]
+    lassign [dict get $n gates] g4 g3 g2 g5 g7 g8
+    lassign [dict get $n terms] t_wbl t_q t_n1 t_n2 t_vss t_qb t_rbl
+    foreach device {M4 M3 M2 M5 M7 M8} gate [list $g4 $g3 $g2 $g5 $g7 $g8] {
+        set cx($device) [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
+    }
+    set x_wbl [lindex $t_wbl 2]
+    set x_rbl [lindex $t_rbl 2]
+    set x_nq  [lindex $t_q 2]
+    set x_vss [lindex $t_vss 2]
+    set x_nqb [lindex $t_qb 2]
+
+    # ------------------------------------------------------------------------
+    # p strip: Q M1 VDD M6 QB, gates over M2 and M7
+    # ------------------------------------------------------------------------
+    # The Q contact sits at the far end so that its riser clears the QB gate
+    # contact in the gap.
+    set reach [expr {$pcpad + $lispc + $size + [gadsel::rule licon.diff_encl]}]
+    set p_x0  [expr {$cx(M2) - $reach}]
+    set p_items [list \
+        [dict create net Q contact 1 place outer length [expr {$cx(M2) - $l(M1) / 2.0 - $p_x0}]] \
+        [dict create w $w(M1) l $l(M1)] \
+        [dict create net VDD contact 1 length [expr {($cx(M7) - $l(M6) / 2.0) - ($cx(M2) + $l(M1) / 2.0)}]] \
+        [dict create w $w(M6) l $l(M6)] \
+        {net QB contact 1}]
+    set p [gadsel::strip p $p_x0 $yp0 1 $p_items]
+    lassign [dict get $p terms] t_pq t_vdd t_pqb
+    set x_pq  [lindex $t_pq 2]
+    set x_vdd [lindex $t_vdd 2]
+    set x_pqb [lindex $t_pqb 2]
+
+    set right [expr {max([lindex $t_rbl 1] + $margin, $x_rbl + $pcpad + $lispc / 2.0)}]
+    set width [gadsel::sites $right]
+
+    # ------------------------------------------------------------------------
+    # Gates across the gap
+    # ------------------------------------------------------------------------
+    gadsel::paint poly [lindex $g2 0] $yn1 [lindex $g2 1] $yp0
+    gadsel::paint poly [lindex $g7 0] $yn1 [lindex $g7 1] $yp0
+    lassign [dict get $p gates] g1 g6
+    if {$l(M1) != $l(M2)} {
+        gadsel::paint poly [expr {min([lindex $g1 0], [lindex $g2 0])}] $yn1 [expr {max([lindex $g1 1], [lindex $g2 1])}] $yp0
+    }
+    if {$l(M6) != $l(M7)} {
+        gadsel::paint poly [expr {min([lindex $g6 0], [lindex $g7 0])}] $yn1 [expr {max([lindex $g6 1], [lindex $g7 1])}] $yp0
+    }
+
+    # ------------------------------------------------------------------------
+    # Wordlines
+    # ------------------------------------------------------------------------
+    # WL: M3 and M5 joined by a poly bar below the end of M2
+    set bar_bot [expr {$wl_y - [gadsel::rule licon.poly_encl]}]
+    gadsel::paint poly [lindex $g3 0] $bar_bot [lindex $g3 1] [expr {$yn1 - $w(M3)}]
+    gadsel::paint poly [lindex $g5 0] $bar_bot [lindex $g5 1] [expr {$yn1 - $w(M5)}]
+    gadsel::paint poly [lindex $g3 0] $bar_bot [lindex $g5 1] $bar_top
+    gadsel::poly_contact $cx(M2) [expr {$wl_y + $half}] x x
+    gadsel::mcon $cx(M2) [expr {$wl_y + $half}] x
+
+    # WWL: M4 gate turned left over the WBL contact
+    set pad [expr {$half + [gadsel::rule licon.poly_encl]}]
+    set far [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
+    gadsel::paint poly [lindex $g4 0] $yn1 [lindex $g4 1] [expr {$y1 + $half + $far}]
+    gadsel::paint poly [expr {$x_wbl - $pad}] [expr {$y1 + $half - $far}] [lindex $g4 1] [expr {$y1 + $half + $far}]
+    gadsel::poly_contact $x_wbl [expr {$y1 + $half}] y x
+    gadsel::mcon $x_wbl [expr {$y1 + $half}] x
+
+    # RWL: M8 gate turned right over the RBL contact
+    gadsel::paint poly [lindex $g8 0] $yn1 [lindex $g8 1] [expr {$y2 + $half + $far}]
+    gadsel::paint poly [lindex $g8 0] [expr {$y2 + $half - $far}] [expr {$x_rbl + $pad}] [expr {$y2 + $half + $far}]
+    gadsel::poly_contact $x_rbl [expr {$y2 + $half}] y x
+    gadsel::mcon $x_rbl [expr {$y2 + $half}] x
+
+    # ------------------------------------------------------------------------
+    # Storage nodes
+    # ------------------------------------------------------------------------
+    # Q: n and p contacts joined in the gap, then over the p strip to the
+    # M6 and M7 gate. QB: straight riser in the gap and on to the M1 and M2 gate.
+    gadsel::paint locali [expr {$x_nq - $half}] $yn1 [expr {$x_nq + $half}] [expr {$y1 + $size}]
+    gadsel::paint locali [expr {$x_nq - $half}] $y1 [expr {$x_pq + $half}] [expr {$y1 + $size}]
+    gadsel::paint locali [expr {$x_pq - $half}] $y1 [expr {$x_pq + $half}] [expr {$yt + $size}]
+    gadsel::paint locali [expr {$x_pq - $half}] $yt [expr {$cx(M7) + $half}] [expr {$yt + $size}]
+    gadsel::paint poly [lindex $g6 0] [expr {$yp0 + $w(M6)}] [lindex $g6 1] [expr {$yt + $half}]
+    gadsel::poly_contact $cx(M7) [expr {$yt + $half}] x x
+
+    gadsel::paint locali [expr {$x_nqb - $half}] $yn1 [expr {$x_nqb + $half}] [expr {$y2 + $size}]
+    gadsel::paint locali [expr {$x_pqb - $half}] $y2 [expr {$x_pqb + $half}] $yp0
+    gadsel::paint locali [expr {$cx(M2) - $half}] $y2 [expr {max($x_nqb, $x_pqb) + $half}] [expr {$y2 + $size}]
+    gadsel::poly_contact $cx(M2) [expr {$y2 + $half}] y x
+
+    # ------------------------------------------------------------------------
+    # Rails and bitlines
+    # ------------------------------------------------------------------------
+    gadsel::paint metal1 0 0 $width $rail
+    gadsel::paint metal1 0 [expr {$top - $rail}] $width $top
+    gadsel::paint locali [expr {$x_vss - $half}] [expr {$rail / 2.0 - $half}] [expr {$x_vss + $half}] [lindex $t_vss 6]
+    gadsel::mcon $x_vss [expr {$rail / 2.0}] x
+    gadsel::mcon $x_vdd [lindex $t_vdd 6] y
+    gadsel::paint metal1 [expr {$x_vdd - $half - [gadsel::rule m1.mcon_encl]}] [lindex $t_vdd 6] \
+        [expr {$x_vdd + $half + [gadsel::rule m1.mcon_encl]}] $top
+
+    foreach x [list $x_wbl $x_rbl] yc [list [lindex $t_wbl 6] [lindex $t_rbl 6]] {
+        gadsel::mcon $x $yc x
+        gadsel::via1 $x $yc x y
+        gadsel::paint metal2 [expr {$x - [gadsel::rule m2.width] / 2.0}] 0 [expr {$x + [gadsel::rule m2.width] / 2.0}] $top
+    }
+
+    # ------------------------------------------------------------------------
+    # Wells, tracks and ports
+    # ------------------------------------------------------------------------
+    gadsel::paint nwell 0 $well $width $top
+    gadsel::paint pwell 0 0 $width [expr {$well - [gadsel::rule nwell.ptap_space]}]
+    gadsel::paint metal1 0 [expr {$wl_y - [gadsel::rule m1.mcon_encl]}] $width [expr {$wl_y + $size + [gadsel::rule m1.mcon_encl]}]
+    gadsel::paint metal1 0 [expr {$y1 - [gadsel::rule m1.mcon_encl]}] $width [expr {$y1 + $size + [gadsel::rule m1.mcon_encl]}]
+    gadsel::paint metal1 0 [expr {$y2 - [gadsel::rule m1.mcon_encl]}] $width [expr {$y2 + $size + [gadsel::rule m1.mcon_encl]}]
+
+    set m2h [expr {[gadsel::rule m2.width] / 2.0}]
+    set e [gadsel::rule m1.mcon_encl]
+    gadsel::pin WL  metal1 0 [expr {$wl_y - $e}] $width [expr {$wl_y + $size + $e}] 1
+    gadsel::pin WWL metal1 0 [expr {$y1 - $e}] $width [expr {$y1 + $size + $e}] 2
+    gadsel::pin RWL metal1 0 [expr {$y2 - $e}] $width [expr {$y2 + $size + $e}] 3
+    gadsel::pin WBL metal2 [expr {$x_wbl - $m2h}] 0 [expr {$x_wbl + $m2h}] $top 4
+    gadsel::pin RBL metal2 [expr {$x_rbl - $m2h}] 0 [expr {$x_rbl + $m2h}] $top 5
+    gadsel::pin VDD metal1 0 [expr {$top - $rail}] $width $top 6 power
+    gadsel::pin VSS metal1 0 0 $width $rail 7 ground
+    gadsel::pin VPB nwell 0 [expr {$top - $rail}] $width $top 8 power
+    gadsel::pin VNB pwell 0 0 $width $rail 9 ground
+
+    gadsel::outline 0 0 $width $top
+    magic::property LEFclass CORE
+    magic::property LEFsite gadsel_site
+    magic::property LEFsymmetry "X Y"
+    return [dict create width $width height $top well $well]
+}

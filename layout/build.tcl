@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# build.tcl  Magic driver: draws one cell and writes its views
+# ----------------------------------------------------------------------------
+# Run from the project root with GADSEL_CELL set to a cell name. Tests point
+# GADSEL_OUT and GADSEL_SIZES elsewhere. A generator error ends Magic with
+# exit status 1 and the generator's message.
+
+namespace eval gadsel {}
+
+proc gadsel::build {cell out sizes} {
+    foreach folder {mag gds lef layout} { file mkdir [file join $out $folder] }
+    foreach file [list layout/rules.tcl layout/draw.tcl $sizes] { uplevel #0 [list source $file] }
+
+    switch -- $cell {
+        gadsel_pair {
+            uplevel #0 {source layout/pair.tcl}
+            gadsel_pair name $cell {*}$gadsel::sizes::pair
+        }
+        gadsel_bit8t {
+            uplevel #0 {source layout/bit8t.tcl}
+            set row [gadsel_bit8t name $cell {*}$gadsel::sizes::bit8t]
+            set file [open [file join $out layout row.tcl] w]
+            puts $file "# written by layout/build.tcl from the leaf"
+            puts $file [list set gadsel::row $row]
+            close $file
+            gadsel::site [file join $out lef gadsel_site.lef] [dict get $row height]
+        }
+        gadsel_tap {
+            uplevel #0 {source layout/tap.tcl}
+            uplevel #0 [list source [file join $out layout row.tcl]]
+            gadsel_tap name $cell {*}$gadsel::sizes::tap \
+                height [dict get $gadsel::row height] well [dict get $gadsel::row well]
+        }
+        default { error "build.tcl: no generator for $cell" }
+    }
+
+    magic::select top cell
+    # Saving under a path renames the cell, so the named views come first.
+    set out [file normalize $out]
+    magic::gds write [file join $out gds $cell.gds]
+    magic::lef write [file join $out lef $cell.lef]
+    magic::save [file join $out mag $cell]
+}
+
+# Site of the leaf rows; every row cell is a whole number of steps wide.
+proc gadsel::site {path height} {
+    set out [open $path w]
+    puts $out "VERSION 5.7 ;"
+    puts $out "BUSBITCHARS \"\[\]\" ;"
+    puts $out "DIVIDERCHAR \"/\" ;"
+    puts $out ""
+    puts $out "SITE gadsel_site"
+    puts $out "  CLASS CORE ;"
+    puts $out "  SYMMETRY X Y ;"
+    puts $out "  SIZE [gadsel::rule site.step] BY [gadsel::snap $height] ;"
+    puts $out "END gadsel_site"
+    puts $out ""
+    puts $out "END LIBRARY"
+    close $out
+}
+
+set out   [expr {[info exists env(GADSEL_OUT)] ? $env(GADSEL_OUT) : "build"}]
+set sizes [expr {[info exists env(GADSEL_SIZES)] ? $env(GADSEL_SIZES) : "lib/sizes.tcl"}]
+if {[catch {gadsel::build $env(GADSEL_CELL) $out $sizes} message]} {
+    puts stderr "BUILD ERROR: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,301 @@
+# ----------------------------------------------------------------------------
+# draw.tcl  Shared drawing and argument helpers for the generators
+# ----------------------------------------------------------------------------
+
+namespace eval gadsel {}
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+
+# Ends the build when a size is missing, not a number or outside the rules.
+proc gadsel::fail {cell message} {
+    error "$cell: $message" {} GADSEL
+}
+
+proc gadsel::arguments {cell given wanted} {
+    if {[llength $given] % 2} {
+        gadsel::fail $cell "arguments must be name and value pairs, got '$given'"
+    }
+    set values [dict create]
+    foreach {key value} $given {
+        if {$key ni [dict keys $wanted]} {
+            gadsel::fail $cell "unknown argument $key (takes [join [dict keys $wanted] {, }])"
+        }
+        dict set values $key $value
+    }
+    dict for {key kind} $wanted {
+        if {![dict exists $values $key]} {
+            gadsel::fail $cell "missing argument $key ([gadsel::describe $kind])"
+        }
+        gadsel::check $cell $key [dict get $values $key] $kind
+    }
+    return $values
+}
+
+proc gadsel::describe {kind} {
+    switch -- $kind {
+        width   { return "transistor width, at least [gadsel::rule diff.gate_width] um by rule $gadsel::rule::name(diff.gate_width)" }
+        length  { return "gate length, at least [gadsel::rule poly.width] um by rule $gadsel::rule::name(poly.width)" }
+        fingers { return "finger count, a whole number of at least 1" }
+        height  { return "height in um, a number" }
+        tapwidth { return "tap width, at least [gadsel::tap_least] um by rule $gadsel::rule::name(licon.tap_encl_dir)" }
+        name    { return "cell name" }
+        device  { return "device sizes w, l and fingers" }
+    }
+    return $kind
+}
+
+# A tap contact with its enclosure on both sides.
+proc gadsel::tap_least {} {
+    return [expr {[gadsel::rule licon.size] + 2 * [gadsel::rule licon.tap_encl_dir]}]
+}
+
+proc gadsel::check {cell key value kind} {
+    switch -- $kind {
+        name {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                gadsel::fail $cell "argument $key '$value' is not a cell name"
+            }
+        }
+        width - length - height - tapwidth {
+            if {![string is double -strict $value]} {
+                gadsel::fail $cell "argument $key '$value' is not a number ([gadsel::describe $kind])"
+            }
+            if {$kind eq "tapwidth"} {
+                if {$value < [gadsel::tap_least] - 1e-9} {
+                    gadsel::fail $cell "argument $key $value um is below [gadsel::tap_least] um (rule $gadsel::rule::name(licon.tap_encl_dir))"
+                }
+            } else {
+                set least [dict get {width diff.gate_width length poly.width height diff.width} $kind]
+                if {$value < [gadsel::rule $least] - 1e-9} {
+                    gadsel::fail $cell "argument $key $value um is below [gadsel::rule $least] um (rule $gadsel::rule::name($least))"
+                }
+            }
+            if {abs(round($value / [gadsel::rule grid]) * [gadsel::rule grid] - $value) > 1e-9} {
+                gadsel::fail $cell "argument $key $value um is off the [gadsel::rule grid] um grid"
+            }
+        }
+        fingers {
+            if {![string is integer -strict $value]} {
+                gadsel::fail $cell "argument $key '$value' is not a whole number ([gadsel::describe fingers])"
+            }
+            if {$value < 1} {
+                gadsel::fail $cell "argument $key $value is below 1 ([gadsel::describe fingers])"
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Painting
+# ----------------------------------------------------------------------------
+
+proc gadsel::snap {value} {
+    set grid [gadsel::rule grid]
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# Magic's internal unit is half a lambda, 5 nm with the kit's scale.
+proc gadsel::box {x1 y1 x2 y2} {
+    set grid [gadsel::rule grid]
+    set units {}
+    foreach v [list $x1 $y1 $x2 $y2] { lappend units [expr {round($v / $grid)}] }
+    magic::snap internal
+    magic::box values {*}$units
+}
+
+proc gadsel::paint {layer x1 y1 x2 y2} {
+    gadsel::box $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# A port label over a drawn shape, in port order.
+proc gadsel::pin {name layer x1 y1 x2 y2 index {use signal} {direction inout}} {
+    gadsel::box $x1 $y1 $x2 $y2
+    magic::label $name center $layer
+    magic::select area labels
+    magic::port make $index
+    magic::port $name use $use
+    magic::port $name class $direction
+    magic::select clear
+}
+
+# ----------------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------------
+
+# Diffusion or tap contact column with its li cover, centred on x.
+proc gadsel::diff_contact {type xc y1 y2} {
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    set half [expr {[gadsel::rule licon.size] / 2.0}]
+    gadsel::paint $type [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
+    set over [gadsel::rule li.encl_dir]
+    gadsel::paint locali [expr {$xc - $half}] [expr {$y1 - $over}] [expr {$xc + $half}] [expr {$y2 + $over}]
+}
+
+# Poly contact centred on (xc, yc); the poly pad grows along dir (x or y).
+proc gadsel::poly_contact {xc yc {poly_dir y} {li_dir x}} {
+    set half [expr {[gadsel::rule licon.size] / 2.0}]
+    set near [gadsel::rule licon.poly_encl]
+    set far  [gadsel::rule licon.poly_encl_dir]
+    if {$poly_dir eq "x"} { lassign [list $far $near] px py } else { lassign [list $near $far] px py }
+    gadsel::paint poly [expr {$xc - $half - $px}] [expr {$yc - $half - $py}] \
+        [expr {$xc + $half + $px}] [expr {$yc + $half + $py}]
+    gadsel::paint pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    set over [gadsel::rule li.encl_dir]
+    if {$li_dir eq "x"} { lassign [list $over 0] lx ly } else { lassign [list 0 $over] lx ly }
+    gadsel::paint locali [expr {$xc - $half - $lx}] [expr {$yc - $half - $ly}] \
+        [expr {$xc + $half + $lx}] [expr {$yc + $half + $ly}]
+}
+
+# mcon with its metal1 pad, centred on (xc, yc); the pad grows along dir.
+proc gadsel::mcon {xc yc {dir x}} {
+    set half [expr {[gadsel::rule mcon.size] / 2.0}]
+    gadsel::paint mcon [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    set near [gadsel::rule m1.mcon_encl]
+    set far  [gadsel::rule m1.mcon_encl_dir]
+    if {$dir eq "x"} { lassign [list $far $near] mx my } else { lassign [list $near $far] mx my }
+    gadsel::paint metal1 [expr {$xc - $half - $mx}] [expr {$yc - $half - $my}] \
+        [expr {$xc + $half + $mx}] [expr {$yc + $half + $my}]
+}
+
+# via1 with pads on both metals, centred on (xc, yc).
+proc gadsel::via1 {xc yc {m1_dir x} {m2_dir y}} {
+    set half [expr {[gadsel::rule via1.size] / 2.0}]
+    gadsel::paint via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    foreach {layer dir key} [list metal1 $m1_dir via1.m1_encl_dir metal2 $m2_dir via1.m2_encl_dir] {
+        set far [gadsel::rule $key]
+        if {$dir eq "x"} { lassign [list $far 0] dx dy } else { lassign [list 0 $far] dx dy }
+        gadsel::paint $layer [expr {$xc - $half - $dx}] [expr {$yc - $half - $dy}] \
+            [expr {$xc + $half + $dx}] [expr {$yc + $half + $dy}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+# Fixed outline, for LEF and for the row checks.
+proc gadsel::outline {x1 y1 x2 y2} {
+    set grid [gadsel::rule grid]
+    set units {}
+    foreach v [list $x1 $y1 $x2 $y2] { lappend units [expr {round($v / $grid)}] }
+    magic::property FIXED_BBOX $units
+}
+
+proc gadsel::start {cell} {
+    magic::load $cell -silent
+    magic::units internal
+    magic::snap internal
+    magic::select top cell
+    magic::erase *
+    magic::erase labels
+}
+
+# Round a length up to a whole number of sites.
+proc gadsel::sites {length} {
+    set step [gadsel::rule site.step]
+    return [gadsel::snap [expr {ceil($length / $step - 1e-6) * $step}]]
+}
+
+# ----------------------------------------------------------------------------
+# Device strips
+# ----------------------------------------------------------------------------
+
+# A row of gates on one diffusion. items alternates terminals and gates:
+#   terminal  {net NAME contact 0|1}
+#   gate      {w W l L}
+# The strip starts at x0 and its gate side edge lies on edge; the diffusion
+# grows away from it (dir -1 for an n strip below the gap, +1 for a p strip
+# above it). Returns {gates {{x1 x2 w} ...} terms {{x1 x2 xc net contact
+# widths ymid height} ...}}, ymid being the middle of the terminal's contact.
+proc gadsel::strip {type x0 edge dir items} {
+    set diff [dict get {n ndiff p pdiff} $type]
+    set cont [dict get {n ndc p pdc} $type]
+    set count [llength $items]
+    if {$count % 2 == 0} { error "strip needs a terminal at each end" }
+
+    set size  [gadsel::rule licon.size]
+    set encl  [gadsel::rule licon.diff_encl]
+    set gap   [gadsel::rule licon.gate_space]
+    set step  [expr {[gadsel::rule diff.gate_overhang] + [gadsel::rule poly.diff_space]}]
+
+    # x positions
+    set x $x0
+    set gates {}
+    set terms {}
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {$i % 2} {
+            set l [dict get $item l]
+            lappend gates [list $x [expr {$x + $l}] [dict get $item w]]
+            set x [expr {$x + $l}]
+            continue
+        }
+        set ends [expr {$i == 0 || $i == $count - 1}]
+        set widths {}
+        if {$i > 0}          { lappend widths [dict get [lindex $items [expr {$i - 1}]] w] }
+        if {$i < $count - 1} { lappend widths [dict get [lindex $items [expr {$i + 1}]] w] }
+        if {[dict get $item contact]} {
+            set length [expr {$ends ? $encl + $size + $gap : 2 * $gap + $size}]
+        } else {
+            set length [expr {$ends ? [gadsel::rule diff.gate_overhang] : [gadsel::rule poly.space]}]
+        }
+        if {[llength $widths] == 2 && [lindex $widths 0] != [lindex $widths 1]} {
+            set length [expr {max($length, $step)}]
+        }
+        if {[dict exists $item length]} { set length [expr {max($length, [dict get $item length])}] }
+        set outer [expr {[dict exists $item place] && [dict get $item place] eq "outer"}]
+        if {$i == 0} {
+            set xc [expr {$outer ? $x + $encl + $size / 2.0 : $x + $length - $gap - $size / 2.0}]
+        } elseif {$i == $count - 1} {
+            set xc [expr {$outer ? $x + $length - $encl - $size / 2.0 : $x + $gap + $size / 2.0}]
+        } else {
+            set xc [expr {$x + $length / 2.0}]
+        }
+        # a centre on the half grid would split the contact between two rounding directions
+        set xc [gadsel::snap $xc]
+        lappend terms [list $x [expr {$x + $length}] $xc [dict get $item net] [dict get $item contact] $widths]
+        set x [expr {$x + $length}]
+    }
+
+    # diffusion, gates and contacts
+    foreach gate $gates {
+        lassign $gate x1 x2 w
+        gadsel::span $diff $x1 $x2 $edge [expr {$edge + $dir * $w}]
+        gadsel::span poly $x1 $x2 [expr {$edge - $dir * [gadsel::rule poly.endcap]}] \
+            [expr {$edge + $dir * ($w + [gadsel::rule poly.endcap])}]
+    }
+    set index 0
+    set placed {}
+    foreach term $terms {
+        lassign $term x1 x2 xc net contact widths
+        set low  [tcl::mathfunc::min {*}$widths]
+        set high [tcl::mathfunc::max {*}$widths]
+        gadsel::span $diff $x1 $x2 $edge [expr {$edge + $dir * $low}]
+        if {$high > $low} {
+            # the taller side keeps its overhang, the shorter gate its poly space
+            set left [expr {[lindex $widths 0] > [lindex $widths end]}]
+            if {$index == 0 || $index == [llength $terms] - 1} { set left [expr {$index != 0}] }
+            if {$left} {
+                gadsel::span $diff $x1 [expr {$x2 - [gadsel::rule poly.diff_space]}] $edge [expr {$edge + $dir * $high}]
+            } else {
+                gadsel::span $diff [expr {$x1 + [gadsel::rule poly.diff_space]}] $x2 $edge [expr {$edge + $dir * $high}]
+            }
+        }
+        set mid [expr {$edge + $dir * $low / 2.0}]
+        if {$contact} {
+            set inner [gadsel::rule licon.diff_encl_dir]
+            gadsel::diff_contact $cont $xc [expr {$edge + $dir * $inner}] [expr {$edge + $dir * ($low - $inner)}]
+        }
+        lappend placed [list {*}$term $mid $low]
+        incr index
+    }
+    return [dict create gates $gates terms $placed]
+}
+
+# Paint a box given by two x and two y values in any order.
+proc gadsel::span {layer x1 x2 y1 y2} {
+    gadsel::paint $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}

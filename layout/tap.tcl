@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# tap.tcl  Well tie strip for rows of leaves
+# ----------------------------------------------------------------------------
+# The n-well edge (well) and the height come from the leaf, so that rails and
+# wells continue across the row.
+
+proc gadsel_tap {args} {
+    set a [gadsel::arguments gadsel_tap $args {name name w tapwidth height height well height}]
+    dict with a {}
+    if {$well >= $height} {
+        gadsel::fail gadsel_tap "argument well $well um is not below height $height um"
+    }
+    gadsel::start $name
+
+    set size   [gadsel::rule licon.size]
+    set half   [expr {$size / 2.0}]
+    set tapenc [gadsel::rule licon.tap_encl_dir]
+    set over   [gadsel::rule li.encl_dir]
+    set rail   [gadsel::rule rail.width]
+    set margin [expr {[gadsel::rule diff.space] / 2.0}]
+    set side   [expr {max($margin, [gadsel::rule nwell.ntap_encl])}]
+    set width  [gadsel::sites [expr {$w + 2 * $side}]]
+    set x0     [expr {($width - $w) / 2.0}]
+    set xc     [expr {$width / 2.0}]
+
+    # substrate tie to VSS
+    set p0 $margin
+    set p1 [expr {$well - [gadsel::rule nwell.ptap_space]}]
+    gadsel::paint psd $x0 $p0 [expr {$x0 + $w}] $p1
+    gadsel::paint psc [expr {$xc - $half}] [expr {$p0 + $tapenc}] [expr {$xc + $half}] [expr {$p1 - $tapenc}]
+    gadsel::paint locali [expr {$xc - $half}] [expr {$rail / 2.0 - $half}] [expr {$xc + $half}] [expr {$p1 - $tapenc + $over}]
+    gadsel::mcon $xc [expr {$rail / 2.0}] x
+
+    # n-well tie to VDD
+    set n0 [expr {$well + [gadsel::rule nwell.ntap_encl]}]
+    set n1 [expr {$height - [gadsel::rule nwell.ntap_encl]}]
+    gadsel::paint nsd $x0 $n0 [expr {$x0 + $w}] $n1
+    gadsel::paint nsc [expr {$xc - $half}] [expr {$n0 + $tapenc}] [expr {$xc + $half}] [expr {$n1 - $tapenc}]
+    gadsel::paint locali [expr {$xc - $half}] [expr {$n0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height - $rail / 2.0 + $half}]
+    gadsel::mcon $xc [expr {$height - $rail / 2.0}] x
+
+    # wells and rails
+    gadsel::paint nwell 0 $well $width $height
+    gadsel::paint metal1 0 0 $width $rail
+    gadsel::paint metal1 0 [expr {$height - $rail}] $width $height
+    gadsel::pin VDD metal1 0 [expr {$height - $rail}] $width $height 1 power
+    gadsel::pin VSS metal1 0 0 $width $rail 2 ground
+
+    gadsel::outline 0 0 $width $height
+    magic::property LEFclass CORE
+    magic::property LEFsite gadsel_site
+    magic::property LEFsymmetry "X Y"
+    return [dict create width $width height $height]
+}

@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# extraction.test  Devices read back from Magic's extraction
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $gadsel::test::root lib extract.tcl]
+
+# Sorted {model w l} of every extracted device.
+proc sizes_of {devices} {
+    lsort [lmap device $devices { lassign $device name model d g s b w l; list $model $w $l }]
+}
+
+proc pair_devices {sizes} {
+    set out [gadsel::test::scratch]
+    gadsel::test::build gadsel_pair [gadsel::test::sizes pair $sizes] $out
+    gadsel::extract::devices [gadsel::test::extract $out gadsel_pair]
+}
+
+# ----------------------------------------------------------------------------
+# gadsel_pair
+# ----------------------------------------------------------------------------
+
+test pair-two-fingers {two fingers give two devices of each kind at the asked sizes} -body {
+    sizes_of [pair_devices {wn 0.42 wp 0.84 l 0.15 fingers 2}]
+} -result {{nfet_01v8 0.42 0.15} {nfet_01v8 0.42 0.15} {pfet_01v8 0.84 0.15} {pfet_01v8 0.84 0.15}}
+
+test pair-three-fingers {three fingers at other sizes} -body {
+    sizes_of [pair_devices {wn 0.5 wp 0.65 l 0.18 fingers 3}]
+} -result {{nfet_01v8 0.5 0.18} {nfet_01v8 0.5 0.18} {nfet_01v8 0.5 0.18} {pfet_01v8 0.65 0.18} {pfet_01v8 0.65 0.18} {pfet_01v8 0.65 0.18}}
+
+test pair-shared-gate {every finger of both devices is on port G, bodies on VNB and VPB} -body {
+    lsort -unique [lmap device [pair_devices {wn 0.42 wp 0.84 l 0.15 fingers 2}] {
+        lassign $device name model d g s b; list $model $g $b
+    }]
+} -result {{nfet_01v8 G VNB} {pfet_01v8 G VPB}}
+
+# ----------------------------------------------------------------------------
+# gadsel_bit8t at sizes other than the start
+# ----------------------------------------------------------------------------
+# Each case draws the leaf and a tap at the new height, lays tap, leaf, tap,
+# and asks for no error in Magic's full rules and the asked sizes back.
+
+proc leaf_case {changes} {
+    set out [gadsel::test::scratch]
+    set sizes [gadsel::test::leaf $changes]
+    gadsel::test::build gadsel_bit8t $sizes $out
+    gadsel::test::build gadsel_tap $sizes $out
+    lassign [gadsel::test::drc $out {gadsel_tap gadsel_bit8t gadsel_tap}] count rules
+    set devices [gadsel::extract::devices [gadsel::test::extract $out gadsel_bit8t]]
+    list $count [sizes_of $devices]
+}
+
+proc leaf_expected {changes} {
+    set expected {}
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
+        set size [expr {[dict exists $changes $device] ? [dict get $changes $device] : {w 0.42 l 0.15}}]
+        lappend expected [list [expr {$device in {M1 M6} ? "pfet_01v8" : "nfet_01v8"}] [dict get $size w] [dict get $size l]]
+    }
+    list 0 [lsort $expected]
+}
+
+foreach {name changes} {
+    stack-wide   {M2 {w 0.84 l 0.15 fingers 1} M3 {w 0.84 l 0.15 fingers 1} M5 {w 0.84 l 0.15 fingers 1} M7 {w 0.63 l 0.15 fingers 1}}
+    long-gates   {M1 {w 0.55 l 0.2 fingers 1} M2 {w 0.42 l 0.2 fingers 1} M6 {w 0.42 l 0.25 fingers 1} M7 {w 0.5 l 0.25 fingers 1}}
+    access-wide  {M4 {w 0.6 l 0.3 fingers 1} M8 {w 0.5 l 0.15 fingers 1} M1 {w 0.84 l 0.15 fingers 1}}
+} {
+    test leaf-$name "leaf with $name is clean beside taps and extracts at its sizes" -body {
+        leaf_case $changes
+    } -result [leaf_expected $changes]
+}
+
+# ----------------------------------------------------------------------------
+# The reader itself
+# ----------------------------------------------------------------------------
+
+test read-missing {a netlist that does not exist fails} -body {
+    gadsel::extract::devices /nonexistent/none.spice
+} -returnCodes error -match glob -result {extract: no netlist at*}
+
+test read-garbled {a line that is not a device fails} -setup {
+    set file [file join [gadsel::test::scratch] garbled.spice]
+    set handle [open $file w]
+    puts $handle ".subckt x A B\nX0 A B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"
+    close $handle
+} -body {
+    gadsel::extract::devices $file
+} -returnCodes error -match glob -result {extract: line 2 * is not a device I can read*}
+
+test read-no-size {a device without numeric sizes fails} -setup {
+    set file [file join [gadsel::test::scratch] nosize.spice]
+    set handle [open $file w]
+    puts $handle ".subckt x A B C D\nX0 A B C D sky130_fd_pr__nfet_01v8 w=wide l=0.15\n.ends"
+    close $handle
+} -body {
+    gadsel::extract::devices $file
+} -returnCodes error -match glob -result {extract: line 2 * has no numeric w and l*}
+
+test read-empty {a netlist with no device fails} -setup {
+    set file [file join [gadsel::test::scratch] empty.spice]
+    set handle [open $file w]
+    puts $handle ".subckt x A B\n.ends"
+    close $handle
+} -body {
+    gadsel::extract::devices $file
+} -returnCodes error -match glob -result {extract: no device in*}
+
+cleanupTests

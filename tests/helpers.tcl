@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# helpers.tcl  Magic runs shared by the test files
+# ----------------------------------------------------------------------------
+
+namespace eval gadsel::test {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+
+proc gadsel::test::scratch {} {
+    set dir [file join /tmp gadsel-scratch-[pid] [clock clicks]]
+    file mkdir $dir
+    return $dir
+}
+
+# Magic in batch on a script file; returns {status output}.
+proc gadsel::test::magic {script {environment {}}} {
+    variable root
+    variable rcfile
+    # Only the keys set here are put back: unsetting the whole env array
+    # unlinks it from the process environment.
+    set saved {}
+    dict for {key value} $environment {
+        if {[info exists ::env($key)]} { dict set saved $key $::env($key) }
+        set ::env($key) $value
+    }
+    set status [catch {
+        exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile $script 2>@1
+    } output options]
+    dict for {key value} $environment {
+        if {[dict exists $saved $key]} { set ::env($key) [dict get $saved $key] } else { unset ::env($key) }
+    }
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        return [list [expr {[string is integer -strict $code] ? $code : 1}] $output]
+    }
+    return [list 0 $output]
+}
+
+# The project's build of one cell with a sizes file of the test's own.
+proc gadsel::test::build {cell sizes {out {}}} {
+    variable root
+    if {$out eq {}} { set out [scratch] }
+    set file [file join $out sizes.tcl]
+    set handle [open $file w]
+    puts $handle $sizes
+    close $handle
+    set here [pwd]
+    cd $root
+    set result [magic layout/build.tcl [list GADSEL_CELL $cell GADSEL_OUT $out GADSEL_SIZES $file]]
+    cd $here
+    return [list {*}$result $out]
+}
+
+# The sizes of lib/sizes.tcl with one entry replaced.
+proc gadsel::test::sizes {variable value} {
+    variable root
+    set handle [open [file join $root lib sizes.tcl]]
+    set text [read $handle]
+    close $handle
+    return "$text\nset gadsel::sizes::$variable [list $value]\n"
+}
+
+proc gadsel::test::leaf {changes} {
+    variable root
+    namespace eval :: [list source [file join $root lib sizes.tcl]]
+    set sizes $::gadsel::sizes::bit8t
+    dict for {device value} $changes {
+        if {$value eq "-"} {
+            dict unset sizes $device
+        } else {
+            dict set sizes $device $value
+        }
+    }
+    return [sizes bit8t $sizes]
+}
+
+# Flat extraction of a row of built cells laid side by side, with VDD and
+# VSS labelled on the rails of the row.
+proc gadsel::test::row {folder cells} {
+    set dir [scratch]
+    set script [file join $dir row.tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @DIR@ $dir @MAG@ [file join $folder mag] @CELLS@ $cells] {
+        addpath @MAG@
+        load row -silent
+        units internal
+        snap internal
+        set x 0
+        foreach cell {@CELLS@} {
+            box values $x 0 $x 0
+            getcell $cell
+            set bbox [box values]
+            set x [lindex $bbox 2]
+        }
+        select top cell
+        set all [box values]
+        box values 0 0 $x 4
+        paint metal1
+        label VSS center metal1
+        box values 0 [expr {[lindex $all 3] - 4}] $x [lindex $all 3]
+        paint metal1
+        label VDD center metal1
+        cd @DIR@
+        extract all
+        ext2spice hierarchy off
+        ext2spice -o row.spice
+        quit -noprompt
+    }]
+    close $handle
+    lassign [magic $script] status output
+    return [file join $dir row.spice]
+}
+
+# Flat extraction of one built cell.
+proc gadsel::test::extract {folder cell} {
+    set dir [scratch]
+    set script [file join $dir extract.tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @DIR@ $dir @MAG@ [file join $folder mag] @CELL@ $cell] {
+        addpath @MAG@
+        load @CELL@ -silent
+        cd @DIR@
+        extract all
+        ext2spice lvs
+        ext2spice -o @CELL@.spice
+        quit -noprompt
+    }]
+    close $handle
+    magic $script
+    return [file join $dir $cell.spice]
+}
+
+# Magic's full rule deck on a built cell laid between two taps.
+proc gadsel::test::drc {folder cells} {
+    set dir [scratch]
+    set script [file join $dir drc.tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @MAG@ [file join $folder mag] @CELLS@ $cells] {
+        addpath @MAG@
+        load row -silent
+        units internal
+        snap internal
+        set x 0
+        foreach cell {@CELLS@} {
+            box values $x 0 $x 0
+            getcell $cell
+            set x [lindex [box values] 2]
+        }
+        drc style drc(full)
+        select top cell
+        drc check
+        drc catchup
+        puts "DRC COUNT [drc list count total]"
+        foreach {why boxes} [drc listall why] { puts "DRC WHY $why ([llength $boxes])" }
+        quit -noprompt
+    }]
+    close $handle
+    lassign [magic $script] status output
+    if {![regexp {DRC COUNT (\d+)} $output -> count]} {
+        error "drc: Magic printed no count:\n$output"
+    }
+    return [list $count [regexp -all -inline -line {^DRC WHY .*$} $output]]
+}

@@ -1,0 +1,13 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* gadsel_tap.sch  Well and substrate tie cell
+* ----------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Well and substrate ties only, no device} -100 -200 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -100 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 -260 0 0 {name=p2 lab=VSS}

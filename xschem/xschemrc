@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# xschemrc  Project xschem setup on the sky130A kit
+# ----------------------------------------------------------------------------
+
+# Kit setup
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
+  set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) sky130A
+set gadsel_xschem_dir [file dirname [file normalize [info script]]]
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# The kit rc makes every run listen on a TCP port for a waveform viewer.
+# Leave it closed so that parallel batch runs do not compete for ports.
+set bespice_listen_port {}
+
+# Project symbols
+append XSCHEM_LIBRARY_PATH :$gadsel_xschem_dir
+
+# Size lookup
+namespace eval gadsel {
+  proc size {cell args} {
+    if {[catch {dict get [set sizes::$cell] {*}$args} value]} {
+      # xschem turns a failed tcleval() into "?" in the netlist and still
+      # exits 0, so a batch run stops here instead.
+      if {![info exists ::has_x]} {
+        puts stderr "gadsel: no size for $cell $args: $value"
+        exit 1
+      }
+      error $value
+    }
+    return $value
+  }
+
+  # Width over all fingers
+  proc total_width {cell args} {
+    set device [lrange $args 0 end-1]
+    set width [expr {[size $cell {*}$args] * [size $cell {*}$device fingers]}]
+    expr {round($width * 1000) / 1000.0}
+  }
+}
+
+# Device sizes
+# GADSEL_SIZES overrides the file, relative to the working folder as in the
+# layout build, so that a test gives schematic and layout the same sizes.
+if {[info exists env(GADSEL_SIZES)] && $env(GADSEL_SIZES) ne {}} {
+  source $env(GADSEL_SIZES)
+} else {
+  source [file join $gadsel_xschem_dir .. lib sizes.tcl]
+}
