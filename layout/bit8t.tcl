@@ -160,8 +160,6 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     # Rails and bitlines
     # ------------------------------------------------------------------------
-    gadsel::paint metal1 0 0 $width $rail
-    gadsel::paint metal1 0 [expr {$top - $rail}] $width $top
     gadsel::paint locali [expr {$x_vss - $half}] [expr {$rail / 2.0 - $half}] [expr {$x_vss + $half}] [lindex $t_vss 6]
     gadsel::mcon $x_vss [expr {$rail / 2.0}] x
     gadsel::mcon $x_vdd [lindex $t_vdd 6] y
@@ -190,14 +188,10 @@ proc gadsel_bit8t {args} {
     gadsel::pin RWL metal1 0 [expr {$y2 - $e}] $width [expr {$y2 + $size + $e}] 3
     gadsel::pin WBL metal2 [expr {$x_wbl - $m2h}] 0 [expr {$x_wbl + $m2h}] $top 4
     gadsel::pin RBL metal2 [expr {$x_rbl - $m2h}] 0 [expr {$x_rbl + $m2h}] $top 5
-    gadsel::pin VDD metal1 0 [expr {$top - $rail}] $width $top 6 power
-    gadsel::pin VSS metal1 0 0 $width $rail 7 ground
+    gadsel::rails $width $top 6
     gadsel::pin VPB nwell 0 [expr {$top - $rail}] $width $top 8 power
     gadsel::pin VNB pwell 0 0 $width $rail 9 ground
 
-    gadsel::outline 0 0 $width $top
-    magic::property LEFclass CORE
-    magic::property LEFsite gadsel_site
-    magic::property LEFsymmetry "X Y"
+    gadsel::row_cell $width $top
     return [dict create width $width height $top well $well]
 }

@@ -184,6 +184,23 @@ proc gadsel::outline {x1 y1 x2 y2} {
     magic::property FIXED_BBOX $units
 }
 
+# Rails across the whole width, VDD on top, and their ports from index on.
+proc gadsel::rails {width height index} {
+    set rail [gadsel::rule rail.width]
+    gadsel::paint metal1 0 0 $width $rail
+    gadsel::paint metal1 0 [expr {$height - $rail}] $width $height
+    gadsel::pin VDD metal1 0 [expr {$height - $rail}] $width $height $index power
+    gadsel::pin VSS metal1 0 0 $width $rail [expr {$index + 1}] ground
+}
+
+# Outline and LEF properties of a cell placed in rows on gadsel_site.
+proc gadsel::row_cell {width height} {
+    gadsel::outline 0 0 $width $height
+    magic::property LEFclass CORE
+    magic::property LEFsite gadsel_site
+    magic::property LEFsymmetry "X Y"
+}
+
 proc gadsel::start {cell} {
     magic::load $cell -silent
     magic::units internal

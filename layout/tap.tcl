@@ -39,16 +39,9 @@ proc gadsel_tap {args} {
     gadsel::paint locali [expr {$xc - $half}] [expr {$n0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height - $rail / 2.0 + $half}]
     gadsel::mcon $xc [expr {$height - $rail / 2.0}] x
 
-    # wells and rails
+    # well, rails and ports
     gadsel::paint nwell 0 $well $width $height
-    gadsel::paint metal1 0 0 $width $rail
-    gadsel::paint metal1 0 [expr {$height - $rail}] $width $height
-    gadsel::pin VDD metal1 0 [expr {$height - $rail}] $width $height 1 power
-    gadsel::pin VSS metal1 0 0 $width $rail 2 ground
-
-    gadsel::outline 0 0 $width $height
-    magic::property LEFclass CORE
-    magic::property LEFsite gadsel_site
-    magic::property LEFsymmetry "X Y"
+    gadsel::rails $width $height 1
+    gadsel::row_cell $width $height
     return [dict create width $width height $height]
 }

@@ -101,6 +101,10 @@ test leaf-least {every device at 0.42/0.15 and one finger is drawn} -body {
     accepted gadsel_bit8t [gadsel::test::leaf {}]
 } -result $accepted
 
+test leaf-fingers-two {M2 with two fingers is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {M2 {w 0.42 l 0.15 fingers 2}}]
+} -result $accepted
+
 # ----------------------------------------------------------------------------
 # gadsel_tap
 # ----------------------------------------------------------------------------

@@ -75,13 +75,9 @@ proc gadsel::test::leaf {changes} {
     return [sizes bit8t $sizes]
 }
 
-# Flat extraction of a row of built cells laid side by side, with VDD and
-# VSS labelled on the rails of the row.
-proc gadsel::test::row {folder cells} {
-    set dir [scratch]
-    set script [file join $dir row.tcl]
-    set handle [open $script w]
-    puts $handle [string map [list @DIR@ $dir @MAG@ [file join $folder mag] @CELLS@ $cells] {
+# Magic commands that lay built cells side by side in a new cell, row.
+proc gadsel::test::placing {folder cells} {
+    return [string map [list @MAG@ [file join $folder mag] @CELLS@ $cells] {
         addpath @MAG@
         load row -silent
         units internal
@@ -90,9 +86,19 @@ proc gadsel::test::row {folder cells} {
         foreach cell {@CELLS@} {
             box values $x 0 $x 0
             getcell $cell
-            set bbox [box values]
-            set x [lindex $bbox 2]
+            set x [lindex [box values] 2]
         }
+    }]
+}
+
+# Flat extraction of a row of built cells laid side by side, with VDD and
+# VSS labelled on the rails of the row.
+proc gadsel::test::row {folder cells} {
+    set dir [scratch]
+    set script [file join $dir row.tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @DIR@ $dir @PLACE@ [placing $folder $cells]] {
+        @PLACE@
         select top cell
         set all [box values]
         box values 0 0 $x 4
@@ -136,17 +142,8 @@ proc gadsel::test::drc {folder cells} {
     set dir [scratch]
     set script [file join $dir drc.tcl]
     set handle [open $script w]
-    puts $handle [string map [list @MAG@ [file join $folder mag] @CELLS@ $cells] {
-        addpath @MAG@
-        load row -silent
-        units internal
-        snap internal
-        set x 0
-        foreach cell {@CELLS@} {
-            box values $x 0 $x 0
-            getcell $cell
-            set x [lindex [box values] 2]
-        }
+    puts $handle [string map [list @PLACE@ [placing $folder $cells]] {
+        @PLACE@
         drc style drc(full)
         select top cell
         drc check
