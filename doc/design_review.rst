@@ -2,17 +2,18 @@
 .. design_review.rst  Review findings and what closes them
 .. ----------------------------------------------------------------------------
 
-=====================
-GADSEL design review
-=====================
+===================
+GADSEL review table
+===================
 
 1. Findings of the plan review
 ==============================
 
-The table below lists each finding of the design review of the plan and the
-test or run that closes it. A finding that no test or run closes yet names
-the step of the work order that will close it, and the rows of the
-specification that it touches stay in signoff/pending until then.
+The table below lists each finding of the GADSEL design review (R1 to R11)
+and the test or run that closes it. A finding that no test or run closes yet
+names the step of the work order (GADSEL architecture, Section 10) that will
+close it, and the rows of the specification that it touches stay in
+signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -58,16 +59,16 @@ specification that it touches stay in signoff/pending until then.
      - Open.
    * - R8
      - The specification rows cost about twice their budget.
-     - Model load and drawn checks measured in doc/budget.rst (this step).
+     - Model load and drawn checks measured in GADSEL CI budget, Section 2.
        Runs of the mismatch rows counted from report.json in step 2.
-     - Partly closed. The load of the kit's combined models measured 3.6 s
-       to 4.1 s of one core (budget.rst, Section 1).
+     - Partly closed. A run that loads the kit's combined models measured
+       3.3 s to 5.0 s of one core (GADSEL CI budget, Section 1).
    * - R9
      - The fault section overruns.
      - poly_spacing and m5_gate_open name their items (drc:gadsel_pair,
-       lvs:gadsel_bit8t) and rebuild only the cell they patch; the faults
-       check took 6 s in the CI run of budget.rst. The truth faults come in
-       step 4.
+       lvs:gadsel_bit8t) and rebuild only the cell they patch. The faults
+       check took 5.7 s in the CI run of GADSEL CI budget, Section 2. The truth faults come
+       in step 4.
      - Closed for the two faults built; open for the rest.
    * - R10
      - The Liberty check of the 8x8 macro has no real budget.

@@ -1,0 +1,103 @@
+.. ----------------------------------------------------------------------------
+.. budget.rst  Measured CI cost against the planned budget
+.. ----------------------------------------------------------------------------
+
+==================
+GADSEL CI budget
+==================
+
+1. Cost of one simulation run
+=============================
+
+Every figure of the specification comes from ngspice runs that each load the
+kit's combined models once, so the load sets the cost of a run. It was
+measured with ``benches/model_load.sh CORNER``, which loads the models at one
+corner, solves one operating point of the schematic leaf and times the whole
+run on one core (``taskset -c 0``, one ngspice thread). The table below gives
+the runs made for this page on a clean clone, on a machine with no other
+work running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Seconds a run
+     - Median
+   * - tt
+     - 5
+     - 3.96 to 4.99
+     - 4.37
+   * - ss
+     - 3
+     - 3.76 to 4.43
+     - 4.16
+   * - ff
+     - 3
+     - 3.25 to 3.96
+     - 3.96
+
+The plan counted 4.9 s to 7.2 s a run, measured on an 8-device deck with the
+same library. A run of the hold bench will cost the load plus its sweeps and
+its retention search, which are measured when the bench exists.
+
+2. Plan lines against this step
+===============================
+
+The table below takes the lines of the plan's CI budget one by one. Measured
+figures come from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+empty HOME (2 cores), and from the separate runs named in the last column.
+A line whose part is not built yet keeps the plan's estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 20 40
+
+   * - Part
+     - Plan (min)
+     - Measured
+     - Run
+   * - Install, build, own tests
+     - 7
+     - 24 s
+     - .ci/run: install 0 s with every package present, own tests 23 s
+       (40 cases); ``taskset -c 0,1 make views`` alone 1.4 s
+   * - Drawn checks, about 12 cells
+     - 8
+     - 4.9 s for 3 cells
+     - ``taskset -c 0,1 signoff run signoff/gadsel.toml --only
+       drc,lvs,pex,lef``; in the .ci/run report drc took 5.1 s, lvs 1.6 s,
+       pex 1.6 s and lef 1.1 s, in parallel
+   * - hold (hold, drv rows, 0.5 V stretch)
+     - 12
+     - not built
+     - 210 runs at 4.4 s of load each are 15 core-minutes, 7.7 minutes on 2
+       cores, before simulation time
+   * - write, read, leak, truth, versus
+     - 4
+     - not built
+     - plan estimate
+   * - pattern, extracted 8x8 array
+     - 11
+     - not built
+     - plan estimate
+   * - Faults: truth (20 entries)
+     - 12
+     - not built
+     - up to 200 runs, 7.3 minutes on 2 cores of load alone at 4.4 s
+   * - Faults: the other six
+     - 5
+     - 5.7 s for two
+     - poly_spacing and m5_gate_open, faults check of the .ci/run report
+   * - Macro configuration and setup check
+     - 8
+     - not built
+     - plan estimate
+   * - Whole CI
+     - 67
+     - 37 s
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, SIGNOFF OPEN
+
+The drawn checks of the three cells cost seconds, far below the plan's eight
+minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
+with its area, is measured when it is built in step 7.
