@@ -95,8 +95,9 @@ A line whose part is not built yet keeps the plan's estimate.
      - plan estimate
    * - Whole CI
      - 67
-     - 37 s
-     - ``taskset -c 0,1 bash .ci/run``, 2 cores, SIGNOFF OPEN
+     - 37 s to 41 s
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, three runs on clean
+       clones of this step, each ending SIGNOFF OPEN
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
