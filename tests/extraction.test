@@ -71,6 +71,10 @@ foreach {name changes} {
     } -result [leaf_expected $changes]
 }
 
+test leaf-drc-missing {a rule check on a row whose leaf was never built fails} -body {
+    gadsel::test::drc [gadsel::test::scratch] {gadsel_tap gadsel_bit8t gadsel_tap}
+} -returnCodes error -match glob -result {drc: gadsel_tap was not built in*}
+
 # ----------------------------------------------------------------------------
 # The reader itself
 # ----------------------------------------------------------------------------

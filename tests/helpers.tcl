@@ -83,7 +83,12 @@ proc gadsel::test::placing {folder cells} {
         units internal
         snap internal
         set x 0
+        # A cell that was never built would be laid as an empty one.
         foreach cell {@CELLS@} {
+            if {![file exists [file join @MAG@ $cell.mag]]} {
+                puts "MISSING $cell"
+                quit -noprompt
+            }
             box values $x 0 $x 0
             getcell $cell
             set x [lindex [box values] 2]
@@ -154,6 +159,9 @@ proc gadsel::test::drc {folder cells} {
     }]
     close $handle
     lassign [magic $script] status output
+    if {[regexp {MISSING (\S+)} $output -> cell]} {
+        error "drc: $cell was not built in $folder"
+    }
     if {![regexp {DRC COUNT (\d+)} $output -> count]} {
         error "drc: Magic printed no count:\n$output"
     }
