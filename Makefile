@@ -5,27 +5,51 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEM  := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
-CELLS   := gadsel_pair gadsel_tap gadsel_bit8t
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CELLS    := gadsel_pair gadsel_tap gadsel_bit8t
+BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb
 
-LAYOUTS  := $(CELLS:%=build/mag/%.mag)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS   := $(CELLS:%=build/mag/%.mag)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+TESTBENCH := $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all views signoff test clean
+.PHONY: all views signoff test cace cace-tt clean
 
 all: signoff
 
-views: $(LAYOUTS) $(NETLISTS)
+views: $(LAYOUTS) $(NETLISTS) $(TESTBENCH)
 
 signoff: views
 	signoff run signoff/gadsel.toml
 
-test:
+test: views
 	tclsh tests/all.tcl
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# CACE datasheet
+# ----------------------------------------------------------------------------
+# CACE keeps its last leaf netlist when xschem fails and stops when its run
+# folder is missing, so both are set up first. cace/bin puts the project
+# xschemrc in place of the kit's for CACE's xschem runs.
+
+CACE_VENV ?= build/cace-venv
+CACE      := PATH=$(CURDIR)/cace/bin:$$PATH COLUMNS=160 $(CACE_VENV)/bin/cace cace/gadsel_bit8t.yaml \
+             -s schematic -j 2 --parallel-parameters 2 --max-runs 3 --no-progress-bar
+
+cace: views
+	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
+	rm -rf build/cace/netlist && mkdir -p build/cace
+	$(CACE)
+
+cace-tt: views
+	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
+	rm -rf build/cace/netlist && mkdir -p build/cace
+	$(CACE) -p '*_tt'
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -53,4 +77,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc lib/sizes.tcl
 	@mkdir -p build/netlist $$HOME/.xschem
 	@rm -f $@
 	$(XSCHEM) -o build/netlist -N $*.spice xschem/$*.sch
+	@test -s $@
+
+# Testbenches are top levels, netlisted without a subcircuit around them
+build/netlist/%_tb.spice: xschem/%_tb.sch xschem/gadsel_bit8t_hold.sym xschem/xschemrc
+	@mkdir -p build/netlist $$HOME/.xschem
+	@rm -f $@
+	$(XSCHEMTB) -o build/netlist -N $*_tb.spice xschem/$*_tb.sch
 	@test -s $@

@@ -25,18 +25,24 @@ signoff/pending until then.
      - State
    * - R1
      - The SNM routine scored a cell that had lost a state.
-     - Tests of the hold bench's lobe code (one crossing gives 0 mV, lopsided
-       butterfly in both orders, garbled VTC fails), work order step 2.
-     - Open. No hold bench yet.
+     - tests/butterfly.test: lobes-one-crossing gives 0 mV,
+       lobes-lopsided-order gives the same smaller lobe in both orders,
+       lobes-five-crossings and lobes-touch state the other counts, and
+       curve-garbled, curve-nan and curve-missing fail.
+     - Closed. The hold bench counts crossings and signs the separation
+       (GADSEL hold and leakage benches, Section 1).
    * - R2
      - The start cell loses its stored 0 at fs, 85 C below about 0.55 V.
      - Cell study sized for retention first, work order step 3.
-     - Open. gadsel:spec:drv and drv_mc are pending.
+     - Open. The hold bench reads 550 mV at fs, 85 C on the extracted start
+       leaf, and gadsel:spec:drv and drv_mc are pending.
    * - R3
      - A transient retention bench passes a cell with one stable point.
-     - DC retention search inside the hold bench, with the test where both
-       ends of its range hold, work order step 2.
-     - Open. No hold bench yet.
+     - The DC retention search of the hold bench, with every line following
+       the supply. tests/butterfly.test: bisect-both-hold and
+       bisect-neither-holds fail; tests/benches.test: hold-top-fails stops
+       a leaf that holds at no supply.
+     - Closed.
    * - R4
      - VDDH is 180 mV below VDD in the 1.8 V rows at ss and sf.
      - Write bench at 1.8 V with VDDH at 1.62 V and the 1.8 V pulse set from
@@ -59,10 +65,10 @@ signoff/pending until then.
      - Open.
    * - R8
      - The specification rows cost about twice their budget.
-     - Model load and drawn checks measured in GADSEL CI budget, Section 2.
-       Runs of the mismatch rows counted from report.json in step 2.
-     - Partly closed. A run that loads the kit's combined models measured
-       3.3 s to 5.0 s of one core (GADSEL CI budget, Section 1).
+     - Runs of the hold rows counted from report.json and the run folders,
+       and CI timed on 2 cores (GADSEL CI budget, Section 3).
+     - Closed. hold_snm_mc and drv_mc share the 200 mismatch runs, and the
+       hold rows cause 210 runs in all.
    * - R9
      - The fault section overruns.
      - poly_spacing and m5_gate_open name their items (drc:gadsel_pair,
@@ -121,9 +127,12 @@ closes it exists.
        the sources kept 0.539 uA, and setseed before each reset gave 1.60 uA
        twice. The first solve after loading differed from one ngspice start
        to the next in spite of rndseed.
-     - Not built yet. The hold bench of step 2 must step supplies with alter
-       only, or set the seed before every reset, with a test that a repeated
-       step gives identical device currents (plan:case:mismatch_redraw).
+     - Closed. The hold and leak benches step supplies with alter on
+       sources only. tests/benches.test: repeat-alter finds the device
+       currents at 0.7 V equal within 1e-6 after a step at 400 mV,
+       repeat-reset-redraws shows the redraw without the seed option, and
+       repeat-reset-seeded shows that the seed option, which signoff
+       writes, keeps the sample.
    * - C3
      - Forcing every line to its opposite level before each mode leaves the
        cell holding 1 before write-1, read and hold, so no data check starts
@@ -142,6 +151,28 @@ closes it exists.
      - A plain sum of the VDD, VDDH, WBL and RBL source currents is the
        current into VSS and cancels leakage that flows from VDD into WBL
        through M4. Found by reading.
-     - Not built yet. hold_na counts only currents flowing out of their
-       sources, tested with a known resistor from Q to WBL, step 2
-       (plan:case:leak_sum).
+     - Closed. hold_na counts only delivered currents.
+       tests/benches.test: leak-resistor finds a 1 GOhm resistor from Q to
+       WBL as 0.700 nA within 1% in a stored 1.
+
+3. Findings of the hold and leak benches
+========================================
+
+The hold and leak benches raised the item below, which the plan did not
+name. It stays listed in signoff/pending until a setting that settles is
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - What was found
+     - State
+   * - S1
+     - At ss, -40 C the retention voltage of the start leaf moves from
+       231 mV to 245 mV when abstol and gmin are made ten times tighter,
+       and a hundred times tighter ngspice no longer gives sweeps that agree
+       from both ends (GADSEL hold and leakage benches, Section 3).
+     - Open (plan:solver:drv_ss). Every other figure of both benches at
+       every corner stays put.

@@ -167,3 +167,58 @@ proc gadsel::test::drc {folder cells} {
     }
     return [list $count [regexp -all -inline -line {^DRC WHY .*$} $output]]
 }
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+# A model header of tests/cases with the kit's path put in
+proc gadsel::test::header {name {dir {}}} {
+    variable root
+    if {$dir eq {}} { set dir [scratch] }
+    set handle [open [file join $root tests cases $name]]
+    set text [string map [list @PDK_ROOT@ $::env(PDK_ROOT)] [read $handle]]
+    close $handle
+    set path [file join $dir header.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# A copy of a netlist with text put in before the first .ends
+proc gadsel::test::netlist_with {netlist text} {
+    set handle [open $netlist]
+    set lines [split [read $handle] \n]
+    close $handle
+    set at [lsearch -regexp $lines {(?i)^\.ends}]
+    set path [file join [scratch] cell.spice]
+    set handle [open $path w]
+    puts $handle [join [linsert $lines $at $text] \n]
+    close $handle
+    return $path
+}
+
+# One run of a command bench as signoff starts it; returns {status output}
+proc gadsel::test::bench {script netlist header vdd {arguments {}}} {
+    variable root
+    set dir [scratch]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $header SIGNOFF_DIR $dir SIGNOFF_VDD $vdd]
+    set here [pwd]
+    cd $root
+    set status [catch {exec tclsh [file join benches $script] {*}$arguments 2>@1} output]
+    cd $here
+    foreach key [array names ::env SIGNOFF_*] { unset ::env($key) }
+    array set ::env $saved
+    return [list $status $output]
+}
+
+# Figures printed as "name = number"
+proc gadsel::test::figures {output} {
+    set found {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set found $name $value
+    }
+    return $found
+}

@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# hold.tcl  Hold SNM and retention voltage of the extracted leaf
+# ----------------------------------------------------------------------------
+# Run by signoff once a corner and sample, from the project root:
+#     tclsh benches/hold.tcl [-tighten N]
+# -tighten divides abstol and gmin by N, for the solver check.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib bench.tcl]
+source [file join $root lib ngspice.tcl]
+source [file join $root lib butterfly.tcl]
+
+namespace eval hold {
+    variable top_mv        700
+    variable bottom_mv     100
+    variable resolution_mv 5
+
+    # Sweep points across the supply, and the overrun past each rail that
+    # keeps the stable crossings inside both curves
+    variable points  400
+    variable overrun 0.02
+
+    # 1 Ohm forces a node within 0.1 mV at the largest cell current, and
+    # keeps the matrix far better conditioned than a milliohm would
+    variable force 1.0
+    variable open  1e30
+
+    variable cache {}
+    variable serial 0
+}
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+# Q forced, QB forced, or both free
+proc hold::forcing {node} {
+    variable force
+    variable open
+    gadsel::ngspice::command "alter rfq = [expr {$node eq {q} ? $force : $open}]"
+    gadsel::ngspice::command "alter rfqb = [expr {$node eq {qb} ? $force : $open}]"
+}
+
+# The curve is read against the forced node itself, not its source. At
+# -40 C and low supplies ngspice can need its fallbacks (gmin stepping,
+# source stepping, a transient operating point) to start a sweep. A sweep
+# that needed the transient operating point is repeated from the other end,
+# and the two must agree at every point, so that a point found by that
+# fallback is only used where a Newton solve continued from the other side
+# found it too. Each solve converges to reltol times the voltage plus vntol
+# (ngspice defaults, 1e-3 and 1 uV), so two solves of one point may differ
+# by twice that.
+proc hold::sweep {source input output vdd path} {
+    variable points
+    variable overrun
+    set low  [format %.6g [expr {-$overrun * $vdd}]]
+    set high [format %.6g [expr {(1 + $overrun) * $vdd}]]
+    set step [format %.6g [expr {$vdd / $points}]]
+
+    set curves {}
+    foreach range [list [list $low $high $step] [list $high $low -$step]] {
+        set before $gadsel::ngspice::fallbacks
+        gadsel::ngspice::command "dc $source [join $range { }]"
+        lappend curves [gadsel::butterfly::read_curve [gadsel::ngspice::curve [list $input $output] $path] $input $output]
+        gadsel::ngspice::command "destroy all"
+        if {$gadsel::ngspice::fallbacks == $before} {
+            return [lindex $curves end]
+        }
+        if {[llength $curves] == 1} {
+            puts "sweep of $source at $vdd V used the transient operating point, repeated from the other end"
+        }
+    }
+
+    lassign $curves upward downward
+    agree $upward [lreverse $downward] "the two sweeps of $source at $vdd V"
+    return $upward
+}
+
+# Two curves of the same points agree when each input and each output lies
+# within twice the convergence tolerance of the other
+proc hold::agree {first second what} {
+    if {[llength $first] != [llength $second]} {
+        error "$what hold [llength $first] and [llength $second] points"
+    }
+    foreach one $first other $second {
+        foreach value $one value2 $other {
+            if {abs($value - $value2) > 2 * (1e-3 * max(abs($value), abs($value2)) + 1e-6)} {
+                error "$what disagree: $one against $other"
+            }
+        }
+    }
+}
+
+# Both curves of the one cell at one supply
+proc hold::butterfly {vdd_mv {fresh 0}} {
+    variable cache
+    variable serial
+    if {!$fresh && [dict exists $cache $vdd_mv]} {
+        return [dict get $cache $vdd_mv]
+    }
+    set vdd [expr {$vdd_mv / 1000.0}]
+    gadsel::bench::hold_levels $vdd
+    forcing qb
+    set left [sweep vfqb v(qb) v(q) $vdd [file join [pwd] invL_$vdd_mv.txt]]
+    forcing q
+    set right [sweep vfq v(q) v(qb) $vdd [file join [pwd] invR_$vdd_mv.txt]]
+    forcing none
+    set lobes [gadsel::butterfly::lobes $left $right]
+    dict set cache $vdd_mv $lobes
+    puts [format "step %d: %d mV, %d crossings, lobes %.2f mV and %.2f mV" [incr serial] $vdd_mv \
+        [llength [dict get $lobes crossings]] [expr {1000 * [dict get $lobes snm0]}] [expr {1000 * [dict get $lobes snm1]}]]
+    return $lobes
+}
+
+proc hold::holds {vdd_mv} {
+    set lobes [butterfly $vdd_mv]
+    expr {[llength [dict get $lobes crossings]] >= 3 && [dict get $lobes snm0] > 0 && [dict get $lobes snm1] > 0}
+}
+
+# Channel current of every device with QB forced low at one supply
+proc hold::currents {vdd devices} {
+    gadsel::bench::hold_levels $vdd
+    forcing qb
+    gadsel::ngspice::command "op"
+    set values [gadsel::ngspice::values {*}[lmap device $devices { string cat $device {[id]} }]]
+    gadsel::ngspice::command "destroy all"
+    forcing none
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+proc hold::deck {dir header netlist tighten} {
+    gadsel::bench::deck hold $dir $header $netlist gadsel_hold_tb $tighten
+}
+
+proc hold::run {tighten} {
+    variable top_mv
+    variable bottom_mv
+    variable resolution_mv
+
+    set run [gadsel::bench::environment {HEADER NETLIST DIR VDD}]
+    foreach key {HEADER NETLIST DIR} { dict set run $key [file normalize [dict get $run $key]] }
+    set vdd_mv [expr {round(1000 * [gadsel::bench::number SIGNOFF_VDD [dict get $run VDD]])}]
+    set dir [dict get $run DIR]
+    set deck [deck $dir [dict get $run HEADER] [dict get $run NETLIST] $tighten]
+    puts "solver: [gadsel::bench::settings $tighten], other settings at the ngspice defaults"
+
+    cd $dir
+    gadsel::ngspice::start $deck [file join $dir ngspice.log]
+    set lobes [butterfly $vdd_mv]
+    set drv [gadsel::butterfly::bisect hold::holds $bottom_mv $top_mv $resolution_mv]
+
+    # The first step repeated after the search must give the same butterfly
+    set again [butterfly $vdd_mv 1]
+    foreach key {snm0 snm1} {
+        if {abs([dict get $again $key] - [dict get $lobes $key]) > 1e-4} {
+            error "$key at $vdd_mv mV read [dict get $lobes $key] V before the search and [dict get $again $key] V after it"
+        }
+    }
+    if {[llength [dict get $again crossings]] != [llength [dict get $lobes crossings]]} {
+        error "the crossings at $vdd_mv mV changed during the search"
+    }
+    puts "fallbacks: $gadsel::ngspice::fallbacks solves needed the transient operating point"
+    gadsel::ngspice::stop
+
+    gadsel::bench::figure snm_mv  [expr {1000 * [dict get $lobes snm]}]
+    gadsel::bench::figure snm0_mv [expr {1000 * [dict get $lobes snm0]}]
+    gadsel::bench::figure snm1_mv [expr {1000 * [dict get $lobes snm1]}]
+    gadsel::bench::figure crossings [llength [dict get $lobes crossings]]
+    gadsel::bench::figure drv_mv $drv
+}
+
+# Sourced by the tests, which call the procedures themselves
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+gadsel::bench::main hold hold::run $argv

@@ -1,0 +1,252 @@
+.. ----------------------------------------------------------------------------
+.. cace.rst  CACE datasheet of the leaf in hold
+.. ----------------------------------------------------------------------------
+
+============================
+GADSEL CACE hold datasheet
+============================
+
+1. Datasheet
+============
+
+cace/gadsel_bit8t.yaml is a CACE datasheet (format 5.2, CACE 2.13.0) of the
+leaf gadsel_bit8t in hold. It drives three xschem testbenches in ngspice and
+evaluates the written curves in Tcl with the routines of the signoff benches,
+so its figures carry the names and units of benches/hold.tcl and
+benches/leak.tcl. It is a second route to the same figures and does not
+replace signoff.
+
+The parameters of the datasheet are listed in the table below. CACE takes
+the product of all condition values and cannot pair a corner with its
+temperature, so each corner is a parameter of its own, named after it. Every
+parameter runs at VDD = 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 14 38
+
+   * - Parameters
+     - Figures
+     - Limit
+     - Corners
+   * - hold_snm_tt, _ss, _ff, _sf, _fs
+     - snm_mv (snm0_mv, snm1_mv)
+     - at least 80 mV
+     - tt 27 C, ss -40 C, ff 85 C, sf -40 C, fs 85 C
+   * - drv_tt, _ss, _ff, _sf, _fs
+     - drv_mv
+     - at most 450 mV
+     - as above
+   * - hold_leakage_tt
+     - hold_na (hold0_na, hold1_na)
+     - at most 0.5 nA
+     - tt 27 C
+
+CACE scales a limit by the parameter's unit and then expects the result in
+base units. No parameter carries a unit, so that the figures keep the signoff
+units (mV and nA), and the display names state them.
+
+2. Running
+==========
+
+The datasheet is run by two make targets. Both use the CACE of a virtual
+environment named by ``CACE_VENV`` (default build/cace-venv), install
+nothing, and end with a non-zero status when that CACE is missing, when any
+run fails or when any figure misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Target
+     - Runs
+     - Time, ``taskset -c 0,1``
+   * - ``make cace``
+     - every parameter, 11 simulations
+     - 52 s
+   * - ``make cace-tt``
+     - hold_snm_tt, drv_tt and hold_leakage_tt
+     - 16 s
+
+The environment is made once with ``python3 -m venv build/cace-venv`` and
+``build/cace-venv/bin/pip install cace==2.13.0`` (20 s). Both targets run
+``cace cace/gadsel_bit8t.yaml -s schematic -j 2 --parallel-parameters 2
+--max-runs 3 --no-progress-bar`` with cace/bin first on PATH, ``make
+cace-tt`` adding ``-p '*_tt'``. At most two ngspice processes run at once,
+each on one thread (cace/spiceinit). Netlists and runs are written under
+build/cace, where only the last three runs are kept because a full run
+leaves about 60 MB of curves. Each run folder holds figures.log with what
+the Tcl evaluation printed.
+
+3. Method
+=========
+
+3.1 Testbenches
+---------------
+
+The templates are the testbenches of the signoff benches. Their circuits are
+unchanged, and each holds a code block that the signoff benches drop (lib
+/bench.tcl, gadsel::bench::testbench). The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Template
+     - Control block
+   * - xschem/gadsel_hold_tb.sch
+     - invL (QB forced through rfqb = 1 Ohm) and invR (Q forced through
+       rfq = 1 Ohm), each swept from -0.02 VDD to 1.02 VDD in VDD/400 steps
+       upward and downward
+   * - xschem/gadsel_drv_tb.sch
+     - the hold circuit again; the supply (vvdd, vwl, vrbl) stepped from VDD
+       down to 0.10 V in 5 mV steps in one ngspice run, both curves written
+       at every step
+   * - xschem/gadsel_leak_tb.sch
+     - for each stored bit, Q forced through 1 Ohm and released within one
+       sweep, ``dc rfq 1 1e30 1e30``, every source current written at the
+       released point
+
+Each code block holds the kit's combined library at the corner, the
+temperature, ``.param vdd``, the leaf netlist, the solver settings of
+gadsel::bench::solver (``.option abstol=1e-15 gmin=1e-16``) and a wrapper
+gadsel_bit8t_hold. The wrapper instantiates gadsel_bit8t as x0 and ties its
+ports Q and QB to x0.q and x0.qb through 0 V sources. ngspice expands the
+reference x0.q inside the wrapper to x1.x0.q, which is the inner net of the
+leaf. This was checked by forcing Q from 0 to 0.7 V through 1 Ohm in a
+deck of its own, which flipped QB and raised the drain current of XM7, whose
+gate is Q, from 10 fA to 4.3 pA. Curves and states are read on the inner
+nets x1.x0.q and x1.x0.qb.
+
+3.2 Evaluation
+--------------
+
+cace/scripts/figures.py is the CACE hook. It calls tclsh on
+cace/scripts/figures.tcl, which sources benches/hold.tcl and benches/leak.tcl
+and through them lib/butterfly.tcl and lib/bench.tcl. The lobes come from
+gadsel::butterfly::lobes, the up and down sweeps of each curve must agree
+within hold::agree, and the leakage is leak::delivered of the six sources,
+the larger bit by leak::larger. A supply step holds when it has at least
+three crossings and both lobes open. drv_mv is the lowest step from which
+every higher step holds, and the run fails when the top step does not hold
+or the 0.10 V step does.
+
+Before any figure, the evaluation checks that the deck carries the options
+line of lib/bench.tcl, that the leaf it includes has the ports WL WWL RWL
+WBL RBL VDD VSS VPB VNB in that order and nets q and qb, and that ngspice
+printed no error or warning beyond those that lib/ngspice.tcl allows. A
+missing file, an unread number or a failed check ends the run with an error,
+which CACE reports as a failed parameter.
+
+3.3 Leaf netlist and start-up
+-----------------------------
+
+The leaf is the schematic netlist that CACE writes itself. CACE runs xschem
+in xschem/, which reads the project's xschemrc and so the sizes of
+lib/sizes.tcl, and the kit's symbols give the diffusion areas. The
+signoff benches use the extracted leaf instead.
+
+CACE netlists every testbench with the kit's xschemrc, which makes xschem
+listen on TCP port 2022. cace/bin/xschem is put first on PATH by both
+targets and passes xschem/xschemrc in its place, which sources the kit's file
+and leaves the port closed. The tt parameters run by the same command under
+``strace -f -e trace=listen,bind`` opened no listening socket.
+
+4. Figures
+==========
+
+The figures of the table below were printed by ``taskset -c 0,1 make
+cace`` (its recipe as in Section 2). The signoff column comes from ``signoff
+sim signoff/gadsel.toml hold leak --corner C --samples 0 --at vdd=0.7 -j 1``
+on the extracted leaf. The two snm figures agree to the last digit at every
+corner. drv_mv of CACE lies on the 5 mV grid, while signoff bisects to within
+5 mV above the trip, so the two differ by up to 5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - snm_mv CACE
+     - snm_mv signoff
+     - drv_mv CACE
+     - drv_mv signoff
+     - hold_na CACE
+     - hold_na signoff
+   * - tt 27 C
+     - 252.7
+     - 252.7
+     - 275
+     - 277
+     - 0.004304
+     - 0.004302
+   * - ss -40 C
+     - 261.0
+     - 261.0
+     - 230
+     - 231
+     -
+     -
+   * - ff 85 C
+     - 235.4
+     - 235.4
+     - 335
+     - 334
+     -
+     -
+   * - sf -40 C
+     - 259.8
+     - 259.8
+     - 130
+     - 127
+     -
+     -
+   * - fs 85 C
+     - 112.5
+     - 112.5
+     - 550
+     - 550
+     -
+     -
+
+drv_fs misses its limit (550 mV against 450 mV) in both routes, so ``make
+cace`` ends with status 2. ``make cace-tt`` passes. The hold_na difference
+of 0.002 pA comes from the leaf netlist. With the extracted leaf of signoff
+(build/signoff/gadsel/netlists/gadsel_bit8t.spice) placed by hand as CACE's
+layout netlist, ``-s layout -p '*_tt'`` gave hold_na = 0.004302,
+hold0_na = 0.004284 and snm_mv = 252.7, the signoff figures.
+
+5. Routes that failed
+=====================
+
+The table below lists what was run and did not work, and what replaced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Route
+     - Result
+     - In its place
+   * - CACE's own extraction (``-s layout``) of build/gds/gadsel_bit8t.gds
+     - The layout labels only the ports, so the storage nets come out as
+       a_110_194# and a_226_374#, and the check of q and qb stopped every
+       run.
+     - The schematic leaf (Section 3.3)
+   * - Q read on the outer node in the leak sweep
+     - At the released point the outer q, held only by 1e30 and the 0 V
+       source, read 1.6 kV, while the inner net and every source current
+       agreed with a copy of the leaf that has q and qb as ports.
+     - States read on x1.x0.q and x1.x0.qb
+   * - 1 mOhm resistors in place of the 0 V sources
+     - The current of vvdd at the released point moved by 0.8 % against the
+       same copy.
+     - 0 V sources
+   * - print() in the CACE hook
+     - CACE 2.13.0 sends it through its logger, and the run hung at full
+       load with 4.5 GB until it was stopped.
+     - figures.log in each run folder
+   * - Runs without removing build/cace/netlist
+     - CACE keeps the previous leaf netlist when xschem fails, and a run
+       with a broken sizes file passed on it.
+     - Both targets remove build/cace/netlist first

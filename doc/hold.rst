@@ -1,0 +1,294 @@
+.. ----------------------------------------------------------------------------
+.. hold.rst  Hold, retention and leakage benches of the leaf
+.. ----------------------------------------------------------------------------
+
+=================================
+GADSEL hold and leakage benches
+=================================
+
+1. Method
+=========
+
+The hold bench (``benches/hold.tcl``) and the leak bench
+(``benches/leak.tcl``) are command benches of ``signoff/gadsel.toml``. Each
+run is one corner and one mismatch sample. The bench copies the extracted
+leaf from ``$SIGNOFF_NETLIST`` as ``gadsel_bit8t_hold``, with the nets q and
+qb added to its ports and every device and capacitor unchanged, and puts it
+into the circuit of its xschem testbench (``xschem/gadsel_hold_tb.sch`` or
+``xschem/gadsel_leak_tb.sch``, netlisted by ``make views``). One ngspice
+process is started in pipe mode and driven by the bench's Tcl code for the
+whole run, so the models are loaded once and every decision is taken in
+tested Tcl. Supplies and line levels are stepped with alter on sources and
+resistors only, because alterparam with reset draws new mismatch on this
+ngspice (review case C2).
+
+The hold levels follow the supply. WL and RBL are at VDD, and WWL, RWL and
+WBL are at 0. The forcing elements of the testbench are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Use
+   * - vfq, rfq
+     - 1 Ohm or 1e30 Ohm
+     - Forces Q for the curve of invR and sets the stored bit of the leak bench
+   * - vfqb, rfqb
+     - 1 Ohm or 1e30 Ohm
+     - Forces QB for the curve of invL
+
+The curve of invL is a DC sweep of vfqb with rfqb at 1 Ohm and rfq open, and
+the curve of invR a sweep of vfq with rfq at 1 Ohm and rfqb open. Both come
+from the one instance, so they belong to one mismatch draw. Each sweep runs
+from 2% of the supply below 0 to 2% above the supply in steps of a 400th of
+the supply, so that the stable crossings lie inside both curves, and each
+curve is read against the forced node itself.
+
+``lib/butterfly.tcl`` finds the lobes. In the frame turned by 45 degrees
+each falling curve is a function of x - y, and the difference of the two at
+one x - y is the side of the largest square with its corners on them. A lobe
+counts only where the curves cross three times. The lobes are split at the
+middle crossing, the separation is signed (invR above and right of invL on
+the side of the stored 0, the other way on the side of the stored 1), and
+both lobes are 0 mV with fewer than three crossings. With five crossings
+each lobe is the square next to its stored state, bounded by the nearer
+unstable crossing. A touch of the curves with the same sign on both sides is
+no crossing, and an even count of three or more is an error. The bench
+prints ``snm_mv`` (the smaller lobe), ``snm0_mv``, ``snm1_mv`` and
+``crossings``.
+
+The retention search runs in the same process. It confirms that 700 mV
+holds and 100 mV does not, and exits non-zero otherwise, then bisects to
+5 mV. A supply holds when the curves cross three times and both lobes are
+above 0 mV. The bench prints ``drv_mv``, the lowest supply found to hold.
+After the search the first step is solved again, and the run fails if
+either lobe moved by more than 0.1 mV.
+
+The leak bench holds each bit at 0.7 V in turn. Q is forced to the bit
+through rfq at 1 Ohm and let go within one DC sweep of rfq from 1 Ohm to
+1e30 Ohm, so that the second point is solved from the held state with Q
+free. The run fails unless Q and QB lie within a tenth of the supply of the
+bit and its complement. ``hold0_na`` and ``hold1_na`` are the sums of the
+current that each source delivers (vvdd, vwl, vwwl, vrwl, vwbl, vrbl), with a
+sinking source counted as zero, so that leakage from VDD into WBL through M4
+is not cancelled (review case C5). ``hold_na`` is the larger. vvdd also
+feeds the n-well. WL is held at VDD by its row driver, so its gate current
+is counted as delivered. VDDH feeds only the WWL driver, whose current is
+that of vwwl.
+
+2. Figures
+==========
+
+The figures below were printed by ``signoff run signoff/gadsel.toml``, run
+by ``make`` on the extracted start leaf (all eight devices 0.42/0.15 um)
+with the solver settings of Section 3. The table gives the runs without
+mismatch at 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - snm_mv
+     - snm0_mv
+     - snm1_mv
+     - drv_mv
+     - snm_mv at 0.5 V
+   * - tt, 27 C
+     - 252.7
+     - 252.7
+     - 254.2
+     - 277
+     - 138.0
+   * - ss, -40 C
+     - 261.0
+     - 261.0
+     - 261.7
+     - 231 (Section 3)
+     - 153.0
+   * - ff, 85 C
+     - 235.4
+     - 235.4
+     - 238.8
+     - 334
+     - 115.5
+   * - sf, -40 C
+     - 259.8
+     - 259.8
+     - 267.0
+     - 127
+     - 175.7
+   * - fs, 85 C
+     - 112.5
+     - 112.5
+     - 129.4
+     - 550
+     - 0 (one crossing)
+
+The same run gave the mismatch figures below, 40 fixed-seed samples at each
+corner. At sf, samples 16 and 20 keep both states at 100 mV, the bottom of
+the search, so those two runs end without figures as the search requires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples with figures
+     - snm_mv, least to greatest
+     - drv_mv, least to greatest
+   * - tt, 27 C
+     - 40
+     - 168.4 to 288.9
+     - 202 to 395
+   * - ss, -40 C
+     - 40
+     - 182.8 to 299.5
+     - 179 to 366
+   * - ff, 85 C
+     - 40
+     - 151.5 to 264.1
+     - 263 to 441
+   * - sf, -40 C
+     - 38
+     - 193.3 to 288.5
+     - 104 to 245
+   * - fs, 85 C
+     - 40
+     - 37.68 (sample 4) to 160.1
+     - 488 to 662 (sample 15)
+
+The start leaf therefore meets hold_snm (112.5 mV at fs against 80 mV) and
+hold_leakage, and misses drv, drv_mc and hold_snm_mc at fs, 85 C, as review
+finding R2 expected. The misses stand in signoff/pending for the cell study.
+The leak bench read 0.004284 nA for a stored 0 and 0.004302 nA for a stored
+1 at tt, 27 C and 0.7 V, so hold_na is 0.004302 nA against 0.5 nA.
+
+3. Solver settings
+==================
+
+Near retention at -40 C the device currents fall to femtoamperes, below
+ngspice's defaults (abstol 1 pA, and gmin 1 pS across every junction). Both
+benches set abstol to 1e-15 A and gmin to 1e-16 S (``lib/bench.tcl``), and
+leave reltol (1e-3), vntol (1 uV) and the iteration limits at the ngspice
+defaults. A gmin of 1e-16 S adds 0.07 fA a junction at 0.7 V, 0.002% of the
+hold leakage at tt.
+
+Three settings were tried on the nominal runs of every corner and on the
+mismatch samples at ss and sf, before the current settings were chosen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - abstol, gmin
+     - What was seen
+   * - 1e-17 A, 1e-17 S
+     - Ten times tighter, the sweeps at 100 mV at ss needed ngspice's
+       transient operating point in every direction and step tried.
+   * - 1e-16 A, 1e-17 S
+     - drv at ss read 245 mV. Ten times tighter the two directions of the
+       100 mV sweep at ss disagreed by 7.5 mV, and with mismatch at ss and
+       sf several samples ended with two sweeps that disagreed by up to
+       45 mV.
+   * - 1e-15 A, 1e-16 S
+     - Every run at every corner, the 200 mismatch samples among them,
+       converged (the two sf samples of Section 2 end because 100 mV
+       holds). Chosen.
+
+A gmin of 1e-19 S or less is out of reach of this ngspice. At ss, -40 C and
+0.3 V it returned Q at 0.124 V with QB forced to 0 V and M1 fully on, from
+its transient operating point.
+
+``benches/solver_check.sh`` runs both benches at every corner without
+mismatch, then again on the same header and netlist with abstol and gmin
+divided by ten, and prints both. Its run on the start leaf gave the table
+below (taskset -c 0, 10 s). Every figure not listed was equal in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Settings
+     - Ten times tighter
+   * - hold, tt ff sf fs
+     - snm_mv, snm0_mv, snm1_mv, drv_mv
+     - as Section 2
+     - equal
+   * - hold, ss
+     - snm_mv, snm0_mv, snm1_mv
+     - 261.0, 261.0, 261.7
+     - equal
+   * - hold, ss
+     - drv_mv
+     - 231
+     - 245
+   * - leak, tt
+     - hold_na
+     - 0.004302
+     - 0.004302
+
+The retention voltage at ss, -40 C moves by 14 mV, more than the 5 mV that a
+settled figure may move, so it is the solver's figure and not the cell's. It
+stands in signoff/pending as plan:solver:drv_ss. It lies far below the
+450 mV limit in every setting tried.
+
+At -40 C and supplies below about 300 mV ngspice sometimes needs its
+fallbacks to start a DC sweep. A sweep that needed the transient operating
+point is repeated from the other end, and the two must agree at every point
+within twice the convergence tolerance (2 (1e-3 V + 1 uV)), or the run
+fails. That fallback was seen to return points tens of millivolts away from
+the sweep continued from the other side. In the run of Section 2, ten sweeps
+in 8 of the 211 runs (mismatch samples at ss and sf) needed it. Each was
+repeated from the other end without it, and the repeat was used, so no
+comparison was needed.
+
+4. Checks of the figures
+========================
+
+The figures that signoff does not simulate again were compared once with a
+hand calculation or a second simulation, as listed below. Each case runs in
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Figure
+     - Comparison
+     - Case
+   * - Lobes
+     - Inverters falling linearly from 1 V to 0 between 0.4 V and 0.6 V
+       (hand calculation 400 mV), and between 0.35 V and 0.65 V (350 mV);
+       a lopsided pair (500 mV and 300 mV by hand) in both orders; five
+       crossings (300 mV by hand)
+     - tests/butterfly.test, lobes-*
+   * - Retention search
+     - A known trip at 333.3 mV found within 5 mV; ranges that hold at both
+       ends or at neither fail
+     - tests/butterfly.test, bisect-*
+   * - hold_na
+     - Sum of the device currents from one operating point, each device
+       terminal on a line or supply fed through its own 0 V source,
+       within 2% on the schematic leaf; a 1 GOhm resistor from Q to WBL
+       adds 0.700 nA within 1%
+     - tests/benches.test, leak-device-sum, leak-resistor
+   * - Repeated steps
+     - Device currents at 0.7 V equal within 1e-6 after a step at 400 mV;
+       alterparam with reset and no seed option changes them by more
+       than 1%
+     - tests/benches.test, repeat-*
+
+The device-current sum was also run once by hand on the extracted leaf of
+the run of Section 2, and gave 0.004284 nA and 0.004302 nA, equal to the
+bench's figures to four digits.
+
+5. Not run
+==========
+
+The benches were not run at the corner and temperature pairs that the
+corner table leaves out (cell study), with more than 40 samples a corner
+(``make mc``), or at any setting tighter than a hundred times the chosen
+one except the gmin of 1e-19 S named in Section 3. The hold bench does not
+judge a cell whose retention voltage lies below 100 mV, as the two sf
+samples show.

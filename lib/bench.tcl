@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  Decks, cell copies and figures of the command benches
+# ----------------------------------------------------------------------------
+
+namespace eval gadsel::bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Solver settings of the hold and leak benches
+    # Leakage at -40 C is femtoamperes, so the defaults (abstol 1 pA, gmin
+    # 1 pS across every junction) would swamp it. Both are set far below the
+    # smallest device current the benches read, and a run with both ten times
+    # tighter must give the same figures (doc/hold.rst, Section 3).
+    variable solver {abstol 1e-15 gmin 1e-16}
+}
+
+# ----------------------------------------------------------------------------
+# Run environment
+# ----------------------------------------------------------------------------
+
+proc gadsel::bench::environment {names} {
+    set found {}
+    foreach name $names {
+        set key SIGNOFF_$name
+        if {![info exists ::env($key)] || [string trim $::env($key)] eq {}} {
+            error "bench: $key is not set"
+        }
+        dict set found $name $::env($key)
+    }
+    return $found
+}
+
+# A finite number; Tcl reads nan and inf as doubles too
+proc gadsel::bench::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+proc gadsel::bench::number {name value} {
+    if {![finite $value]} {
+        error "bench: $name is $value, which is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+proc gadsel::bench::slurp {path} {
+    if {![file readable $path]} {
+        error "bench: no file at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The subcircuit of cell as a copy named name, with the inner nets of nets
+# added to its ports. Devices and parasitics are copied unchanged.
+proc gadsel::bench::probe {netlist cell name nets} {
+    set text [string map [list "\n+" " "] [slurp $netlist]]
+    set copy {}
+    set inside 0
+    set used {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
+            if {[llength $copy]} { error "bench: $netlist holds $cell twice" }
+            foreach net $nets {
+                if {[lsearch -nocase -exact $ports $net] >= 0} {
+                    error "bench: $net is already a port of $cell"
+                }
+            }
+            set inside 1
+            lappend copy ".subckt $name $ports [join $nets { }]"
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase "^\\.ends" $line]} {
+            lappend copy ".ends $name"
+            set inside 0
+            continue
+        }
+        if {[regexp {^[^*]} $line]} {
+            foreach word [lrange $line 1 end] { dict set used [string tolower $word] 1 }
+        }
+        lappend copy $line
+    }
+    if {![llength $copy]} {
+        error "bench: $netlist holds no subcircuit $cell"
+    }
+    if {$inside} {
+        error "bench: $cell in $netlist has no .ends"
+    }
+    foreach net $nets {
+        if {![dict exists $used [string tolower $net]]} {
+            error "bench: $cell in $netlist has no net $net"
+        }
+    }
+    return [join $copy \n]
+}
+
+# Devices of a subcircuit copy, as the names ngspice gives their models
+proc gadsel::bench::devices {subcircuit instance} {
+    set found {}
+    foreach line [split $subcircuit \n] {
+        if {[regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__[np]fet_01v8)\s} $line -> name model]} {
+            lappend found "@m.$instance.[string tolower $name].m$model"
+        }
+    }
+    if {![llength $found]} {
+        error "bench: the copy holds no device"
+    }
+    return $found
+}
+
+# The circuit of an xschem testbench netlist, without its title, its code
+# blocks (the CACE datasheet's models, cell and control) and its end
+proc gadsel::bench::testbench {path} {
+    set body {}
+    set code 0
+    set first 1
+    foreach line [split [slurp $path] \n] {
+        if {$first} { set first 0; continue }
+        if {[regexp {^\*\*\*\* begin user architecture code} $line]} { incr code; continue }
+        if {[regexp {^\*\*\*\* end user architecture code} $line]} { incr code -1; continue }
+        if {$code || [string trim $line] eq {} || [regexp -nocase {^\s*\.end\s*$} $line] || [regexp {^\*} $line]} continue
+        if {[regexp -nocase {^\s*\.(control|endc|lib|include|temp)} $line]} {
+            error "bench: $path holds $line outside a code block"
+        }
+        lappend body $line
+    }
+    if {$code} {
+        error "bench: $path has a code block with no end"
+    }
+    if {[lsearch -regexp $body {^[vV]}] < 0} {
+        error "bench: $path holds no source"
+    }
+    return [join $body \n]
+}
+
+proc gadsel::bench::options {{tighten 1}} {
+    variable solver
+    set words {}
+    dict for {name value} $solver {
+        if {$name in {abstol gmin}} { set value [format %.3g [expr {$value / $tighten}]] }
+        lappend words $name=$value
+    }
+    return ".option [join $words { }]"
+}
+
+# The same settings in words, for a bench's output, which signoff reads
+# for figures wherever a name is followed by an equals sign
+proc gadsel::bench::settings {{tighten 1}} {
+    string map {= " "} [string range [options $tighten] [string length ".option "] end]
+}
+
+proc gadsel::bench::write {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+# The deck of one run in dir: the models of header, the leaf of netlist
+# copied with Q and QB brought out, and the circuit of an xschem testbench
+proc gadsel::bench::deck {name dir header netlist testbench tighten} {
+    variable root
+    set cell [probe $netlist gadsel_bit8t gadsel_bit8t_hold {q qb}]
+    set body [testbench [file join $root build netlist $testbench.spice]]
+    write [file join $dir .spiceinit] "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
+    return [write [file join $dir $name.sp] [join [list \
+        "* $name bench of gadsel_bit8t" ".include $header" \
+        $cell $body [options $tighten] ".end"] \n]]
+}
+
+# ----------------------------------------------------------------------------
+# Line levels
+# ----------------------------------------------------------------------------
+# Hold levels follow the supply: WL and RBL at VDD, WWL, RWL and WBL at 0.
+# The sources are those of the hold and leak testbenches.
+
+proc gadsel::bench::hold_levels {vdd} {
+    foreach source {vvdd vwl vrbl} {
+        gadsel::ngspice::command "alter $source dc = $vdd"
+    }
+    foreach source {vwwl vrwl vwbl} {
+        gadsel::ngspice::command "alter $source dc = 0"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# A bench takes -tighten N (N of 1 or more), which divides abstol and gmin,
+# and ends non-zero on any error, as signoff needs of a failed run.
+
+proc gadsel::bench::main {name run arguments} {
+    set tighten 1
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-tighten"
+            && [finite [lindex $arguments 1]] && [lindex $arguments 1] >= 1} {
+        set tighten [lindex $arguments 1]
+    } elseif {[llength $arguments]} {
+        puts stderr "usage: tclsh benches/$name.tcl \[-tighten N\]"
+        exit 2
+    }
+    if {[catch {$run $tighten} message]} {
+        gadsel::ngspice::stop
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+proc gadsel::bench::figure {name value {digits 4}} {
+    if {![finite $value]} {
+        error "bench: figure $name is $value, which is not a number"
+    }
+    puts [format "%s = %.*g" $name $digits $value]
+}

@@ -19,6 +19,11 @@ On a machine with the tools below, two commands do everything:
     make          # builds every layout and netlist into build/ and runs signoff
     make test     # runs the project's own tcltest files
 
+The CACE datasheet of the leaf (doc/cace.rst) runs with `make cace`, or at
+the typical corner only with `make cace-tt`, from a virtual environment
+holding cace 2.13.0 (`CACE_VENV`, default build/cace-venv), which `.ci/run`
+sets up.
+
 The project needs `signoff`, the sign-off command of this workplace, which
 judges DRC, LVS, extraction, LEF, the specification rows and the planted
 faults. Only a run whose last line reads `SIGNOFF PASS` is signed off; a
@@ -32,23 +37,32 @@ xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
-| lib/      | sizes.tcl with every device size, extract.tcl with the netlist reader and well-tie judge |
-| xschem/   | Schematics, symbols and xschemrc |
-| benches/  | Measurement scripts |
+| lib/      | sizes.tcl with every device size, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the command benches |
+| xschem/   | Schematics, symbols, testbenches and xschemrc |
+| benches/  | Command benches hold.tcl and leak.tcl, measurement scripts |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches, misses |
-| doc/      | Design review table and CI budget |
+| doc/      | Design review table, CI budget, hold and leakage benches |
 
 ## Figures
 
 The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 `make` in `.ci/run` on a clean clone with 2 cores (`taskset -c 0,1`).
 
-| Figure                | Value       | Limit     |
-|-----------------------|-------------|-----------|
-| gadsel_bit8t.area_um2 | 9.8716 um2  | 14 um2    |
-| gadsel_tap.area_um2   | 2.668 um2   |           |
-| gadsel_pair.area_um2  | 6.5342 um2  |           |
+| Figure                            | Value       | Limit          |
+|-----------------------------------|-------------|----------------|
+| hold.snm_mv, worst corner (fs)    | 112.5 mV    | at least 80 mV |
+| hold.snm_mv, worst sample (fs 4)  | 37.68 mV    | at least 80 mV |
+| hold.drv_mv, worst corner (fs)    | 550 mV      | at most 450 mV |
+| hold.drv_mv, worst sample (fs 15) | 662 mV      | at most 450 mV |
+| leak.hold_na (tt)                 | 0.004302 nA | at most 0.5 nA |
+| gadsel_bit8t.area_um2             | 9.8716 um2  | at most 14 um2 |
+| gadsel_tap.area_um2               | 2.668 um2   |                |
+| gadsel_pair.area_um2              | 6.5342 um2  |                |
 
 The leaf is 2.96 um by 3.335 um at the start sizes (all eight devices
 0.42/0.15 um), and the tap is 0.80 um by 3.335 um.
+
+The hold and retention figures are those of the extracted start leaf, which
+the cell study resizes. doc/hold.rst gives them at every corner with their
+solver settings, and signoff/pending lists the rows they miss.
