@@ -38,8 +38,10 @@ work running.
      - 3.96
 
 The plan counted 4.9 s to 7.2 s a run, measured on an 8-device deck with the
-same library. A run of the hold bench will cost the load plus its sweeps and
-its retention search, which are measured when the bench exists.
+same library. The benches run by signoff load the models through the header
+that signoff writes, which includes the kit's parameter and model files
+directly, and a whole hold run with its sweeps and retention search takes
+about 1 s of one core (Section 3).
 
 2. Plan lines against this step
 ===============================
@@ -59,20 +61,20 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 24 s
-     - .ci/run: install 0 s with every package present, own tests 23 s
-       (40 cases); ``taskset -c 0,1 make views`` alone 1.4 s
+     - 108 s
+     - .ci/run: install 0 s with every package present, CACE into its
+       virtual environment 21 s, own tests 87 s (95 cases, of which the
+       bench tests take about 60 s)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells
      - ``taskset -c 0,1 signoff run signoff/gadsel.toml --only
        drc,lvs,pex,lef``; in the .ci/run report drc took 5.1 s, lvs 1.6 s,
        pex 1.6 s and lef 1.1 s, in parallel
-   * - hold (hold, drv rows, 0.5 V stretch)
+   * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
-     - not built
-     - 210 runs at 4.4 s of load each are 15 core-minutes, 7.7 minutes on 2
-       cores, before simulation time
+     - 87 s
+     - spec check of the .ci/run report, 211 runs (Section 3)
    * - write, read, leak, truth, versus
      - 4
      - not built
@@ -93,12 +95,44 @@ A line whose part is not built yet keeps the plan's estimate.
      - 8
      - not built
      - plan estimate
+   * - CACE datasheet at tt
+     -
+     - 14 s
+     - ``make cace-tt`` in .ci/run, three simulations
    * - Whole CI
      - 67
-     - 37 s to 41 s
-     - ``taskset -c 0,1 bash .ci/run``, 2 cores, three runs on clean
-       clones of this step, each ending SIGNOFF OPEN
+     - 215 s
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, on a clean clone of the
+       step of the hold and leak benches with an empty HOME, ending
+       SIGNOFF OPEN
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
 with its area, is measured when it is built in step 7.
+
+3. Runs of the hold and leak rows
+=================================
+
+The hold rows share their runs, because signoff runs a bench once for rows
+that ask for the same corner, supply and sample. In the .ci/run report
+(build/signoff/gadsel/report.json) both hold_snm_mc and drv_mc name the same
+200 mismatch runs, and the run folders under build/signoff/gadsel/spec
+number 210 for the hold bench and 1 for the leak bench, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Rows
+   * - 5, one a corner at 0.7 V
+     - hold_snm, drv
+   * - 200, 40 samples a corner at 0.7 V
+     - hold_snm_mc, drv_mc
+   * - 5, one a corner at 0.5 V
+     - hold_snm_0v5 (stretch)
+   * - 1, tt at 0.7 V
+     - hold_leakage
+
+The spec check took 87 s on 2 cores in .ci/run, about 0.8 core-seconds a
+run, against the 12 minutes planned for the hold line. The same 211 runs
+took 96 s with ``signoff sim signoff/gadsel.toml hold leak -j 2``.

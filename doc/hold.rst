@@ -81,9 +81,9 @@ that of vwwl.
 ==========
 
 The figures below were printed by ``signoff run signoff/gadsel.toml``, run
-by ``make`` on the extracted start leaf (all eight devices 0.42/0.15 um)
-with the solver settings of Section 3. The table gives the runs without
-mismatch at 0.7 V.
+by ``make`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone, on the
+extracted start leaf (all eight devices 0.42/0.15 um) with the solver
+settings of Section 3. The first table gives the runs without mismatch.
 
 .. list-table::
    :header-rows: 1
