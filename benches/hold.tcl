@@ -21,7 +21,7 @@ namespace eval hold {
     variable overrun 0.02
 
     # 1 Ohm forces a node within 0.1 mV at the largest cell current, and
-    # keeps the matrix far better conditioned than a milliohm would
+    # let ngspice start sweeps at -40 C and 100 mV that 1 mOhm did not
     variable force 1.0
     variable open  1e30
 

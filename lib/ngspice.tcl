@@ -38,7 +38,9 @@ proc gadsel::ngspice::start {deck logfile} {
     if {![file readable $deck]} {
         error "ngspice: no deck at $deck"
     }
+    variable fallbacks
     set count 0
+    set fallbacks 0
     set log [open $logfile w]
     set channel [open [list | ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -blocking 1 -translation lf
@@ -90,12 +92,13 @@ proc gadsel::ngspice::answer {{text {}}} {
 }
 
 proc gadsel::ngspice::command {text} {
+    variable channel
     variable failure
     variable allowed
-    if {[set channel [set [namespace current]::channel]] eq {}} {
+    variable fallbacks
+    if {$channel eq {}} {
         error "ngspice: no process is running"
     }
-    variable fallbacks
     set lines [answer $text]
     foreach line $lines {
         if {[regexp {^Note: Transient op started$} $line]} { incr fallbacks }
