@@ -61,10 +61,10 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 108 s
+     - 96 s to 108 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 21 s, own tests 87 s (95 cases, of which the
-       bench tests take about 60 s)
+       virtual environment 18 s to 21 s, own tests 78 s to 87 s (95 cases,
+       of which the bench tests take about 60 s)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells
@@ -73,8 +73,8 @@ A line whose part is not built yet keeps the plan's estimate.
        pex 1.6 s and lef 1.1 s, in parallel
    * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
-     - 87 s
-     - spec check of the .ci/run report, 211 runs (Section 3)
+     - 80 s to 87 s
+     - spec check of the .ci/run reports, 211 runs (Section 3)
    * - write, read, leak, truth, versus
      - 4
      - not built
@@ -97,14 +97,14 @@ A line whose part is not built yet keeps the plan's estimate.
      - plan estimate
    * - CACE datasheet at tt
      -
-     - 14 s
+     - 14 s to 15 s
      - ``make cace-tt`` in .ci/run, three simulations
    * - Whole CI
      - 67
-     - 215 s
-     - ``taskset -c 0,1 bash .ci/run``, 2 cores, on a clean clone of the
-       step of the hold and leak benches with an empty HOME, ending
-       SIGNOFF OPEN
+     - 198 s to 215 s
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, two runs on clean clones
+       of the step of the hold and leak benches with an empty HOME, each
+       ending SIGNOFF OPEN
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -133,6 +133,6 @@ number 210 for the hold bench and 1 for the leak bench, as listed below.
    * - 1, tt at 0.7 V
      - hold_leakage
 
-The spec check took 87 s on 2 cores in .ci/run, about 0.8 core-seconds a
-run, against the 12 minutes planned for the hold line. The same 211 runs
+The spec check took 80 s to 87 s on 2 cores in .ci/run, about 0.8
+core-seconds a run, against the 12 minutes planned for the hold line. The same 211 runs
 took 96 s with ``signoff sim signoff/gadsel.toml hold leak -j 2``.
