@@ -100,7 +100,7 @@ unchanged, and each holds a code block that the signoff benches drop (lib
        upward and downward
    * - xschem/gadsel_drv_tb.sch
      - the hold circuit again; the supply (vvdd, vwl, vrbl) stepped from VDD
-       down to 0.10 V in 5 mV steps in one ngspice run, both curves written
+       down to 25 mV in 5 mV steps in one ngspice run, both curves written
        at every step
    * - xschem/gadsel_leak_tb.sch
      - for each stored bit, Q forced through 1 Ohm and released within one
@@ -129,7 +129,7 @@ within hold::agree, and the leakage is leak::delivered of the six sources,
 the larger bit by leak::larger. A supply step holds when it has at least
 three crossings and both lobes open. drv_mv is the lowest step from which
 every higher step holds, and the run fails when the top step does not hold
-or the 0.10 V step does.
+or the 25 mV step does, the bottom of the hold bench's search.
 
 Before any figure, the evaluation checks that the deck carries the options
 line of lib/bench.tcl, that the leaf it includes has the ports WL WWL RWL

@@ -32,10 +32,13 @@ signoff/pending until then.
      - Closed. The hold bench counts crossings and signs the separation
        (GADSEL hold and leakage benches, Section 1).
    * - R2
-     - The start cell loses its stored 0 at fs, 85 C below about 0.55 V.
-     - Cell study sized for retention first, work order step 3.
-     - Open. The hold bench reads 550 mV at fs, 85 C on the extracted start
-       leaf, and gadsel:spec:drv and drv_mc are pending.
+     - The start leaf loses its stored 0 at fs, 85 C below about 0.55 V.
+     - The cell study (GADSEL leaf cell study, Sections 1 and 3), run by
+       ``benches/cell_study.sh`` on the extracted candidates and judged by
+       ``make`` on the chosen leaf.
+     - Closed. The chosen leaf reads drv 277 mV at its worst corner (sf,
+       -40 C) and drv_mc 372 mV at its worst sample (sf sample 2), and
+       245 mV and 303 mV at fs, 85 C, against 450 mV.
    * - R3
      - A transient retention bench passes a cell with one stable point.
      - The DC retention search of the hold bench, with every line following
@@ -82,9 +85,11 @@ signoff/pending until then.
      - Open.
    * - R11
      - The area target ignores the sizes that the study needs.
-     - The start leaf measures 9.8716 um2 in signoff (2.96 um by 3.335 um);
-       the study's sizes are judged in step 3 against the 12 um2 budget.
-     - Open until step 3.
+     - The chosen leaf measures 11.565 um2 in signoff (3.08 um by
+       3.755 um), with the stack and M7 at 0.84 um in one finger each;
+       candidate A, the pre-study's sizes, measured 14.34 um2 (GADSEL leaf
+       cell study, Section 3).
+     - Closed. The leaf is inside the 12 um2 budget.
 
 2. Cases of the second review
 =============================
@@ -158,9 +163,9 @@ closes it exists.
 3. Findings of the hold and leak benches
 ========================================
 
-The hold and leak benches raised the item below, which the plan did not
-name. It stays listed in signoff/pending until a setting that settles is
-found.
+The hold and leak benches and the cell study raised the items below, which
+the plan did not name. S1 stays listed in signoff/pending until a setting
+that settles is found.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +175,26 @@ found.
      - What was found
      - State
    * - S1
-     - At ss, -40 C the retention voltage of the start leaf moves from
-       231 mV to 245 mV when abstol and gmin are made ten times tighter,
-       and a hundred times tighter ngspice no longer gives sweeps that agree
-       from both ends (GADSEL hold and leakage benches, Section 3).
+     - At ss, -40 C the retention voltage moves when abstol and gmin are
+       made ten times tighter: 231 mV to 245 mV on the start leaf, and
+       198 mV to 250 mV on the chosen leaf, where both are upper bounds
+       (GADSEL leaf cell study, Section 5).
      - Open (plan:solver:drv_ss). Every other figure of both benches at
        every corner stays put.
+   * - S2
+     - The hold bench could not judge a good leaf. Cells of the cell study
+       hold at 100 mV, the old bottom of the search, at tt and ff, and at
+       -40 C ngspice gives sweeps below about 200 mV that are no transfer
+       curves, which crashed or misled the search.
+     - Closed for the chosen leaf. The search runs down to 25 mV, treats a
+       step that the solver cannot decide as not holding and prints the
+       bound (GADSEL hold and leakage benches, Section 1).
+       tests/butterfly.test: bisect-undecided-*, bisect-false-bottom*;
+       tests/benches.test: combine-*, falling-*. Every one of the 211 runs
+       of the chosen leaf gives figures.
+   * - S3
+     - The leak bench, run at 1.8 V with mismatch (not a row), lost the
+       set bit in 23 of 40 samples of a study candidate, because its
+       release of Q within one DC sweep can land on the other state.
+     - Open. The row runs at 0.7 V, where every run held its bit; named in
+       the GADSEL leaf cell study, Section 6.

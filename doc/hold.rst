@@ -59,11 +59,29 @@ prints ``snm_mv`` (the smaller lobe), ``snm0_mv``, ``snm1_mv`` and
 ``crossings``.
 
 The retention search runs in the same process. It confirms that 700 mV
-holds and 100 mV does not, and exits non-zero otherwise, then bisects to
-5 mV. A supply holds when the curves cross three times and both lobes are
-above 0 mV. The bench prints ``drv_mv``, the lowest supply found to hold.
-After the search the first step is solved again, and the run fails if
-either lobe moved by more than 0.1 mV.
+holds, then bisects between 25 mV and 700 mV to 5 mV. A supply holds when
+the curves cross three times and both lobes are above 0 mV. A latch needs a
+loop gain above 1, which takes at least 2 ln 2 kT/q (27.9 mV at -40 C), so
+no cell can hold at the 25 mV bottom. The bench prints ``drv_mv``, the
+lowest supply decided to hold. After the search the first step is solved
+again, and the run fails if either lobe moved by more than one sweep step
+(1.75 mV at 0.7 V), the grid that a lobe is read on. A new mismatch draw
+moves the lobes by several steps.
+
+At -40 C and supplies below about 200 mV ngspice does not always give a
+transfer curve (Section 3). A step is undecided when a sweep cannot be
+started by any fallback, when the two sweeps of a fallback start disagree
+and the butterflies of their pairings do not agree on whether the cell
+holds, when a pairing crosses an even number of times or more than five
+times (two inverter curves cross once, three times or five times), or when
+no fallback sweep falls with its input within twice the solver tolerance.
+An undecided step counts as one that does not hold. An undecided top ends
+the run. A bottom found to hold is the solver's and counts as undecided,
+unless every other step held too, which ends the run. After an undecided
+middle step ``drv_mv`` is an upper bound of the retention voltage, and the
+bench prints ``drv_undecided_mv``, the highest undecided step. Two fallback
+sweeps that disagree but both fall are both judged, and the smaller lobes
+of all their pairings are taken.
 
 The leak bench holds each bit at 0.7 V in turn. Q is forced to the bit
 through rfq at 1 Ohm and let go within one DC sweep of rfq from 1 Ohm to
@@ -81,9 +99,10 @@ that of vwwl.
 ==========
 
 The figures below were printed by ``signoff run signoff/gadsel.toml``, run
-by ``make`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone, on the
-extracted start leaf (all eight devices 0.42/0.15 um) with the solver
-settings of Section 3. The first table gives the runs without mismatch.
+by ``make`` on the extracted chosen leaf of the cell study (GADSEL leaf cell
+study, Section 1) with the solver settings of Section 3. The figures of the
+start leaf and of the other candidates are given in that study. The first
+table gives the runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -95,73 +114,65 @@ settings of Section 3. The first table gives the runs without mismatch.
      - drv_mv
      - snm_mv at 0.5 V
    * - tt, 27 C
-     - 252.7
-     - 252.7
-     - 254.2
-     - 277
-     - 138.0
+     - 292.3
+     - 292.3
+     - 300.9
+     - 77
+     - 203.1
    * - ss, -40 C
-     - 261.0
-     - 261.0
-     - 261.7
-     - 231 (Section 3)
-     - 153.0
+     - 295.2
+     - 295.2
+     - 302.7
+     - 198 (bound, Section 3)
+     - 201.0
    * - ff, 85 C
-     - 235.4
-     - 235.4
-     - 238.8
-     - 334
-     - 115.5
+     - 282.4
+     - 282.4
+     - 292.5
+     - 98
+     - 194.4
    * - sf, -40 C
-     - 259.8
-     - 259.8
-     - 267.0
-     - 127
-     - 175.7
+     - 205.5
+     - 205.5
+     - 208.5
+     - 277
+     - 112.3
    * - fs, 85 C
-     - 112.5
-     - 112.5
-     - 129.4
-     - 550
-     - 0 (one crossing)
+     - 261.4
+     - 261.4
+     - 263.4
+     - 245
+     - 151.4
 
 The same run gave the mismatch figures below, 40 fixed-seed samples at each
-corner. At sf, samples 16 and 20 keep both states at 100 mV, the bottom of
-the search, so those two runs end without figures as the search requires.
+corner, every run with figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Samples with figures
      - snm_mv, least to greatest
      - drv_mv, least to greatest
    * - tt, 27 C
-     - 40
-     - 168.4 to 288.9
-     - 202 to 395
+     - 272.7 to 300.8
+     - 64 to 140
    * - ss, -40 C
-     - 40
-     - 182.8 to 299.5
-     - 179 to 366
+     - 273.1 to 307.9
+     - 135 to 367 (bounds)
    * - ff, 85 C
-     - 40
-     - 151.5 to 264.1
-     - 263 to 441
+     - 264.1 to 287.8
+     - 77 to 156
    * - sf, -40 C
-     - 38
-     - 193.3 to 288.5
-     - 104 to 245
+     - 176.8 (sample 28) to 221.5
+     - 240 to 372 (sample 2)
    * - fs, 85 C
-     - 40
-     - 37.68 (sample 4) to 160.1
-     - 488 to 662 (sample 15)
+     - 228.5 to 277.8
+     - 182 to 303
 
-The start leaf therefore meets hold_snm (112.5 mV at fs against 80 mV) and
-hold_leakage, and misses drv, drv_mc and hold_snm_mc at fs, 85 C, as review
-finding R2 expected. The misses stand in signoff/pending for the cell study.
-The leak bench read 0.004284 nA for a stored 0 and 0.004302 nA for a stored
-1 at tt, 27 C and 0.7 V, so hold_na is 0.004302 nA against 0.5 nA.
+The chosen leaf therefore meets hold_snm, hold_snm_mc, drv, drv_mc and
+hold_leakage, and the stretch row at 0.5 V. The leak bench read 7.102e-05 nA
+for a stored 0 and 7.924e-05 nA for a stored 1 at tt, 27 C and 0.7 V, so
+hold_na is 7.924e-05 nA against 0.5 nA.
 
 3. Solver settings
 ==================
@@ -173,8 +184,9 @@ leave reltol (1e-3), vntol (1 uV) and the iteration limits at the ngspice
 defaults. A gmin of 1e-16 S adds 0.07 fA a junction at 0.7 V, 0.002% of the
 hold leakage at tt.
 
-Three settings were tried on the nominal runs of every corner and on the
-mismatch samples at ss and sf, before the current settings were chosen.
+Three settings were tried on the start leaf, on the nominal runs of every
+corner and on the mismatch samples at ss and sf, before the current
+settings were chosen.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +204,8 @@ mismatch samples at ss and sf, before the current settings were chosen.
        45 mV.
    * - 1e-15 A, 1e-16 S
      - Every run at every corner, the 200 mismatch samples among them,
-       converged (the two sf samples of Section 2 end because 100 mV
-       holds). Chosen.
+       converged (two sf samples ended because 100 mV, then the bottom
+       of the search, held). Chosen.
 
 A gmin of 1e-19 S or less is out of reach of this ngspice. At ss, -40 C and
 0.3 V it returned Q at 0.124 V with QB forced to 0 V and M1 fully on, from
@@ -235,13 +247,19 @@ stands in signoff/pending as plan:solver:drv_ss. It lies far below the
 
 At -40 C and supplies below about 300 mV ngspice sometimes needs its
 fallbacks to start a DC sweep. A sweep that needed the transient operating
-point is repeated from the other end, and the two must agree at every point
-within twice the convergence tolerance (2 (1e-3 V + 1 uV)), or the run
-fails. That fallback was seen to return points tens of millivolts away from
-the sweep continued from the other side. In the run of Section 2, ten sweeps
-in 8 of the 211 runs (mismatch samples at ss and sf) needed it. Each was
-repeated from the other end without it, and the repeat was used, so no
-comparison was needed.
+point is repeated from the other end. Two sweeps within twice the
+convergence tolerance (2 (1e-3 V + 1 uV) at 1 V) give one curve. That
+fallback was seen to return points tens of millivolts away from the sweep
+continued from the other side, and at -40 C and a few tens of millivolts it
+returns curves that rise with their input and cross the other curve dozens
+of times, so the rules of Section 1 decide which steps count. In the run of
+Section 2, 301 sweeps in the 211 runs needed the transient operating point,
+and 41 runs at ss ended with an upper bound (``drv_undecided_mv`` printed),
+every one far below 450 mV.
+
+The chosen leaf was run ten times tighter as well (GADSEL leaf cell study,
+Section 5). drv at ss read 198 mV and 250 mV, both upper bounds, and every
+other figure stayed put, hold_na within 0.4%.
 
 4. Checks of the figures
 ========================
@@ -265,8 +283,15 @@ hand calculation or a second simulation, as listed below. Each case runs in
      - tests/butterfly.test, lobes-*
    * - Retention search
      - A known trip at 333.3 mV found within 5 mV; ranges that hold at both
-       ends or at neither fail
+       ends or at neither fail; undecided bottoms, middles and a false
+       holding bottom give the trip or its bound, and an undecided top
+       fails
      - tests/butterfly.test, bisect-*
+   * - Pairings of two sweeps
+     - Two holding pairings give the smaller lobes in both orders, a split
+       verdict is undecided; a curve rising by 1.45 mV at 0.7 V is no
+       transfer curve, by 1.39 mV it is
+     - tests/benches.test, combine-*, falling-*
    * - hold_na
      - Sum of the device currents from one operating point, each device
        terminal on a line or supply fed through its own 0 V source,
@@ -286,9 +311,11 @@ bench's figures to four digits.
 5. Not run
 ==========
 
-The benches were not run at the corner and temperature pairs that the
-corner table leaves out (cell study), with more than 40 samples a corner
-(``make mc``), or at any setting tighter than a hundred times the chosen
-one except the gmin of 1e-19 S named in Section 3. The hold bench does not
-judge a cell whose retention voltage lies below 100 mV, as the two sf
-samples show.
+The benches were not run with more than 40 samples a corner (``make mc``),
+or at any setting tighter than ten times the chosen one on the chosen leaf.
+The hold bench cannot decide the retention voltage at -40 C where ngspice
+gives no transfer curves, and then gives an upper bound. On three of the
+study's candidates, with other mismatch draws, its run stopped at ss on a
+false holding bottom with no other step lost, or on a repeat of the 0.5 V
+step that moved by more than its tolerance before that was set to one sweep
+step (GADSEL leaf cell study, Section 6).

@@ -18,10 +18,11 @@ proc gadsel_bit8t {args} {
     }
     set a [gadsel::arguments gadsel_bit8t $given $wanted]
     foreach device $devices {
-        if {[dict get $a $device fingers] > 1} {
-            gadsel::fail "gadsel_bit8t $device" "argument fingers [dict get $a $device fingers]: the leaf draws one finger a device so far"
+        if {$device ne "M7" && [dict get $a $device fingers] > 1} {
+            gadsel::fail "gadsel_bit8t $device" "argument fingers [dict get $a $device fingers]: only M7 is drawn in fingers, the other devices take one finger and a wider W"
         }
     }
+    set f7 [dict get $a M7 fingers]
     set name [dict get $a name]
     foreach device $devices {
         set w($device) [dict get $a $device w]
@@ -62,25 +63,49 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     # n strip: WBL M4 Q M3 n1 M2 n2 M5 VSS M7 QB M8 RBL
     # ------------------------------------------------------------------------
+    # M7 fingers alternate QB and VSS. An even count ends on VSS, so M8 then
+    # starts a second strip on its own QB contact.
     set n_items [list \
         {net WBL contact 1} [dict create w $w(M4) l $l(M4)] \
         {net Q contact 1}   [dict create w $w(M3) l $l(M3)] \
         {net n1 contact 0}  [dict create w $w(M2) l $l(M2)] \
         {net n2 contact 0}  [dict create w $w(M5) l $l(M5)] \
-        {net VSS contact 1} [dict create w $w(M7) l $l(M7)] \
-        {net QB contact 1}  [dict create w $w(M8) l $l(M8)] \
-        {net RBL contact 1}]
-    set n [gadsel::strip n $margin $yn1 -1 $n_items]
-    lassign [dict get $n gates] g4 g3 g2 g5 g7 g8
-    lassign [dict get $n terms] t_wbl t_q t_n1 t_n2 t_vss t_qb t_rbl
+        {net VSS contact 1}]
+    # The QB contact before M8 keeps the RWL contact beside it clear of the
+    # QB riser from the p strip, which a long M6 moves to the right
+    set qb_length [expr {$pcpad + $lispc + $half + ($l(M6) - $l(M7)) / 2.0 - $l(M8)}]
+    for {set finger 1} {$finger <= $f7} {incr finger} {
+        set terminal [dict create net [expr {$finger % 2 ? "QB" : "VSS"}] contact 1]
+        if {$finger == $f7 && $f7 % 2} { dict set terminal length $qb_length }
+        lappend n_items [dict create w $w(M7) l $l(M7)] $terminal
+    }
+    set tail [list [dict create w $w(M8) l $l(M8)] {net RBL contact 1}]
+    if {$f7 % 2} {
+        set n [gadsel::strip n $margin $yn1 -1 [concat $n_items $tail]]
+        set gates [dict get $n gates]
+        set terms [dict get $n terms]
+    } else {
+        set n [gadsel::strip n $margin $yn1 -1 $n_items]
+        set start [expr {[lindex [dict get $n terms] end 1] + [gadsel::rule diff.space]}]
+        set m [gadsel::strip n $start $yn1 -1 [concat {{net QB contact 1}} $tail]]
+        set gates [concat [dict get $n gates] [dict get $m gates]]
+        set terms [concat [dict get $n terms] [dict get $m terms]]
+    }
+    lassign $gates g4 g3 g2 g5
+    set g7s [lrange $gates 4 end-1]
+    set g7 [lindex $g7s 0]
+    set g8 [lindex $gates end]
+    lassign $terms t_wbl t_q t_n1 t_n2
+    set t_rbl [lindex $terms end]
+    set t_vsss [lsearch -all -inline -index 3 $terms VSS]
+    set t_qbs  [lsearch -all -inline -index 3 $terms QB]
     foreach device {M4 M3 M2 M5 M7 M8} gate [list $g4 $g3 $g2 $g5 $g7 $g8] {
         set cx($device) [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
     }
     set x_wbl [lindex $t_wbl 2]
     set x_rbl [lindex $t_rbl 2]
     set x_nq  [lindex $t_q 2]
-    set x_vss [lindex $t_vss 2]
-    set x_nqb [lindex $t_qb 2]
+    set x_nqb [lindex $t_qbs 0 2]
 
     # ------------------------------------------------------------------------
     # p strip: Q M1 VDD M6 QB, gates over M2 and M7
@@ -109,12 +134,26 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     gadsel::paint poly [lindex $g2 0] $yn1 [lindex $g2 1] $yp0
     gadsel::paint poly [lindex $g7 0] $yn1 [lindex $g7 1] $yp0
-    lassign [dict get $p gates] g1 g6
-    if {$l(M1) != $l(M2)} {
-        gadsel::paint poly [expr {min([lindex $g1 0], [lindex $g2 0])}] $yn1 [expr {max([lindex $g1 1], [lindex $g2 1])}] $yp0
+
+    # M7 fingers joined by a poly bar level with the WL bar
+    if {$f7 > 1} {
+        set bar_low [expr {$wl_y - [gadsel::rule licon.poly_encl]}]
+        foreach gate $g7s {
+            gadsel::paint poly [lindex $gate 0] $bar_low [lindex $gate 1] [expr {$yn1 - $w(M7)}]
+        }
+        gadsel::paint poly [lindex $g7s 0 0] $bar_low [lindex $g7s end 1] [expr {$bar_low + $size + 2 * [gadsel::rule licon.poly_encl]}]
     }
-    if {$l(M6) != $l(M7)} {
-        gadsel::paint poly [expr {min([lindex $g6 0], [lindex $g7 0])}] $yn1 [expr {max([lindex $g6 1], [lindex $g7 1])}] $yp0
+    lassign [dict get $p gates] g1 g6
+    # Where the two lengths differ, the wider gate narrows to the other one
+    # below its own strip, clear of the neighbouring gate ends of that strip
+    set clear [expr {[gadsel::rule poly.endcap] + [gadsel::rule poly.space]}]
+    foreach {upper lower} [list $g1 $g2 $g6 $g7] pair {{M1 M2} {M6 M7}} {
+        lassign $pair p n
+        if {$l($p) > $l($n)} {
+            gadsel::paint poly [lindex $upper 0] [expr {$yn1 + $clear}] [lindex $upper 1] $yp0
+        } elseif {$l($p) < $l($n)} {
+            gadsel::paint poly [lindex $lower 0] $yn1 [lindex $lower 1] [expr {$yp0 - $clear}]
+        }
     }
 
     # ------------------------------------------------------------------------
@@ -154,16 +193,23 @@ proc gadsel_bit8t {args} {
     gadsel::paint poly [lindex $g6 0] [expr {$yp0 + $w(M6)}] [lindex $g6 1] [expr {$yt + $half}]
     gadsel::poly_contact $cx(M7) [expr {$yt + $half}] x x
 
-    gadsel::paint locali [expr {$x_nqb - $half}] $yn1 [expr {$x_nqb + $half}] [expr {$y2 + $size}]
+    set x_qb_last [lindex $t_qbs end 2]
+    foreach term $t_qbs {
+        set x [lindex $term 2]
+        gadsel::paint locali [expr {$x - $half}] $yn1 [expr {$x + $half}] [expr {$y2 + $size}]
+    }
     gadsel::paint locali [expr {$x_pqb - $half}] $y2 [expr {$x_pqb + $half}] $yp0
-    gadsel::paint locali [expr {$cx(M2) - $half}] $y2 [expr {max($x_nqb, $x_pqb) + $half}] [expr {$y2 + $size}]
+    gadsel::paint locali [expr {$cx(M2) - $half}] $y2 [expr {max($x_qb_last, $x_pqb) + $half}] [expr {$y2 + $size}]
     gadsel::poly_contact $cx(M2) [expr {$y2 + $half}] y x
 
     # ------------------------------------------------------------------------
     # Rails and bitlines
     # ------------------------------------------------------------------------
-    gadsel::paint locali [expr {$x_vss - $half}] [expr {$rail / 2.0 - $half}] [expr {$x_vss + $half}] [lindex $t_vss 6]
-    gadsel::mcon $x_vss [expr {$rail / 2.0}] x
+    foreach term $t_vsss {
+        set x [lindex $term 2]
+        gadsel::paint locali [expr {$x - $half}] [expr {$rail / 2.0 - $half}] [expr {$x + $half}] [lindex $term 6]
+        gadsel::mcon $x [expr {$rail / 2.0}] x
+    }
     gadsel::mcon $x_vdd [lindex $t_vdd 6] y
     gadsel::paint metal1 [expr {$x_vdd - $half - [gadsel::rule m1.mcon_encl]}] [lindex $t_vdd 6] \
         [expr {$x_vdd + $half + [gadsel::rule m1.mcon_encl]}] $top

@@ -191,24 +191,59 @@ proc gadsel::butterfly::lobes {left right} {
 # Retention bisection
 # ----------------------------------------------------------------------------
 # holds is a command prefix called with a supply in mV that returns 1 when
-# both lobes are open there. The top of the range must hold and the bottom
-# must not. Returns the lowest supply found to hold, within resolution mV
-# above the trip.
+# both lobes are open there. It raises an error with the error code
+# {GADSEL UNDECIDED} where the solver cannot tell. The top of the range must
+# hold. An undecided supply counts as one that does not hold. The bottom
+# lies below any supply that a latch can hold at, so a bottom found to hold
+# is the solver's and counts as undecided, as long as the search finds a
+# middle that does not hold or that the solver cannot decide. A search in
+# which every middle holds as well as the bottom is an error. After an undecided middle the supply
+# returned is only an upper bound of the trip. Returns the lowest supply
+# decided to hold, within resolution mV above a supply that did not hold or
+# was undecided, and leaves the undecided supplies in the list undecided.
+
+namespace eval gadsel::butterfly {
+    variable undecided {}
+}
+
+proc gadsel::butterfly::decide {holds supply} {
+    if {[catch {{*}$holds $supply} result options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] eq {GADSEL UNDECIDED}} {
+            return undecided
+        }
+        return -options $options $result
+    }
+    return [expr {$result ? "holds" : "lost"}]
+}
 
 proc gadsel::butterfly::bisect {holds bottom top resolution} {
+    variable undecided
+    set undecided {}
     if {![string is integer -strict $bottom] || ![string is integer -strict $top]
             || ![string is integer -strict $resolution] || $resolution < 1 || $bottom >= $top} {
         error "bisect: range $bottom to $top mV by $resolution mV is not a range of whole mV"
     }
-    if {![{*}$holds $top]} {
-        error "bisect: the top of the range, $top mV, does not hold"
+    switch -- [decide $holds $top] {
+        lost      { error "bisect: the top of the range, $top mV, does not hold" }
+        undecided { error "bisect: the solver cannot decide the top of the range, $top mV" }
     }
-    if {[{*}$holds $bottom]} {
-        error "bisect: the bottom of the range, $bottom mV, holds"
+    set low $bottom
+    set held 0
+    switch -- [decide $holds $bottom] {
+        holds     { set held 1; lappend undecided $bottom }
+        undecided { lappend undecided $bottom }
     }
+    set lost 0
     while {$top - $bottom > $resolution} {
         set middle [expr {($top + $bottom) / 2}]
-        if {[{*}$holds $middle]} { set top $middle } else { set bottom $middle }
+        switch -- [decide $holds $middle] {
+            holds     { set top $middle }
+            lost      { set bottom $middle; incr lost }
+            undecided { lappend undecided $middle; set bottom $middle }
+        }
+    }
+    if {$held && !$lost && [llength $undecided] == 1} {
+        error "bisect: the bottom of the range, $low mV, holds"
     }
     return $top
 }

@@ -1,20 +1,21 @@
 # ----------------------------------------------------------------------------
 # sizes.tcl  Device sizes of the drawn cells, for layout and schematic
 # ----------------------------------------------------------------------------
-# Widths and lengths in um. The leaf holds the start sizes of the cell study.
+# Widths and lengths in um, w being the width of one finger. The leaf holds
+# the sizes chosen by the cell study (doc/cell_study.rst, candidate H).
 
 namespace eval gadsel::sizes {
     variable pair {wn 0.42 wp 0.84 l 0.15 fingers 2}
     variable tap  {w 0.41}
 
     variable bit8t {
-        M1 {w 0.42 l 0.15 fingers 1}
-        M2 {w 0.42 l 0.15 fingers 1}
-        M3 {w 0.42 l 0.15 fingers 1}
+        M1 {w 0.42 l 0.3  fingers 1}
+        M2 {w 0.84 l 0.15 fingers 1}
+        M3 {w 0.84 l 0.15 fingers 1}
         M4 {w 0.42 l 0.15 fingers 1}
-        M5 {w 0.42 l 0.15 fingers 1}
-        M6 {w 0.42 l 0.15 fingers 1}
-        M7 {w 0.42 l 0.15 fingers 1}
+        M5 {w 0.84 l 0.15 fingers 1}
+        M6 {w 0.42 l 0.3  fingers 1}
+        M7 {w 0.84 l 0.15 fingers 1}
         M8 {w 0.42 l 0.15 fingers 1}
     }
 }

@@ -27,7 +27,7 @@ test hold-runs {the hold bench prints its figures, the smaller lobe as snm_mv} -
     lassign [run_bench hold.tcl $leaf] status figures
     list $status [lsort [dict keys $figures]] [dict get $figures crossings] \
         [expr {[dict get $figures snm_mv] == min([dict get $figures snm0_mv], [dict get $figures snm1_mv])}] \
-        [expr {[dict get $figures drv_mv] > 100 && [dict get $figures drv_mv] < 700}]
+        [expr {[dict get $figures drv_mv] > 25 && [dict get $figures drv_mv] < 700}]
 } -result {0 {crossings drv_mv snm0_mv snm1_mv snm_mv} 3 1 1}
 
 test hold-missing-netlist {a missing netlist fails the run} -body {
@@ -137,6 +137,38 @@ test agree-other-order {the same pair in the other order disagrees too} -body {
 test agree-length {curves of different lengths disagree} -body {
     hold::agree {{0 0.7} {0.7 0}} {{0 0.7}} test
 } -returnCodes error -match glob -result {test hold 2 and 1 points}
+
+# Lobes of two pairings, as the butterfly gives them
+proc pairing {crossings snm0 snm1} {
+    dict create crossings [lrepeat $crossings 0.3] snm0 $snm0 snm1 $snm1 snm [expr {min($snm0, $snm1)}]
+}
+
+test combine-smaller {two holding pairings give the smaller of each lobe} -body {
+    set lobes [hold::combine [list [pairing 3 0.20 0.15] [pairing 3 0.18 0.16]]]
+    list [dict get $lobes snm0] [dict get $lobes snm1] [dict get $lobes snm]
+} -result {0.18 0.15 0.15}
+
+test combine-smaller-order {the same pairings in the other order give the same lobes} -body {
+    set lobes [hold::combine [list [pairing 3 0.18 0.16] [pairing 3 0.20 0.15]]]
+    list [dict get $lobes snm0] [dict get $lobes snm1] [dict get $lobes snm]
+} -result {0.18 0.15 0.15}
+
+test combine-split {a holding and a lost pairing are undecided} -body {
+    catch {hold::combine [list [pairing 3 0.01 0.002] [pairing 1 0.0 0.0]]} message options
+    list $message [lrange [dict get $options -errorcode] 0 1]
+} -result {{the pairings of the two sweeps disagree on whether the cell holds} {GADSEL UNDECIDED}}
+
+test combine-lost {two lost pairings are decided as lost} -body {
+    hold::holding [hold::combine [list [pairing 1 0.0 0.0] [pairing 3 0.05 0.0]]]
+} -result 0
+
+test falling-flat {a curve that rises by no more than two tolerances is a transfer curve} -body {
+    hold::falling {{0 0.700} {0.1 0.70139} {0.2 0.3}} test
+} -result {}
+
+test falling-rises {a curve that rises by 1.45 mV at 0.7 V is refused} -body {
+    hold::falling {{0 0.700} {0.1 0.70145} {0.2 0.3}} test
+} -returnCodes error -match glob -result {test rises from 0.700 V to 0.70145 V*}
 
 # ----------------------------------------------------------------------------
 # Leak bench

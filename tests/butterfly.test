@@ -135,6 +135,55 @@ test bisect-neither-holds {a range whose top does not hold fails} -body {
     gadsel::butterfly::bisect {trip 701} 100 700 5
 } -returnCodes error -result {bisect: the top of the range, 700 mV, does not hold}
 
+# A solver that cannot tell below a supply, and holds above it
+proc murky {below at supply} {
+    if {$supply < $below} { error "no curve at $supply mV" {} {GADSEL UNDECIDED} }
+    expr {$supply >= $at}
+}
+
+test bisect-undecided-bottom {an undecided bottom counts as not holding and the trip is found} -body {
+    set found [gadsel::butterfly::bisect {murky 101 333.3} 100 700 5]
+    list [expr {$found >= 333.3 && $found <= 338.3}] $gadsel::butterfly::undecided
+} -result {1 100}
+
+test bisect-undecided-middle {below an undecided middle the search goes on above it, as for a loss} -body {
+    set found [gadsel::butterfly::bisect {murky 300 200} 100 700 5]
+    list [expr {$found >= 300 && $found <= 305}] [lsort -integer $gadsel::butterfly::undecided]
+} -result {1 {100 250 287 296}}
+
+test bisect-undecided-reset {the list of undecided supplies starts empty on every search} -body {
+    gadsel::butterfly::bisect {murky 300 200} 100 700 5
+    gadsel::butterfly::bisect {trip 333.3} 100 700 5
+    set gadsel::butterfly::undecided
+} -result {}
+
+# Holds at the bottom and from the trip up, as a solver gives it at -40 C
+proc false_bottom {bottom at supply} { expr {$supply == $bottom || $supply >= $at} }
+
+test bisect-false-bottom {a bottom that holds below a loss counts as undecided} -body {
+    set found [gadsel::butterfly::bisect {false_bottom 100 333.3} 100 700 5]
+    list [expr {$found >= 333.3 && $found <= 338.3}] $gadsel::butterfly::undecided
+} -result {1 100}
+
+# Undecided below 300 mV, as at -40 C, and holding at the bottom
+proc murky_bottom {supply} {
+    if {$supply == 100} { return 1 }
+    murky 300 200 $supply
+}
+
+test bisect-false-bottom-undecided {a bottom that holds below undecided middles counts as undecided} -body {
+    set found [gadsel::butterfly::bisect murky_bottom 100 700 5]
+    list [expr {$found >= 300 && $found <= 305}] [lsort -integer $gadsel::butterfly::undecided]
+} -result {1 {100 250 287 296}}
+
+test bisect-undecided-top {an undecided top fails} -body {
+    gadsel::butterfly::bisect {murky 800 200} 100 700 5
+} -returnCodes error -result {bisect: the solver cannot decide the top of the range, 700 mV}
+
+test bisect-other-error {an error without the undecided code ends the search} -body {
+    gadsel::butterfly::bisect {error broken} 100 700 5
+} -returnCodes error -result {broken}
+
 test bisect-bad-range {a range in volts is refused} -body {
     gadsel::butterfly::bisect {trip 0.3} 0.1 0.7 5
 } -returnCodes error -match glob -result {bisect: range 0.1 to 0.7 mV*}

@@ -52,16 +52,24 @@ proc leaf_case {changes} {
     list $count [sizes_of $devices]
 }
 
+# Devices at the sizes of lib/sizes.tcl with the changes, one a finger
 proc leaf_expected {changes} {
+    namespace eval :: [list source [file join $gadsel::test::root lib sizes.tcl]]
     set expected {}
     foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
-        set size [expr {[dict exists $changes $device] ? [dict get $changes $device] : {w 0.42 l 0.15}}]
-        lappend expected [list [expr {$device in {M1 M6} ? "pfet_01v8" : "nfet_01v8"}] [dict get $size w] [dict get $size l]]
+        set size [dict get $::gadsel::sizes::bit8t $device]
+        if {[dict exists $changes $device]} { set size [dict get $changes $device] }
+        for {set finger 0} {$finger < [dict get $size fingers]} {incr finger} {
+            lappend expected [list [expr {$device in {M1 M6} ? "pfet_01v8" : "nfet_01v8"}] [dict get $size w] [dict get $size l]]
+        }
     }
     list 0 [lsort $expected]
 }
 
 foreach {name changes} {
+    start-sizes  {M1 {w 0.42 l 0.15 fingers 1} M2 {w 0.42 l 0.15 fingers 1} M3 {w 0.42 l 0.15 fingers 1} M5 {w 0.42 l 0.15 fingers 1} M6 {w 0.42 l 0.15 fingers 1} M7 {w 0.42 l 0.15 fingers 1}}
+    m7-two       {M7 {w 0.42 l 0.15 fingers 2}}
+    m7-three     {M7 {w 0.55 l 0.15 fingers 3} M2 {w 0.63 l 0.15 fingers 1}}
     stack-wide   {M2 {w 0.84 l 0.15 fingers 1} M3 {w 0.84 l 0.15 fingers 1} M5 {w 0.84 l 0.15 fingers 1} M7 {w 0.63 l 0.15 fingers 1}}
     long-gates   {M1 {w 0.55 l 0.2 fingers 1} M2 {w 0.42 l 0.2 fingers 1} M6 {w 0.42 l 0.25 fingers 1} M7 {w 0.5 l 0.25 fingers 1}}
     access-wide  {M4 {w 0.6 l 0.3 fingers 1} M8 {w 0.5 l 0.15 fingers 1} M1 {w 0.84 l 0.15 fingers 1}}
@@ -70,6 +78,25 @@ foreach {name changes} {
         leaf_case $changes
     } -result [leaf_expected $changes]
 }
+
+# The fingers of M7 share their gate and their two diffusion nets, one of
+# them VSS and the other the gate of the other pfet, as one device of three
+# times the width would
+test leaf-m7-fingers-parallel {three M7 fingers lie in parallel between QB and VSS with the M6 gate} -body {
+    set out [gadsel::test::scratch]
+    set sizes [gadsel::test::leaf {M7 {w 0.55 l 0.15 fingers 3}}]
+    gadsel::test::build gadsel_bit8t $sizes $out
+    set devices [gadsel::extract::devices [gadsel::test::extract $out gadsel_bit8t]]
+    set fingers [lsearch -all -inline -index 6 $devices 0.55]
+    set shapes [lsort -unique [lmap device $fingers {
+        lassign $device name model d g s b
+        list $g [lsort [list $d $s]] $b
+    }]]
+    set m6_gates [lsort -unique [lmap device [lsearch -all -inline -index 1 $devices pfet_01v8] { lindex $device 3 }]]
+    set qb [lsearch -inline -not -exact [lindex $shapes 0 1] VSS]
+    list [llength $fingers] [llength $shapes] [expr {"VSS" in [lindex $shapes 0 1]}] [lindex $shapes 0 2] \
+        [expr {[lindex $shapes 0 0] in $m6_gates && $qb in $m6_gates && $qb ne [lindex $shapes 0 0]}]
+} -result {3 1 1 VNB 1}
 
 test leaf-drc-missing {a rule check on a row whose leaf was never built fails} -body {
     gadsel::test::drc [gadsel::test::scratch] {gadsel_tap gadsel_bit8t gadsel_tap}

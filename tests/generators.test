@@ -98,8 +98,26 @@ test leaf-missing-size {a device without its width is refused} -body {
 } -result $refused
 
 test leaf-least {every device at 0.42/0.15 and one finger is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf [dict create {*}[concat {*}[lmap device {M1 M2 M3 M4 M5 M6 M7 M8} {
+        list $device {w 0.42 l 0.15 fingers 1}
+    }]]]]
+} -result $accepted
+
+test leaf-sizes {the leaf at the sizes of lib/sizes.tcl is drawn} -body {
     accepted gadsel_bit8t [gadsel::test::leaf {}]
 } -result $accepted
+
+test leaf-fingers-m7-two {M7 with two fingers is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {M7 {w 0.42 l 0.15 fingers 2}}]
+} -result $accepted
+
+test leaf-fingers-m7-three {M7 with three fingers is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {M7 {w 0.42 l 0.15 fingers 3}}]
+} -result $accepted
+
+test leaf-fingers-m4 {M4 with two fingers is refused, naming M4} -body {
+    refused gadsel_bit8t [gadsel::test::leaf {M4 {w 0.42 l 0.15 fingers 2}}] {M4 {argument fingers 2} {only M7}}
+} -result $refused
 
 test leaf-fingers-two {M2 with two fingers is drawn} -body {
     accepted gadsel_bit8t [gadsel::test::leaf {M2 {w 0.42 l 0.15 fingers 2}}]

@@ -73,7 +73,7 @@ vqb QB x0.qb 0
 .control
 let millivolts = floor(CACE\{vdd\} * 1000 + 0.5)
 let steps = 0
-while millivolts > 99.5
+while millivolts > 24.5
   let supply = millivolts / 1000
   alter vvdd dc = $&supply
   alter vwl dc = $&supply

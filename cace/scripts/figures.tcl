@@ -13,7 +13,7 @@ namespace eval figures {
     variable ports {WL WWL RWL WBL RBL VDD VSS VPB VNB}
 
     # Steps of the control block of gadsel_drv_tb.sch
-    variable bottom_mv 100
+    variable bottom_mv 25
     variable step_mv   5
 }
 

@@ -1,0 +1,448 @@
+.. ----------------------------------------------------------------------------
+.. cell_study.rst  Sizing of the 8T leaf
+.. ----------------------------------------------------------------------------
+
+=======================
+GADSEL leaf cell study
+=======================
+
+1. Design
+=========
+
+gadsel_bit8t is drawn at the sizes below (``lib/sizes.tcl``, candidate H
+of Section 3). The invL stack (M3, M2, M5) and the invR pull-down M7 are
+twice the minimum width, and both pull-ups have a gate twice the minimum
+length. Every device is one finger. The leaf measures 3.08 um by 3.755 um,
+11.565 um2, against the budget of 12 um2 and the limit of 14 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - W/L (um)
+     - Start W/L (um)
+   * - M1
+     - invL pull-up
+     - 0.42/0.30
+     - 0.42/0.15
+   * - M3, M2, M5
+     - invL stack (loop switch, pull-down, loop switch)
+     - 0.84/0.15
+     - 0.42/0.15
+   * - M4
+     - write access
+     - 0.42/0.15
+     - 0.42/0.15
+   * - M6
+     - invR pull-up
+     - 0.42/0.30
+     - 0.42/0.15
+   * - M7
+     - invR pull-down
+     - 0.84/0.15
+     - 0.42/0.15
+   * - M8
+     - read access
+     - 0.42/0.15
+     - 0.42/0.15
+
+The start leaf lost its stored 0 at fs, 85 C below 552 mV, because the
+three-device stack of invL could not pull Q down against M1 with the nfet
+slow and the pfet fast (review finding R2). Two ways out were open: a wider
+stack, or a weaker pull-up. Widening the stack alone (candidate A, the
+sizes of the pre-study) reached 435 mV at fs over mismatch but made the leaf
+14.34 um2 tall, over the limit. A pull-up of twice the length with the start
+stack (candidate F) balanced fs against sf but left 472 mV at fs over
+mismatch. Doubling the stack and M7 together with the long pull-ups
+(candidate H) keeps both skewed corners under 380 mV over mismatch, lifts
+the hold SNM everywhere above 176 mV, and cuts the hold leakage by a factor
+of 54, because M1 and M6 are the devices that leak in hold.
+
+The price is the write of 0 at 0.7 V. QB must rise through M6 before WWL
+falls, and the long M6 is slow at -40 C: the schematic needs 5 us at sf and
+2 us at ss (Section 4), against 0.5 us for the start leaf. A longer pull-up
+than 0.30 um, or a shorter one than 0.15 um, was not tried: at W = 0.42 um
+the kit's pfet models warn at L = 0.18 um (Nfactor and Eta0 negative at ss)
+and at 0.20 um and 0.25 um (Pscbe2 not positive at ss), and the hold bench
+refuses model warnings, so 0.30 um is the shortest clean length above the
+minimum.
+
+Fingers are drawn for M7, which is the only device that the leaf generator
+draws in more than one finger (``layout/bit8t.tcl``). The fingers alternate
+QB and VSS contacts, an even count ends on VSS and starts M8 on a strip of
+its own, and the finger gates are joined by a poly bar level with the WL
+bar. A finger of 0.42 um adds about 0.43 um to the strip, so at the chosen
+widths one finger of 0.84 um is the smaller leaf: candidate H8 (M7 as two
+fingers of 0.84 um) measured 14.87 um2. The stack cannot be drawn in
+fingers, because its inner nodes n1 and n2 carry no contact or strap
+(listed miss leaf-fingers-two, signoff/pending
+plan:cell:gadsel_bit8t_fingers).
+
+2. Method
+=========
+
+Each candidate is a copy of ``lib/sizes.tcl`` with other sizes, kept in
+``benches/candidates``. The study
+was run on extracted layouts only, because the schematic netlist carries no
+diffusion areas and its retention voltage at -40 C differs from the
+extracted one: at sf the start leaf reads 263 mV on the schematic and
+127 mV extracted, and 263 mV again with the extracted diffusion areas taken
+out (junction leakage, not the solver, since both figures stay put with
+abstol and gmin a hundred times tighter).
+
+``benches/cell_study.sh NAME SIZES layout 4`` builds the leaf, tap and pair
+of one candidate into build/study/NAME, runs ``signoff run --only drc,lvs``
+on them, then the hold rows of ``signoff/gadsel.toml`` through ``signoff
+sim`` with 40 samples at each corner (211 runs with the 0.5 V stretch row)
+and the leak row at tt, and finally ``benches/wl_low.sh`` at fs, 85 C and
+0.7 V. ``benches/study_summary.tcl`` prints the worst figure of each row.
+``signoff/gadsel.toml`` points its views at ``$views``, so that ``-D
+views=build/study/NAME`` judges the candidate with the project's own benches
+and solver settings (abstol 1e-15 A, gmin 1e-16 S).
+
+``benches/study_access.sh NAME`` runs ``benches/access_check.sh`` on the
+candidate's schematic at each corner and supply. That check starts each
+write from the opposite bit, set by .ic, runs WL fall, WWL pulse to VDDH,
+WWL fall and WL rise, and judges Q and QB 20 ns after WL rose (longer after
+long pulses), on the written side of VDD/2 by a tenth of the supply. The
+figure is the shortest pulse of the list 0.5 ns, 1 ns, 2 ns, 5 ns, 10 ns,
+20 ns, 50 ns, 100 ns, 200 ns, 500 ns, 1 us, 2 us and 5 us above which every
+pulse writes. The read runs sixteen leaves on one RBL, precharged to VDD by
+.ic, and takes the drop of RBL 10 ns after RWL rises, less the drop with
+every bit inverted. With no RBL wiring and no diffusion capacitance in the
+schematic the 1.8 V read discharges RBL fully, so that figure only shows
+that the leaf reads. The write and read benches come later on the extracted
+leaf.
+
+3. Candidates
+=============
+
+The table below gives the worst corner or sample of each row for every
+candidate, from the run ``benches/cell_study.sh NAME benches/candidates/NAME.tcl
+layout 4`` (sizes as listed, lengths 0.15 um where not given). A row marked
+"not measured" had a run that ended with an error of the hold bench, named
+in Section 6. F and H3 ran before the last two rules of the search (a false
+holding bottom counted as undecided, and a repeat within one sweep step),
+which those errors led to, and were not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 12 10 12 10 8 8
+
+   * - Name
+     - Sizes (W/L in um)
+     - hold_snm (mV)
+     - hold_snm_mc (mV)
+     - drv (mV)
+     - drv_mc (mV)
+     - hold_na (nA)
+     - WL-low (us)
+     - Area (um2)
+   * - start
+     - all 0.42/0.15
+     - 112.5 fs
+     - 37.68 fs 4
+     - 552 fs
+     - 662 fs 15
+     - 0.004302
+     - 0.453
+     - 9.872
+   * - A
+     - stack 1.68, M7 1.26
+     - 195.4 fs
+     - 154.4 fs 15
+     - 398 fs
+     - 435 fs 15
+     - 0.004478
+     - 0.915
+     - 14.336
+   * - F
+     - M1, M6 0.42/0.30
+     - 209.4 sf
+     - 126.8 sf 39
+     - 340 fs
+     - 472 fs 5
+     - 0.00004
+     - 79.3
+     - 10.138
+   * - H
+     - stack 0.84, M7 0.84, M1, M6 0.42/0.30
+     - 205.5 sf
+     - 176.8 sf 28
+     - 277 sf
+     - 372 sf 2
+     - 0.0000792
+     - 113.5
+     - 11.565
+   * - H3
+     - as H, M7 0.63
+     - 206.5 sf
+     - not measured
+     - 277 sf
+     - not measured
+     - 0.0000792
+     - 108.4
+     - 11.716
+   * - H4
+     - as H, M1, M6 0.50/0.30
+     - 204.2 sf
+     - 175.9 sf 28
+     - 277 sf
+     - 372 sf 2
+     - 0.0000788
+     - 150.2
+     - 11.812
+   * - H5
+     - as H, M6 0.42/0.15
+     - 170.0 fs
+     - 137.8 fs 18
+     - 414 fs
+     - 464 fs 18
+     - 0.004342
+     - 107.9
+     - 11.565
+
+Every candidate was clean in DRC and LVS. The WL-low column is the time
+from the WL fall until a stored 0 crosses half the supply at fs, 85 C and
+0.7 V (review case C1). H is chosen: it is the only candidate that meets
+every hold row with margin inside the area budget. H4 gives about the same
+figures for 0.25 um2 more, and H5 (a short M6) misses drv_mc at fs.
+
+The chosen leaf gives the per-corner figures below in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_snm (mV)
+     - hold_snm_mc, 40 samples (mV)
+     - drv (mV)
+     - drv_mc, 40 samples (mV)
+     - hold_snm at 0.5 V (mV)
+   * - tt, 27 C
+     - 292.3
+     - 272.7 to 300.8
+     - 77
+     - 64 to 140
+     - 203.1
+   * - ss, -40 C
+     - 295.2
+     - 273.1 to 307.9
+     - 198 (bound)
+     - 135 to 367 (bounds)
+     - 201.0
+   * - ff, 85 C
+     - 282.4
+     - 264.1 to 287.8
+     - 98
+     - 77 to 156
+     - 194.4
+   * - sf, -40 C
+     - 205.5
+     - 176.8 to 221.5
+     - 277
+     - 240 to 372
+     - 112.3
+   * - fs, 85 C
+     - 261.4
+     - 228.5 to 277.8
+     - 245
+     - 182 to 303
+     - 151.4
+
+At ss, -40 C the solver cannot decide every step of the retention search
+near the trip (GADSEL hold and leakage benches, Section 3), so those figures
+are the lowest supply decided to hold, an upper bound of the retention
+voltage. They lie far below the 450 mV limit.
+
+4. Write and read on the schematic
+==================================
+
+``benches/study_access.sh H`` gave the table below on the schematic of the
+chosen leaf, VDDH at the corner's level (1.62 V at ss and sf, 1.98 V at ff
+and fs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Write 0 pulse
+     - Write 1 pulse
+     - Read swing (mV)
+     - QB peak in read (mV)
+   * - tt, 27 C
+     - 0.7 V
+     - 50 ns
+     - 1 ns
+     - 725.0
+     - 44.3
+   * - ss, -40 C
+     - 0.7 V
+     - 2 us
+     - 5 ns
+     - 55.8
+     - 28.5
+   * - ff, 85 C
+     - 0.7 V
+     - 1 ns
+     - 0.5 ns
+     - 729.0
+     - 48.5
+   * - sf, -40 C
+     - 0.7 V
+     - 5 us
+     - 0.5 ns
+     - 729.5
+     - 76.0
+   * - fs, 85 C
+     - 0.7 V
+     - 0.5 ns
+     - 2 ns
+     - 442.0
+     - 36.3
+   * - tt, 27 C
+     - 1.8 V
+     - 0.5 ns
+     - 0.5 ns
+     - 1879.8
+     - 149.5
+   * - ss, -40 C
+     - 1.8 V
+     - 0.5 ns
+     - 5 ns
+     - 1875.6
+     - 122.4
+   * - ff, 85 C
+     - 1.8 V
+     - 0.5 ns
+     - 0.5 ns
+     - 1883.8
+     - 172.9
+   * - sf, -40 C
+     - 1.8 V
+     - 0.5 ns
+     - 0.5 ns
+     - 1885.5
+     - 146.2
+   * - fs, 85 C
+     - 1.8 V
+     - 0.5 ns
+     - 0.5 ns
+     - 1875.1
+     - 146.7
+
+At the worst corner a write at 0.7 V needs 5 us (write of 0 at sf, -40 C)
+and a write at 1.8 V needs 5 ns (write of 1 at ss, -40 C, VDDH at 1.62 V,
+review finding R4). The 0.7 V figure is at the end of the list, so the
+write bench must search longer pulses over mismatch before the datasheet
+pulse is set (signoff/pending plan:case:write_pulse_0v7). Every read left
+the read cell holding its bit, and the read swing at 1.8 V is well above
+the 150 mV of read_swing. The other candidates gave, at their worst
+corners (``benches/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
+the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Write 0, ss 0.7 V
+     - Write 1, ss 0.7 V
+     - Write 0, sf 0.7 V
+     - Write 1, ss 1.8 V
+     - Read swing, ss 1.8 V (mV)
+   * - start
+     - 50 ns
+     - 20 ns
+     - 500 ns
+     - 10 ns
+     - 1875.6
+   * - A
+     - 500 ns
+     - 5 ns
+     - 1 us
+     - 5 ns
+     - 1875.6
+   * - F
+     - 1 us
+     - 50 ns
+     - 5 us
+     - 5 ns
+     - 1875.6
+   * - H3
+     - 2 us
+     - 10 ns
+     - 5 us
+     - 5 ns
+     - 1875.6
+
+The checks of H4 and H5 were stopped before they ended, to free the cores
+for the sign-off run, so they have no figures here.
+
+The write-0 figure was compared once with a second simulation of the same
+schematic: with a 20 us pulse QB crossed half the supply 4.96 us after WWL
+rose at sf, 1.46 us at ss and 35.9 ns at tt, each between the pulse of the
+list below the figure and the figure itself (2 us to 5 us, 1 us to 2 us,
+20 ns to 50 ns), which the list's steps of 2 to 2.5 allow.
+
+5. Crossings and solver settings
+================================
+
+``benches/crossings.sh`` ran the hold bench once, without mismatch, on the
+extracted chosen leaf at the corner and temperature pairs that the corner
+table leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_snm (mV)
+     - drv (mV)
+   * - fs, -40 C
+     - 296.5
+     - 119 (bound, undecided at 114)
+   * - ff, -40 C
+     - 266.0
+     - 130
+   * - sf, 85 C
+     - 237.6
+     - 182
+   * - ss, 85 C
+     - 297.0
+     - 109
+
+Every case meets the hold rows, so no case was added to the rows. The leak
+bench gave 0.01574 nA at fs, 85 C and 0.0218 nA at sf, 85 C at 0.7 V, both
+far below 0.5 nA although the row is stated at tt only.
+
+``benches/solver_check.sh`` ran both benches on the chosen leaf at every
+corner without mismatch, and again with abstol and gmin ten times tighter.
+Every figure stayed put except two: drv at ss, -40 C read 198 mV (upper
+bound, undecided at 193 mV) and 250 mV (upper bound, undecided at 245 mV),
+and hold_na at tt read 7.924e-05 nA and 7.889e-05 nA (0.4%). The ss figure
+stays listed as plan:solver:drv_ss.
+
+``benches/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
+0 after 113.5 us at fs, 85 C and 0.7 V, against 0.453 us on the start leaf,
+because the long M1 leaks less into Q. Case C1 stays open until the read
+bench states the maximum WL-low time over corners and mismatch.
+
+6. Weaknesses
+=============
+
+* At -40 C and supplies below about 150 mV ngspice can give sweeps that are
+  no transfer curves. On candidates H3 (ss sample 26) and H8 (ss sample 7)
+  such sweeps at the 25 mV bottom of the search crossed three times with
+  lobes of a few millivolts, and the hold bench stopped because the bottom
+  held. On F and H3 the butterfly at 500 mV, ss, moved by 0.4 mV to 0.8 mV
+  between the first step and its repeat, more than twice the solver
+  tolerance, and the run stopped. Neither happened on the chosen leaf with
+  the fixed seeds of signoff.
+* The ss retention figures are upper bounds (Section 3).
+* The write and read checks ran on the schematic without mismatch, and the
+  read without a precharge device or RBL wiring.
+* The leak bench, run at 1.8 V with mismatch (not a row), lost the set bit
+  in 23 of 40 samples on candidate A, because its release of Q inside one
+  DC sweep can land on the other state at that supply. The row runs at
+  0.7 V only.
