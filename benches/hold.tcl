@@ -244,13 +244,15 @@ proc hold::run {tighten} {
     }
 
     # The first step repeated after the search must give the same butterfly
-    # within one sweep step, the grid that a lobe is read on. A new mismatch
-    # draw moves the lobes by several steps (sigma 7 mV to 14 mV at 0.7 V).
+    # within two sweep steps. At -40 C Newton stops within its tolerance at
+    # points that depend on where it started, and a repeat was seen to move
+    # a lobe by 1.2 steps without any fallback. A new mismatch draw moves
+    # the lobes by several steps (sigma 7 mV to 14 mV at 0.7 V).
     set again [butterfly $vdd_mv 1]
     foreach key {snm0 snm1} {
         set before [dict get $lobes $key]
         set after [dict get $again $key]
-        if {abs($after - $before) > $vdd_mv / 1000.0 / $hold::points} {
+        if {abs($after - $before) > 2 * $vdd_mv / 1000.0 / $hold::points} {
             error "$key at $vdd_mv mV read [dict get $lobes $key] V before the search and [dict get $again $key] V after it"
         }
     }

@@ -124,12 +124,20 @@ nets x1.x0.q and x1.x0.qb.
 cace/scripts/figures.py is the CACE hook. It calls tclsh on
 cace/scripts/figures.tcl, which sources benches/hold.tcl and benches/leak.tcl
 and through them lib/butterfly.tcl and lib/bench.tcl. The lobes come from
-gadsel::butterfly::lobes, the up and down sweeps of each curve must agree
-within hold::agree, and the leakage is leak::delivered of the six sources,
-the larger bit by leak::larger. A supply step holds when it has at least
-three crossings and both lobes open. drv_mv is the lowest step from which
-every higher step holds, and the run fails when the top step does not hold
-or the 25 mV step does, the bottom of the hold bench's search.
+gadsel::butterfly::lobes. Up and down sweeps that agree within hold::agree
+give one curve, and sweeps that do not are both judged through
+hold::combine, as in the hold bench. The leakage is leak::delivered of the
+six sources, the larger bit by leak::larger. A supply step holds when it
+has at least three crossings and both lobes open, and an undecided step
+counts as one that does not. drv_mv is the lowest step from which every
+higher step holds, and the run fails when the top step does not hold, or
+when the 25 mV step, the bottom of the hold bench's search, holds with no
+step above it failing or undecided.
+
+tests/cace.test runs the retention figure on written curves from 700 mV to
+25 mV: a trip at 300 mV gives 300 mV, an undecided step at 320 mV gives
+325 mV with its note, one at 250 mV leaves 300 mV, steps that all hold and
+a top that does not fail, and so does a missing curve file.
 
 Before any figure, the evaluation checks that the deck carries the options
 line of lib/bench.tcl, that the leaf it includes has the ports WL WWL RWL
@@ -155,12 +163,17 @@ and leaves the port closed. The tt parameters run by the same command under
 4. Figures
 ==========
 
-The figures of the table below were printed by ``taskset -c 0,1 make
-cace`` (its recipe as in Section 2). The signoff column comes from ``signoff
-sim signoff/gadsel.toml hold leak --corner C --samples 0 --at vdd=0.7 -j 1``
-on the extracted leaf. The two snm figures agree to the last digit at every
-corner. drv_mv of CACE lies on the 5 mV grid, while signoff bisects to within
-5 mV above the trip, so the two differ by up to 5 mV.
+The figures of the table below were printed by ``taskset -c 2-7 make
+cace`` (its recipe as in Section 2) on the chosen leaf of the cell study
+(GADSEL leaf cell study, Section 1). The signoff column comes from the run
+of ``make`` in ``.ci/run`` on the extracted leaf. The snm figures agree
+within 0.1 mV at every corner. drv_mv of CACE lies on the 5 mV grid of the
+schematic leaf, while signoff bisects to within 5 mV above the trip of the
+extracted leaf, so the two differ by up to 8 mV (ff). At ss, -40 C both
+routes give an upper bound, because ngspice cannot decide every step there
+(GADSEL hold and leakage benches, Section 1); CACE's evaluation
+(``cace/scripts/figures.tcl``) judges both sweeps of a step as the hold
+bench does and counts an undecided step as one that does not hold.
 
 .. list-table::
    :header-rows: 1
@@ -174,47 +187,44 @@ corner. drv_mv of CACE lies on the 5 mV grid, while signoff bisects to within
      - hold_na CACE
      - hold_na signoff
    * - tt 27 C
-     - 252.7
-     - 252.7
-     - 275
-     - 277
-     - 0.004304
-     - 0.004302
+     - 292.3
+     - 292.3
+     - 75
+     - 77
+     - 8.166e-05
+     - 7.924e-05
    * - ss -40 C
-     - 261.0
-     - 261.0
-     - 230
-     - 231
+     - 295.2
+     - 295.2
+     - 225 (bound)
+     - 198 (bound)
      -
      -
    * - ff 85 C
-     - 235.4
-     - 235.4
-     - 335
-     - 334
+     - 282.4
+     - 282.4
+     - 90
+     - 98
      -
      -
    * - sf -40 C
-     - 259.8
-     - 259.8
-     - 130
-     - 127
+     - 205.5
+     - 205.5
+     - 280
+     - 277
      -
      -
    * - fs 85 C
-     - 112.5
-     - 112.5
-     - 550
-     - 550
+     - 261.5
+     - 261.4
+     - 245
+     - 245
      -
      -
 
-drv_fs misses its limit (550 mV against 450 mV) in both routes, so ``make
-cace`` ends with status 2. ``make cace-tt`` passes. The hold_na difference
-of 0.002 pA comes from the leaf netlist. With the extracted leaf of signoff
-(build/signoff/gadsel/netlists/gadsel_bit8t.spice) placed by hand as CACE's
-layout netlist, ``-s layout -p '*_tt'`` gave hold_na = 0.004302,
-hold0_na = 0.004284 and snm_mv = 252.7, the signoff figures.
+Every parameter passes, so ``make cace`` ends with status 0. The hold_na
+difference of 3% comes from the leaf netlist: CACE's schematic carries the
+kit's diffusion-area expressions, the extracted leaf its drawn areas.
 
 5. Routes that failed
 =====================

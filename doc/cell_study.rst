@@ -50,9 +50,9 @@ length. Every device is one finger. The leaf measures 3.08 um by 3.755 um,
 The start leaf lost its stored 0 at fs, 85 C below 552 mV, because the
 three-device stack of invL could not pull Q down against M1 with the nfet
 slow and the pfet fast (review finding R2). Two ways out were open: a wider
-stack, or a weaker pull-up. Widening the stack alone (candidate A, the
-sizes of the pre-study) reached 435 mV at fs over mismatch but made the leaf
-14.34 um2 tall, over the limit. A pull-up of twice the length with the start
+stack, or a weaker pull-up. Widening the stack to 1.68 um and M7 to 1.26 um
+(candidate A, the sizes of the pre-study) reached 435 mV at fs over mismatch
+but made the leaf 14.34 um2, over the limit. A pull-up of twice the length with the start
 stack (candidate F) balanced fs against sf but left 472 mV at fs over
 mismatch. Doubling the stack and M7 together with the long pull-ups
 (candidate H) keeps both skewed corners under 380 mV over mismatch, lifts
@@ -61,20 +61,21 @@ of 54, because M1 and M6 are the devices that leak in hold.
 
 The price is the write of 0 at 0.7 V. QB must rise through M6 before WWL
 falls, and the long M6 is slow at -40 C: the schematic needs 5 us at sf and
-2 us at ss (Section 4), against 0.5 us for the start leaf. A longer pull-up
-than 0.30 um, or a shorter one than 0.15 um, was not tried: at W = 0.42 um
-the kit's pfet models warn at L = 0.18 um (Nfactor and Eta0 negative at ss)
-and at 0.20 um and 0.25 um (Pscbe2 not positive at ss), and the hold bench
-refuses model warnings, so 0.30 um is the shortest clean length above the
-minimum.
+2 us at ss (Section 4), against 500 ns and 50 ns for the start leaf. No
+pull-up length between 0.15 um and 0.30 um is usable: at W = 0.42 um the
+kit's pfet models warn at L = 0.18 um (Nfactor and Eta0 negative at ss) and
+at 0.20 um and 0.25 um (Pscbe2 not positive at ss), and the hold bench
+refuses model warnings. Longer pull-ups move the failure to sf, -40 C,
+where the pfet is slow: both at 0.50 um read 484 mV there in a first sweep
+on the schematic (scratch runs, not committed).
 
 Fingers are drawn for M7, which is the only device that the leaf generator
 draws in more than one finger (``layout/bit8t.tcl``). The fingers alternate
 QB and VSS contacts, an even count ends on VSS and starts M8 on a strip of
 its own, and the finger gates are joined by a poly bar level with the WL
 bar. A finger of 0.42 um adds about 0.43 um to the strip, so at the chosen
-widths one finger of 0.84 um is the smaller leaf: candidate H8 (M7 as two
-fingers of 0.84 um) measured 14.87 um2. The stack cannot be drawn in
+widths one finger of 0.84 um is the smaller leaf: candidate H8 (H5 with M7
+as two fingers of 0.84 um) measured 14.87 um2. The stack cannot be drawn in
 fingers, because its inner nodes n1 and n2 carry no contact or strap
 (listed miss leaf-fingers-two, signoff/pending
 plan:cell:gadsel_bit8t_fingers).
@@ -83,13 +84,13 @@ plan:cell:gadsel_bit8t_fingers).
 =========
 
 Each candidate is a copy of ``lib/sizes.tcl`` with other sizes, kept in
-``benches/candidates``. The study
-was run on extracted layouts only, because the schematic netlist carries no
-diffusion areas and its retention voltage at -40 C differs from the
-extracted one: at sf the start leaf reads 263 mV on the schematic and
+``benches/candidates``. Every figure of the study comes from extracted
+layouts, because the schematic netlist carries no diffusion areas and its
+retention voltage at -40 C differs from the extracted one. In scratch runs
+(not committed) the start leaf read 263 mV at sf on the schematic and
 127 mV extracted, and 263 mV again with the extracted diffusion areas taken
-out (junction leakage, not the solver, since both figures stay put with
-abstol and gmin a hundred times tighter).
+out. That is the junctions and not the solver, since both figures stayed put
+with abstol and gmin a hundred times tighter.
 
 ``benches/cell_study.sh NAME SIZES layout 4`` builds the leaf, tap and pair
 of one candidate into build/study/NAME, runs ``signoff run --only drc,lvs``
@@ -120,11 +121,12 @@ leaf.
 
 The table below gives the worst corner or sample of each row for every
 candidate, from the run ``benches/cell_study.sh NAME benches/candidates/NAME.tcl
-layout 4`` (sizes as listed, lengths 0.15 um where not given). A row marked
-"not measured" had a run that ended with an error of the hold bench, named
-in Section 6. F and H3 ran before the last two rules of the search (a false
-holding bottom counted as undecided, and a repeat within one sweep step),
-which those errors led to, and were not run again.
+layout 4`` (sizes as listed, lengths 0.15 um where not given). Every run
+gave figures. start, A, H and H5 ran before the last two rules of the hold
+bench's search (a false holding bottom counted as undecided, and a repeat
+within two sweep steps), which came from errors of F, H3 and H4 (Section
+6). Neither rule changes a run that ends with figures, and every run of
+those four did.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +165,7 @@ which those errors led to, and were not run again.
      - 126.8 sf 39
      - 340 fs
      - 472 fs 5
-     - 0.00004
+     - 0.0000400
      - 79.3
      - 10.138
    * - H
@@ -178,9 +180,9 @@ which those errors led to, and were not run again.
    * - H3
      - as H, M7 0.63
      - 206.5 sf
-     - not measured
+     - 166.2 sf 13
      - 277 sf
-     - not measured
+     - 398 sf 16
      - 0.0000792
      - 108.4
      - 11.716
@@ -205,9 +207,10 @@ which those errors led to, and were not run again.
 
 Every candidate was clean in DRC and LVS. The WL-low column is the time
 from the WL fall until a stored 0 crosses half the supply at fs, 85 C and
-0.7 V (review case C1). H is chosen: it is the only candidate that meets
-every hold row with margin inside the area budget. H4 gives about the same
-figures for 0.25 um2 more, and H5 (a short M6) misses drv_mc at fs.
+0.7 V (review case C1). H is chosen: it meets every hold row with the most
+margin inside the area budget. H3 (a narrower M7) loses 26 mV of drv_mc margin for
+0.15 um2 more, H4 (wider pull-ups) gives the same figures for 0.25 um2
+more, and H5 (a short M6) misses drv_mc at fs.
 
 The chosen leaf gives the per-corner figures below in the same run.
 
@@ -230,7 +233,7 @@ The chosen leaf gives the per-corner figures below in the same run.
      - 295.2
      - 273.1 to 307.9
      - 198 (bound)
-     - 135 to 367 (bounds)
+     - 135 to 367 (39 of 40 bounds)
      - 201.0
    * - ff, 85 C
      - 282.4
@@ -337,10 +340,11 @@ At the worst corner a write at 0.7 V needs 5 us (write of 0 at sf, -40 C)
 and a write at 1.8 V needs 5 ns (write of 1 at ss, -40 C, VDDH at 1.62 V,
 review finding R4). The 0.7 V figure is at the end of the list, so the
 write bench must search longer pulses over mismatch before the datasheet
-pulse is set (signoff/pending plan:case:write_pulse_0v7). Every read left
-the read cell holding its bit, and the read swing at 1.8 V is well above
-the 150 mV of read_swing. The other candidates gave, at their worst
-corners (``benches/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
+pulse is set (signoff/pending plan:case:write_pulse_0v7). Every read of a
+stored 1 left the read cell holding it (Q after the read within 2 mV of
+VDD); the stored 0 of the other case was not checked after its read. The
+read swing at 1.8 V is well above the 150 mV of read_swing. The other
+candidates gave, at their worst corners (``benches/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
 the schematic:
 
 .. list-table::
@@ -376,15 +380,34 @@ the schematic:
      - 5 us
      - 5 ns
      - 1875.6
-
-The checks of H4 and H5 were stopped before they ended, to free the cores
-for the sign-off run, so they have no figures here.
+   * - H4
+     - 2 us
+     - 5 ns
+     - 5 us
+     - 5 ns
+     - 1875.6
+   * - H5
+     - 200 ns
+     - 10 ns
+     - 500 ns
+     - 5 ns
+     - 1875.6
 
 The write-0 figure was compared once with a second simulation of the same
 schematic: with a 20 us pulse QB crossed half the supply 4.96 us after WWL
 rose at sf, 1.46 us at ss and 35.9 ns at tt, each between the pulse of the
 list below the figure and the figure itself (2 us to 5 us, 1 us to 2 us,
 20 ns to 50 ns), which the list's steps of 2 to 2.5 allow.
+
+The read swing at ss, -40 C and 0.7 V (55.8 mV) was compared once with a
+hand calculation from scratch decks on the same schematic (not committed).
+An AC run at 100 MHz gave 2.78 fF on RBL with its sixteen leaves. In the
+read transient Q of the read cell sat at 0.638 V, pulled down from 0.7 V by
+the WL fall through M3, and an operating point with Q held there gave
+13.3 nA into RBL, so the discharge over 10 ns is 47.8 mV. The rise of RWL
+lifts RBL by 25.9 mV first, and the case with every bit inverted rises by
+25.2 mV, so the hand swing is 47.8 - 25.9 + 25.2 = 47.1 mV, 0.84 of the
+figure. At 1.8 V every read discharges RBL fully in the schematic.
 
 5. Crossings and solver settings
 ================================
@@ -424,25 +447,31 @@ and hold_na at tt read 7.924e-05 nA and 7.889e-05 nA (0.4%). The ss figure
 stays listed as plan:solver:drv_ss.
 
 ``benches/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
-0 after 113.5 us at fs, 85 C and 0.7 V, against 0.453 us on the start leaf,
-because the long M1 leaks less into Q. Case C1 stays open until the read
+0 after 113.5 us at fs, 85 C and 0.7 V and after 152.4 us at 1.8 V, against
+0.453 us and 0.521 us on the start leaf, because the long M1 leaks less
+into Q. Case C1 stays open until the read
 bench states the maximum WL-low time over corners and mismatch.
 
 6. Weaknesses
 =============
 
-* At -40 C and supplies below about 150 mV ngspice can give sweeps that are
-  no transfer curves. On candidates H3 (ss sample 26) and H8 (ss sample 7)
-  such sweeps at the 25 mV bottom of the search crossed three times with
-  lobes of a few millivolts, and the hold bench stopped because the bottom
-  held. On F and H3 the butterfly at 500 mV, ss, moved by 0.4 mV to 0.8 mV
-  between the first step and its repeat, more than twice the solver
-  tolerance, and the run stopped. Neither happened on the chosen leaf with
-  the fixed seeds of signoff.
+* At -40 C and supplies below about 200 mV ngspice can give sweeps that are
+  no transfer curves. On H3 (ss sample 26), H4 (ss sample 7) and H8 (ss
+  sample 7) such sweeps at the 25 mV bottom of the search crossed three
+  times with lobes of a few millivolts, and the hold bench stopped because
+  the bottom held. On F, H3 and H4 the butterfly at 500 mV, ss, moved by
+  0.4 mV to 1.5 mV between the first step and its repeat, with no fallback,
+  and the run stopped. The search now counts such a bottom as undecided and
+  allows two sweep steps on the repeat, and F, H3 and H4 were run again
+  with figures from every run. The rules that judge a sweep at -40 C are
+  still heuristics. A sweep that needed no fallback is not checked, and two
+  fallback sweeps that agree, or that both fall and give one verdict, are
+  taken as decided, so a wrong curve of that kind would pass. No such case
+  was seen, and none was tested on simulated curves.
 * The ss retention figures are upper bounds (Section 3).
 * The write and read checks ran on the schematic without mismatch, and the
   read without a precharge device or RBL wiring.
 * The leak bench, run at 1.8 V with mismatch (not a row), lost the set bit
-  in 23 of 40 samples on candidate A, because its release of Q inside one
-  DC sweep can land on the other state at that supply. The row runs at
-  0.7 V only.
+  in 23 of 40 samples on the schematic of candidate A, because its release
+  of Q inside one DC sweep can land on the other state at that supply. The
+  row runs at 0.7 V only.

@@ -64,9 +64,11 @@ the curves cross three times and both lobes are above 0 mV. A latch needs a
 loop gain above 1, which takes at least 2 ln 2 kT/q (27.9 mV at -40 C), so
 no cell can hold at the 25 mV bottom. The bench prints ``drv_mv``, the
 lowest supply decided to hold. After the search the first step is solved
-again, and the run fails if either lobe moved by more than one sweep step
-(1.75 mV at 0.7 V), the grid that a lobe is read on. A new mismatch draw
-moves the lobes by several steps.
+again, and the run fails if either lobe moved by more than two sweep steps
+(3.5 mV at 0.7 V). At -40 C Newton stops within its tolerance at points
+that depend on where it started, and a repeat at 500 mV, ss, moved a lobe
+by 1.2 steps with no fallback on one candidate of the cell study. A new
+mismatch draw moves the lobes by several steps.
 
 At -40 C and supplies below about 200 mV ngspice does not always give a
 transfer curve (Section 3). A step is undecided when a sweep cannot be
@@ -158,7 +160,7 @@ corner, every run with figures.
      - 64 to 140
    * - ss, -40 C
      - 273.1 to 307.9
-     - 135 to 367 (bounds)
+     - 135 to 367 (39 of 40 bounds)
    * - ff, 85 C
      - 264.1 to 287.8
      - 77 to 156
@@ -317,5 +319,5 @@ The hold bench cannot decide the retention voltage at -40 C where ngspice
 gives no transfer curves, and then gives an upper bound. On three of the
 study's candidates, with other mismatch draws, its run stopped at ss on a
 false holding bottom with no other step lost, or on a repeat of the 0.5 V
-step that moved by more than its tolerance before that was set to one sweep
-step (GADSEL leaf cell study, Section 6).
+step that moved by more than its tolerance before that was set to two sweep
+steps (GADSEL leaf cell study, Section 6).

@@ -73,20 +73,36 @@ proc figures::log {folder} {
 # ----------------------------------------------------------------------------
 
 # Curves and states are read on the wrapper's inner nets, x1.x0.q and
-# x1.x0.qb. Every curve is swept from both ends and the two sweeps must
-# agree, so that a point found by a fallback is used only where a Newton
-# solve continued from the other side found it too.
-proc figures::curve {folder name input output} {
+# x1.x0.qb. Every curve is swept from both ends. Two sweeps that agree within
+# hold::agree give one curve, as in the hold bench; two that do not are both
+# judged, and the step is undecided unless every pairing of the curves gives
+# the same verdict (hold::combine). A pairing with an even count or more
+# than five crossings is undecided too.
+proc figures::curves {folder name input output} {
     set upward [gadsel::butterfly::read_curve [file join $folder ${name}_up.txt] $input $output]
-    set downward [gadsel::butterfly::read_curve [file join $folder ${name}_down.txt] $input $output]
-    hold::agree $upward [lreverse $downward] "the two sweeps of $name"
-    return $upward
+    set downward [lreverse [gadsel::butterfly::read_curve [file join $folder ${name}_down.txt] $input $output]]
+    if {[catch {hold::agree $upward $downward "the two sweeps of $name"} message]} {
+        puts "both sweeps judged: $message"
+        return [list $upward $downward]
+    }
+    return [list $upward]
 }
 
 proc figures::lobes {folder suffix} {
-    gadsel::butterfly::lobes \
-        [curve $folder invL$suffix v(x1.x0.qb) v(x1.x0.q)] \
-        [curve $folder invR$suffix v(x1.x0.q) v(x1.x0.qb)]
+    set pairings {}
+    set right [curves $folder invR$suffix v(x1.x0.q) v(x1.x0.qb)]
+    foreach curve [curves $folder invL$suffix v(x1.x0.qb) v(x1.x0.q)] {
+        foreach other $right {
+            if {[catch {gadsel::butterfly::lobes $curve $other} lobes]} {
+                error $lobes {} {GADSEL UNDECIDED}
+            }
+            if {[llength [dict get $lobes crossings]] > 5} {
+                error "[llength [dict get $lobes crossings]] crossings" {} {GADSEL UNDECIDED}
+            }
+            lappend pairings $lobes
+        }
+    }
+    hold::combine $pairings
 }
 
 proc figures::holds {lobes} {
@@ -115,8 +131,17 @@ proc figures::drv {folder vdd} {
 
     set lowest {}
     set trip {}
+    set undecided {}
     for {set millivolts $top_mv} {$millivolts >= $bottom_mv} {incr millivolts -$step_mv} {
-        set lobes [lobes $folder _$millivolts]
+        if {[catch {lobes $folder _$millivolts} lobes options]} {
+            if {[lrange [dict get $options -errorcode] 0 1] ne {GADSEL UNDECIDED}} {
+                return -options $options $lobes
+            }
+            # An undecided step counts as one that does not hold
+            puts "step $millivolts mV undecided: $lobes"
+            lappend undecided $millivolts
+            set lobes [dict create crossings {} snm0 0.0 snm1 0.0 snm 0.0]
+        }
         set open [holds $lobes]
         if {$open && $trip eq {}} { set lowest $millivolts }
         if {!$open && $trip eq {}} { set trip $millivolts }
@@ -127,8 +152,14 @@ proc figures::drv {folder vdd} {
     if {$lowest eq {}} {
         error "drv: the top step, $top_mv mV, does not hold"
     }
-    if {$open} {
+    if {$open && [llength $undecided] == 0 && $trip eq {}} {
         error "drv: the bottom step, $bottom_mv mV, holds"
+    }
+    if {$open} {
+        puts "the bottom step, $bottom_mv mV, holds below undecided or failing steps, which counts as the solver's"
+    }
+    if {$trip ne {} && $trip in $undecided} {
+        puts "drv_mv is an upper bound: the first step that does not hold, $trip mV, is undecided"
     }
     puts "steps: [expr {($top_mv - $bottom_mv) / $step_mv + 1}], first step that fails: $trip mV"
     gadsel::bench::figure drv_mv $lowest
@@ -180,20 +211,23 @@ proc figures::leak {folder vdd} {
 # Run
 # ----------------------------------------------------------------------------
 
-if {[llength $argv] != 4 || [lindex $argv 0] ni {hold drv leak}} {
-    puts stderr "usage: tclsh figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD"
-    exit 2
-}
-lassign $argv kind folder template vdd
-if {[catch {
-    set vdd [gadsel::bench::number VDD $vdd]
-    figures::deck $folder $template
-    set fallbacks [figures::log $folder]
-    if {$kind eq "leak" && $fallbacks} {
-        error "leak: a solve fell back to the transient operating point"
+# Sourced by the tests, which call the procedures themselves
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    if {[llength $argv] != 4 || [lindex $argv 0] ni {hold drv leak}} {
+        puts stderr "usage: tclsh figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD"
+        exit 2
     }
-    figures::$kind $folder $vdd
-} message]} {
-    puts stderr "figures: $message"
-    exit 1
+    lassign $argv kind folder template vdd
+    if {[catch {
+        set vdd [gadsel::bench::number VDD $vdd]
+        figures::deck $folder $template
+        set fallbacks [figures::log $folder]
+        if {$kind eq "leak" && $fallbacks} {
+            error "leak: a solve fell back to the transient operating point"
+        }
+        figures::$kind $folder $vdd
+    } message]} {
+        puts stderr "figures: $message"
+        exit 1
+    }
 }

@@ -39,30 +39,30 @@ xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
 | layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
 | lib/      | sizes.tcl with every device size, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the command benches |
 | xschem/   | Schematics, symbols, testbenches and xschemrc |
-| benches/  | Command benches hold.tcl and leak.tcl, measurement scripts |
+| benches/  | Command benches hold.tcl and leak.tcl, the cell study scripts and candidates, measurement scripts |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches |
+| doc/      | Design review table, CI budget, hold and leakage benches, cell study |
 
 ## Figures
 
 The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 `make` in `.ci/run` on a clean clone with 2 cores (`taskset -c 0,1`).
 
-| Figure                            | Value       | Limit          |
-|-----------------------------------|-------------|----------------|
-| hold.snm_mv, worst corner (fs)    | 112.5 mV    | at least 80 mV |
-| hold.snm_mv, worst sample (fs 4)  | 37.68 mV    | at least 80 mV |
-| hold.drv_mv, worst corner (fs)    | 550 mV      | at most 450 mV |
-| hold.drv_mv, worst sample (fs 15) | 662 mV      | at most 450 mV |
-| leak.hold_na (tt)                 | 0.004302 nA | at most 0.5 nA |
-| gadsel_bit8t.area_um2             | 9.8716 um2  | at most 14 um2 |
-| gadsel_tap.area_um2               | 2.668 um2   |                |
-| gadsel_pair.area_um2              | 6.5342 um2  |                |
+| Figure                               | Value         | Limit          |
+|--------------------------------------|---------------|----------------|
+| hold.snm_mv, worst corner (sf)       | 205.5 mV      | at least 80 mV |
+| hold.snm_mv, worst sample (sf 28)    | 176.8 mV      | at least 80 mV |
+| hold.drv_mv, worst corner (sf)       | 277 mV        | at most 450 mV |
+| hold.drv_mv, worst sample (sf 2)     | 372 mV        | at most 450 mV |
+| hold.snm_mv at 0.5 V, worst (sf)     | 112.3 mV      | at least 80 mV |
+| leak.hold_na (tt)                    | 7.924e-05 nA  | at most 0.5 nA |
+| gadsel_bit8t.area_um2                | 11.565 um2    | at most 14 um2 |
+| gadsel_tap.area_um2                  | 3.004 um2     |                |
+| gadsel_pair.area_um2                 | 6.5342 um2    |                |
 
-The leaf is 2.96 um by 3.335 um at the start sizes (all eight devices
-0.42/0.15 um), and the tap is 0.80 um by 3.335 um.
-
-The hold and retention figures are those of the extracted start leaf, which
-the cell study resizes. doc/hold.rst gives them at every corner with their
-solver settings, and signoff/pending lists the rows they miss.
+The leaf is 3.08 um by 3.755 um at the sizes of the cell study
+(doc/cell_study.rst), and the tap is 0.80 um by 3.755 um. doc/hold.rst
+gives the hold and retention figures at every corner with their solver
+settings. At ss, -40 C the retention figures are upper bounds, because
+ngspice cannot decide every step of the search there.
