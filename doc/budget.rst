@@ -61,10 +61,10 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 96 s to 108 s
+     - 126 s to 165 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 18 s to 21 s, own tests 78 s to 87 s (95 cases,
-       of which the bench tests take about 60 s)
+       virtual environment 21 s to 26 s, own tests 105 s to 139 s (156
+       cases with the cell study's readers and the M7 finger layouts)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells
@@ -73,8 +73,9 @@ A line whose part is not built yet keeps the plan's estimate.
        pex 1.6 s and lef 1.1 s, in parallel
    * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
-     - 80 s to 87 s
-     - spec check of the .ci/run reports, 211 runs (Section 3)
+     - 143 s to 187 s
+     - spec check of the .ci/run reports, 211 runs on the chosen leaf
+       (Section 3)
    * - write, read, leak, truth, versus
      - 4
      - not built
@@ -97,14 +98,14 @@ A line whose part is not built yet keeps the plan's estimate.
      - plan estimate
    * - CACE datasheet at tt
      -
-     - 14 s to 15 s
+     - 19 s to 23 s
      - ``make cace-tt`` in .ci/run, three simulations
    * - Whole CI
      - 67
-     - 198 s to 215 s
+     - 297 s to 386 s
      - ``taskset -c 0,1 bash .ci/run``, 2 cores, two runs on clean clones
-       of the step of the hold and leak benches with an empty HOME, each
-       ending SIGNOFF OPEN
+       of the cell study step with an empty HOME, each ending SIGNOFF OPEN;
+       the slower ran while other work used the other six cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -133,6 +134,10 @@ number 210 for the hold bench and 1 for the leak bench, as listed below.
    * - 1, tt at 0.7 V
      - hold_leakage
 
-The spec check took 80 s to 87 s on 2 cores in .ci/run, about 0.8
-core-seconds a run, against the 12 minutes planned for the hold line. The same 211 runs
-took 96 s with ``signoff sim signoff/gadsel.toml hold leak -j 2``.
+On the start leaf the spec check took 80 s to 87 s on 2 cores in .ci/run,
+about 0.8 core-seconds a run. On the chosen leaf of the cell study it took
+143 s to 187 s, 1.4 to 1.8 core-seconds a run, against the 12 minutes
+planned for the hold line. A run costs more because the search now reaches
+down to 25 mV, one step more, and because the chosen leaf holds down to
+supplies where the sweeps at ss need the transient operating point and are
+swept again from the other end (301 of them in the 211 runs).

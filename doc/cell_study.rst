@@ -52,7 +52,11 @@ three-device stack of invL could not pull Q down against M1 with the nfet
 slow and the pfet fast (review finding R2). Two ways out were open: a wider
 stack, or a weaker pull-up. Widening the stack to 1.68 um and M7 to 1.26 um
 (candidate A, the sizes of the pre-study) reached 435 mV at fs over mismatch
-but made the leaf 14.34 um2, over the limit. A pull-up of twice the length with the start
+but made the leaf 14.34 um2, over the limit. The pre-study's finding that a
+stronger invL moves the failure to ss and sf at -40 C did not hold with the
+hold bench's solver settings: A read 77 mV at ss (an upper bound) and
+156 mV at sf without mismatch, and at most 219 mV and 240 mV over
+mismatch. A pull-up of twice the length with the start
 stack (candidate F) balanced fs against sf but left 472 mV at fs over
 mismatch. Doubling the stack and M7 together with the long pull-ups
 (candidate H) keeps both skewed corners under 380 mV over mismatch, lifts
@@ -101,6 +105,14 @@ and the leak row at tt, and finally ``benches/wl_low.sh`` at fs, 85 C and
 ``signoff/gadsel.toml`` points its views at ``$views``, so that ``-D
 views=build/study/NAME`` judges the candidate with the project's own benches
 and solver settings (abstol 1e-15 A, gmin 1e-16 S).
+
+The first builds with long pull-ups failed DRC, because the generator drew
+the shared M1 and M2 (or M6 and M7) gate at the longer length across the
+whole gap, next to the n diffusion, and a long M6 pushed the QB riser of the
+p strip against the RWL contact. The generator now draws the shorter gate
+across the gap and narrows the longer one outside its strip, and lengthens
+the QB contact before M8 as M6 grows. Every figure of Section 3 comes from
+a build that ``signoff run --only drc,lvs`` passed.
 
 ``benches/study_access.sh NAME`` runs ``benches/access_check.sh`` on the
 candidate's schematic at each corner and supply. That check starts each
@@ -342,7 +354,8 @@ review finding R4). The 0.7 V figure is at the end of the list, so the
 write bench must search longer pulses over mismatch before the datasheet
 pulse is set (signoff/pending plan:case:write_pulse_0v7). Every read of a
 stored 1 left the read cell holding it (Q after the read within 2 mV of
-VDD); the stored 0 of the other case was not checked after its read. The
+VDD). That is the read that disturbs, since M8 lifts a low QB; the stored 0
+of the other case, whose QB is high, was not checked after its read. The
 read swing at 1.8 V is well above the 150 mV of read_swing. The other
 candidates gave, at their worst corners (``benches/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
 the schematic:

@@ -132,8 +132,6 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     # Gates across the gap
     # ------------------------------------------------------------------------
-    gadsel::paint poly [lindex $g2 0] $yn1 [lindex $g2 1] $yp0
-    gadsel::paint poly [lindex $g7 0] $yn1 [lindex $g7 1] $yp0
 
     # M7 fingers joined by a poly bar level with the WL bar
     if {$f7 > 1} {
@@ -143,12 +141,16 @@ proc gadsel_bit8t {args} {
         }
         gadsel::paint poly [lindex $g7s 0 0] $bar_low [lindex $g7s end 1] [expr {$bar_low + $size + 2 * [gadsel::rule licon.poly_encl]}]
     }
+    # M1 over M2 and M6 over M7 share a gate across the gap. Where the two
+    # lengths differ, the shorter gate crosses the whole gap and the longer
+    # one narrows to it outside its own strip, clear of the neighbouring
+    # gate ends of the other strip.
     lassign [dict get $p gates] g1 g6
-    # Where the two lengths differ, the wider gate narrows to the other one
-    # below its own strip, clear of the neighbouring gate ends of that strip
     set clear [expr {[gadsel::rule poly.endcap] + [gadsel::rule poly.space]}]
     foreach {upper lower} [list $g1 $g2 $g6 $g7] pair {{M1 M2} {M6 M7}} {
         lassign $pair p n
+        set narrow [expr {$l($p) < $l($n) ? $upper : $lower}]
+        gadsel::paint poly [lindex $narrow 0] $yn1 [lindex $narrow 1] $yp0
         if {$l($p) > $l($n)} {
             gadsel::paint poly [lindex $upper 0] [expr {$yn1 + $clear}] [lindex $upper 1] $yp0
         } elseif {$l($p) < $l($n)} {

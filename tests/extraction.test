@@ -72,6 +72,7 @@ foreach {name changes} {
     m7-three     {M7 {w 0.55 l 0.15 fingers 3} M2 {w 0.63 l 0.15 fingers 1}}
     stack-wide   {M2 {w 0.84 l 0.15 fingers 1} M3 {w 0.84 l 0.15 fingers 1} M5 {w 0.84 l 0.15 fingers 1} M7 {w 0.63 l 0.15 fingers 1}}
     long-gates   {M1 {w 0.55 l 0.2 fingers 1} M2 {w 0.42 l 0.2 fingers 1} M6 {w 0.42 l 0.25 fingers 1} M7 {w 0.5 l 0.25 fingers 1}}
+    long-pulldowns {M1 {w 0.42 l 0.15 fingers 1} M2 {w 0.84 l 0.3 fingers 1} M6 {w 0.42 l 0.15 fingers 1} M7 {w 0.84 l 0.3 fingers 1}}
     access-wide  {M4 {w 0.6 l 0.3 fingers 1} M8 {w 0.5 l 0.15 fingers 1} M1 {w 0.84 l 0.15 fingers 1}}
 } {
     test leaf-$name "leaf with $name is clean beside taps and extracts at its sizes" -body {
