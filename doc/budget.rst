@@ -63,7 +63,7 @@ A line whose part is not built yet keeps the plan's estimate.
      - 7
      - 126 s to 165 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 21 s to 26 s, own tests 105 s to 139 s (156
+       virtual environment 21 s to 26 s, own tests 105 s to 139 s (157
        cases with the cell study's readers and the M7 finger layouts)
    * - Drawn checks, about 12 cells
      - 8
@@ -74,8 +74,8 @@ A line whose part is not built yet keeps the plan's estimate.
    * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
      - 143 s to 187 s
-     - spec check of the .ci/run reports, 211 runs on the chosen leaf
-       (Section 3)
+     - spec check of the .ci/run reports (143 s, 164 s, 187 s), 211 runs on
+       the chosen leaf (Section 3)
    * - write, read, leak, truth, versus
      - 4
      - not built
@@ -103,9 +103,10 @@ A line whose part is not built yet keeps the plan's estimate.
    * - Whole CI
      - 67
      - 297 s to 386 s
-     - ``taskset -c 0,1 bash .ci/run``, 2 cores, two runs on clean clones
-       of the cell study step with an empty HOME, each ending SIGNOFF OPEN;
-       the slower ran while other work used the other six cores
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, three runs on clean clones
+       of the cell study step with an empty HOME (297 s, 338 s, 386 s), each
+       ending SIGNOFF OPEN; the slowest ran while other work used the other
+       six cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow

@@ -50,7 +50,10 @@ signoff/pending until then.
      - VDDH is 180 mV below VDD in the 1.8 V rows at ss and sf.
      - Write bench at 1.8 V with VDDH at 1.62 V and the 1.8 V pulse set from
        it, work order steps 3 and 4.
-     - Open.
+     - Open. The cell study's schematic check wrote both values of the
+       chosen leaf at 1.8 V at every corner, the write of 1 at ss with
+       VDDH at 1.62 V needing 5 ns (GADSEL leaf cell study, Section 4); the
+       write bench sets the pulse on the extracted leaf over mismatch.
    * - R5
      - No short write pulse lets M4 decide the write-1 margin.
      - m4_shrunk fault sized by simulation at the datasheet pulse, work
