@@ -138,6 +138,27 @@ proc hold::combine {pairings} {
     return $worst
 }
 
+# Butterfly of every pairing of the curves of invL and invR, combined.
+# Two inverter curves cross once, three times, or five times where a square
+# fits next to a stored state, so an even count or more than five crossings
+# come from the solver and not from the cell, and are undecided.
+proc hold::judge {left right} {
+    set pairings {}
+    foreach curve $left {
+        foreach other $right {
+            if {[catch {gadsel::butterfly::lobes $curve $other} lobes]} {
+                error $lobes {} {GADSEL UNDECIDED}
+            }
+            set count [llength [dict get $lobes crossings]]
+            if {$count > 5} {
+                error "$count crossings" {} {GADSEL UNDECIDED}
+            }
+            lappend pairings $lobes
+        }
+    }
+    combine $pairings
+}
+
 proc hold::holding {lobes} {
     expr {[llength [dict get $lobes crossings]] >= 3 && [dict get $lobes snm0] > 0 && [dict get $lobes snm1] > 0}
 }
@@ -171,25 +192,7 @@ proc hold::butterfly {vdd_mv {fresh 0}} {
     forcing q
     set right [sweep vfq v(q) v(qb) $vdd [file join [pwd] invR_$vdd_mv.txt]]
     forcing none
-    # Two inverter curves cross once, three times, or five times where a
-    # square fits next to a stored state, so an even count or more than five
-    # crossings come from the solver and not from the cell.
-    set pairings {}
-    foreach curve $left {
-        foreach other $right {
-            if {[catch {gadsel::butterfly::lobes $curve $other} lobes]} {
-                puts "undecided: $lobes at $vdd_mv mV"
-                error $lobes {} {GADSEL UNDECIDED}
-            }
-            set count [llength [dict get $lobes crossings]]
-            if {$count > 5} {
-                puts "undecided: $count crossings at $vdd_mv mV"
-                error "$count crossings at $vdd_mv mV" {} {GADSEL UNDECIDED}
-            }
-            lappend pairings $lobes
-        }
-    }
-    if {[catch {combine $pairings} lobes options]} {
+    if {[catch {judge $left $right} lobes options]} {
         puts "undecided: $lobes at $vdd_mv mV"
         return -options $options $lobes
     }

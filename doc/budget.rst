@@ -64,7 +64,8 @@ A line whose part is not built yet keeps the plan's estimate.
      - 126 s to 165 s
      - .ci/run: install 0 s with every package present, CACE into its
        virtual environment 21 s to 26 s, own tests 105 s to 139 s (157
-       cases with the cell study's readers and the M7 finger layouts)
+       cases with the cell study's readers and the M7 finger layouts; the
+       final run, with 160 cases, is in the whole-CI line)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells

@@ -291,9 +291,11 @@ hand calculation or a second simulation, as listed below. Each case runs in
      - tests/butterfly.test, bisect-*
    * - Pairings of two sweeps
      - Two holding pairings give the smaller lobes in both orders, a split
-       verdict is undecided; a curve rising by 1.45 mV at 0.7 V is no
-       transfer curve, by 1.39 mV it is
-     - tests/benches.test, combine-*, falling-*
+       verdict is undecided, a pairing that is no butterfly is undecided
+       (hold::judge, shared with the CACE evaluation); a curve rising by
+       1.45 mV at 0.7 V is no transfer curve, by 1.39 mV it is
+     - tests/benches.test, combine-*, falling-*; tests/butterfly.test,
+       judge-*
    * - hold_na
      - Sum of the device currents from one operating point, each device
        terminal on a line or supply fed through its own 0 V source,

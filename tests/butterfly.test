@@ -108,6 +108,37 @@ test lobes-touch {a touch with the same sign on both sides is no crossing} -body
 } -result 3
 
 # ----------------------------------------------------------------------------
+# Pairings of two sweeps (hold::judge)
+# ----------------------------------------------------------------------------
+
+set argv0 tests
+source [file join $gadsel::test::root benches hold.tcl]
+
+test judge-pairings {two holding pairings give the smaller of each lobe, from the hand figures above} -body {
+    set early [inverter {0 1 0.3 1 0.5 0 1 0}]
+    set late  [inverter {0 1 0.5 1 0.7 0 1 0}]
+    set lobes [hold::judge [list $early $late] [list $late]]
+    set one [gadsel::butterfly::lobes $early $late]
+    set two [gadsel::butterfly::lobes $late $late]
+    list [expr {[dict get $lobes snm0] == min([dict get $one snm0], [dict get $two snm0])}] \
+        [expr {[dict get $lobes snm1] == min([dict get $one snm1], [dict get $two snm1])}] \
+        [format %.3f [expr {1000 * [dict get $lobes snm1]}]]
+} -result {1 1 300.000}
+
+test judge-split {a holding and a lost pairing are undecided} -body {
+    set steep [inverter {0 1 0.4 1 0.6 0 1 0}]
+    # loop gain 0.1 times 5 leaves one crossing with the steep curve
+    set weak  [inverter {0 0.55 1 0.45}]
+    catch {hold::judge [list $steep $weak] [list $steep]} message options
+    lrange [dict get $options -errorcode] 0 1
+} -result {GADSEL UNDECIDED}
+
+test judge-no-curve {a pairing that is no butterfly is undecided} -body {
+    catch {hold::judge [list [inverter {0 0 1 1}]] [list [inverter {0 1 0.4 1 0.6 0 1 0}]]} message options
+    list [lrange [dict get $options -errorcode] 0 1] [string match {*no inverter curve*} $message]
+} -result {{GADSEL UNDECIDED} 1}
+
+# ----------------------------------------------------------------------------
 # Bisection
 # ----------------------------------------------------------------------------
 

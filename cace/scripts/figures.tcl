@@ -75,9 +75,7 @@ proc figures::log {folder} {
 # Curves and states are read on the wrapper's inner nets, x1.x0.q and
 # x1.x0.qb. Every curve is swept from both ends. Two sweeps that agree within
 # hold::agree give one curve, as in the hold bench; two that do not are both
-# judged, and the step is undecided unless every pairing of the curves gives
-# the same verdict (hold::combine). A pairing with an even count or more
-# than five crossings is undecided too.
+# judged, and hold::judge, shared with the hold bench, decides the step.
 proc figures::curves {folder name input output} {
     set upward [gadsel::butterfly::read_curve [file join $folder ${name}_up.txt] $input $output]
     set downward [lreverse [gadsel::butterfly::read_curve [file join $folder ${name}_down.txt] $input $output]]
@@ -89,25 +87,12 @@ proc figures::curves {folder name input output} {
 }
 
 proc figures::lobes {folder suffix} {
-    set pairings {}
-    set right [curves $folder invR$suffix v(x1.x0.q) v(x1.x0.qb)]
-    foreach curve [curves $folder invL$suffix v(x1.x0.qb) v(x1.x0.q)] {
-        foreach other $right {
-            if {[catch {gadsel::butterfly::lobes $curve $other} lobes]} {
-                error $lobes {} {GADSEL UNDECIDED}
-            }
-            if {[llength [dict get $lobes crossings]] > 5} {
-                error "[llength [dict get $lobes crossings]] crossings" {} {GADSEL UNDECIDED}
-            }
-            lappend pairings $lobes
-        }
-    }
-    hold::combine $pairings
+    hold::judge [curves $folder invL$suffix v(x1.x0.qb) v(x1.x0.q)] \
+        [curves $folder invR$suffix v(x1.x0.q) v(x1.x0.qb)]
 }
 
 proc figures::holds {lobes} {
-    expr {[llength [dict get $lobes crossings]] >= 3
-        && [dict get $lobes snm0] > 0 && [dict get $lobes snm1] > 0}
+    hold::holding $lobes
 }
 
 proc figures::hold {folder vdd} {
