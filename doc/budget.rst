@@ -61,11 +61,10 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 126 s to 165 s
+     - 111 s to 165 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 21 s to 26 s, own tests 105 s to 139 s (157
-       cases with the cell study's readers and the M7 finger layouts; the
-       final run, with 160 cases, is in the whole-CI line)
+       virtual environment 15 s to 26 s, own tests 96 s to 139 s (157 to
+       160 cases with the cell study's readers and the M7 finger layouts)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells
@@ -74,9 +73,9 @@ A line whose part is not built yet keeps the plan's estimate.
        pex 1.6 s and lef 1.1 s, in parallel
    * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
-     - 143 s to 187 s
-     - spec check of the .ci/run reports (143 s, 164 s, 187 s), 211 runs on
-       the chosen leaf (Section 3)
+     - 128 s to 187 s
+     - spec check of the .ci/run reports (128 s, 143 s, 164 s, 187 s), 211
+       runs on the chosen leaf (Section 3)
    * - write, read, leak, truth, versus
      - 4
      - not built
@@ -103,11 +102,11 @@ A line whose part is not built yet keeps the plan's estimate.
      - ``make cace-tt`` in .ci/run, three simulations
    * - Whole CI
      - 67
-     - 297 s to 386 s
-     - ``taskset -c 0,1 bash .ci/run``, 2 cores, three runs on clean clones
-       of the cell study step with an empty HOME (297 s, 338 s, 386 s), each
-       ending SIGNOFF OPEN; the slowest ran while other work used the other
-       six cores
+     - 266 s to 386 s
+     - ``taskset -c 0,1 bash .ci/run``, 2 cores, four runs on clean clones
+       of the cell study step with an empty HOME (266 s on the final commit
+       with 160 test cases, 297 s, 338 s, 386 s), each ending SIGNOFF OPEN;
+       the slowest ran while other work used the other six cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -138,7 +137,7 @@ number 210 for the hold bench and 1 for the leak bench, as listed below.
 
 On the start leaf the spec check took 80 s to 87 s on 2 cores in .ci/run,
 about 0.8 core-seconds a run. On the chosen leaf of the cell study it took
-143 s to 187 s, 1.4 to 1.8 core-seconds a run, against the 12 minutes
+128 s to 187 s, 1.2 to 1.8 core-seconds a run, against the 12 minutes
 planned for the hold line. A run costs more because the search now reaches
 down to 25 mV, one step more, and because the chosen leaf holds down to
 supplies where the sweeps at ss need the transient operating point and are
