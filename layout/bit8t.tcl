@@ -242,6 +242,14 @@ proc gadsel_bit8t {args} {
     gadsel::pin VPB nwell 0 [expr {$top - $rail}] $width $top 8 power
     gadsel::pin VNB pwell 0 0 $width $rail 9 ground
 
+    # Plain labels, so that Q and QB keep their names in an extraction that
+    # LVS has not matched, as under a layout fault. They come after the pins
+    # because a pin takes every label in its box as its port.
+    gadsel::box $x_nq $y1 [expr {$x_nq + $size}] [expr {$y1 + $size}]
+    magic::label Q center locali
+    gadsel::box $cx(M2) $y2 [expr {$cx(M2) + $size}] [expr {$y2 + $size}]
+    magic::label QB center locali
+
     gadsel::row_cell $width $top
     return [dict create width $width height $top well $well]
 }

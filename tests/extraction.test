@@ -99,6 +99,29 @@ test leaf-m7-fingers-parallel {three M7 fingers lie in parallel between QB and V
         [expr {[lindex $shapes 0 0] in $m6_gates && $qb in $m6_gates && $qb ne [lindex $shapes 0 0]}]
 } -result {3 1 1 VNB 1}
 
+# Q and QB carry plain labels, which name the storage nodes in an extraction
+# that LVS has not matched. Each name must sit on the devices of its node,
+# and neither may become a port. LVS of the labelled leaf is judged by
+# signoff in make.
+test leaf-storage-labels {Q and QB come out of extraction on their devices, and the ports stay nine} -body {
+    set out [gadsel::test::scratch]
+    gadsel::test::build gadsel_bit8t [gadsel::test::leaf {}] $out
+    set netlist [gadsel::test::extract $out gadsel_bit8t]
+    set devices [gadsel::extract::devices $netlist]
+    set found {}
+    foreach device $devices {
+        lassign $device name model drain gate source body w l
+        set ends [lsort [list $drain $source]]
+        if {$gate eq "WWL"} { lappend found M4 $ends }
+        if {$gate eq "RWL"} { lappend found M8 $ends }
+        if {$model eq "pfet_01v8"} { lappend found $model-$gate [lsearch -inline -not -exact $ends VDD] }
+    }
+    set handle [open $netlist]
+    regexp -line {^\.subckt\s+gadsel_bit8t\s+(.*)$} [read $handle] -> ports
+    close $handle
+    list [lsort -stride 2 -index 0 $found] $ports
+} -result {{M4 {Q WBL} M8 {QB RBL} pfet_01v8-Q QB pfet_01v8-QB Q} {WL WWL RWL WBL RBL VDD VSS VPB VNB}}
+
 test leaf-drc-missing {a rule check on a row whose leaf was never built fails} -body {
     gadsel::test::drc [gadsel::test::scratch] {gadsel_tap gadsel_bit8t gadsel_tap}
 } -returnCodes error -match glob -result {drc: gadsel_tap was not built in*}
