@@ -9,7 +9,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CELLS    := gadsel_pair gadsel_tap gadsel_bit8t
-BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb
+BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
 
 LAYOUTS   := $(CELLS:%=build/mag/%.mag)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)

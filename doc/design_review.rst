@@ -48,17 +48,22 @@ signoff/pending until then.
      - Closed.
    * - R4
      - VDDH is 180 mV below VDD in the 1.8 V rows at ss and sf.
-     - Write bench at 1.8 V with VDDH at 1.62 V and the 1.8 V pulse set from
-       it, work order steps 3 and 4.
-     - Open. The cell study's schematic check wrote both values of the
-       chosen leaf at 1.8 V at every corner, the write of 1 at ss with
-       VDDH at 1.62 V needing 5 ns (GADSEL leaf cell study, Section 4); the
-       write bench sets the pulse on the extracted leaf over mismatch.
+     - The write bench at 1.8 V with VDDH at the corner's level, and the
+       pulse study over 40 mismatch samples at each corner (GADSEL write
+       bench and write pulses, Section 2).
+     - Closed. The write of 1 at ss with VDDH at 1.62 V needs 2.21 ns
+       nominal and 15.0 ns at its worst sample, so the 1.8 V pulse is
+       30 ns. The own rows write0_margin_1v8 and write1_margin_1v8 read
+       392 mV and 1015 mV at their worst corners (ss and fs).
    * - R5
      - No short write pulse lets M4 decide the write-1 margin.
-     - m4_shrunk fault sized by simulation at the datasheet pulse, work
-       order step 4.
-     - Open.
+     - The m4_shrunk fault (M4 at 0.42/2.5), sized by
+       ``benches/device_sweep.sh`` at the datasheet pulse, fails
+       spec:write1_margin in ``make`` (GADSEL write bench and write pulses,
+       Section 5).
+     - Closed. The falling WWL couples the channel charge of the long gate
+       onto Q while invL is open, and invR flips back before M1 restores
+       Q. The pulse was set before the fault and not shortened for it.
    * - R6
      - The truth bench cannot see inverted RBL entries and fails a good read.
      - Truth bench with bench-only forcing switches and separate read data,
@@ -135,8 +140,8 @@ closes it exists.
        the sources kept 0.539 uA, and setseed before each reset gave 1.60 uA
        twice. The first solve after loading differed from one ngspice start
        to the next in spite of rndseed.
-     - Closed. The hold and leak benches step supplies with alter on
-       sources only. tests/benches.test: repeat-alter finds the device
+     - Closed. The hold, leak and write benches step supplies and levels
+       with alter on sources only. tests/benches.test: repeat-alter finds the device
        currents at 0.7 V equal within 1e-6 after a step at 400 mV,
        repeat-reset-redraws shows the redraw without the seed option, and
        repeat-reset-seeded shows that the seed option, which signoff
@@ -201,3 +206,39 @@ that settles is found.
        release of Q within one DC sweep can land on the other state.
      - Open. The row runs at 0.7 V, where every run held its bit; named in
        the GADSEL leaf cell study, Section 6.
+
+4. Findings of the write bench
+==============================
+
+The write bench and its pulse study raised the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - What was found
+     - State
+   * - W1
+     - A pulse of twice the worst rail write at 0.7 V (30 us) leaves a
+       write-0 margin of 64 mV at sf. QB rises through the long M6, which
+       is slow at -40 C, and the margin grows by 30 mV to 40 mV for each
+       doubling of the pulse.
+     - Closed for the locked row by a 100 us pulse (117 mV at sf). With 40
+       mismatch samples at sf the margin spreads down to 93 mV, which the
+       datasheet must state. A short M6 would fix it but loses drv_mc at
+       fs (GADSEL write bench and write pulses, Section 7).
+   * - W2
+     - The trapezoidal rule rings in the current of an ideal source that
+       drives a capacitance, and counting only delivered power rectified
+       the ringing into 0.5 pJ over a flat WWL pulse.
+     - Closed. The write bench integrates with Gear's method, and its
+       energy at tt lies within 4% of a hand estimate of the charge on WBL
+       and Q.
+   * - W3
+     - A plain label drawn inside the box of a pin was taken into that pin's
+       port, and the leaf lost WWL and RWL from its ports.
+     - Closed. The labels are drawn after the pins.
+       tests/extraction.test: leaf-storage-labels checks the ports and
+       both names.
+

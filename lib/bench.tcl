@@ -163,14 +163,15 @@ proc gadsel::bench::write {path text} {
 
 # The deck of one run in dir: the models of header, the leaf of netlist
 # copied with Q and QB brought out, and the circuit of an xschem testbench
-proc gadsel::bench::deck {name dir header netlist testbench tighten} {
+# A bench may add options of its own, such as an integration method.
+proc gadsel::bench::deck {name dir header netlist testbench tighten {extra {}}} {
     variable root
     set cell [probe $netlist gadsel_bit8t gadsel_bit8t_hold {q qb}]
     set body [testbench [file join $root build netlist $testbench.spice]]
     write [file join $dir .spiceinit] "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
-    return [write [file join $dir $name.sp] [join [list \
-        "* $name bench of gadsel_bit8t" ".include $header" \
-        $cell $body [options $tighten] ".end"] \n]]
+    set lines [list "* $name bench of gadsel_bit8t" ".include $header" $cell $body [options $tighten]]
+    if {[llength $extra]} { lappend lines ".option [join $extra { }]" }
+    return [write [file join $dir $name.sp] [join [concat $lines .end] \n]]
 }
 
 # ----------------------------------------------------------------------------
@@ -203,7 +204,7 @@ proc gadsel::bench::main {name run arguments} {
         puts stderr "usage: tclsh benches/$name.tcl \[-tighten N\]"
         exit 2
     }
-    if {[catch {$run $tighten} message]} {
+    if {[catch {{*}$run $tighten} message]} {
         gadsel::ngspice::stop
         puts stderr "$name: $message"
         exit 1

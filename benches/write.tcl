@@ -1,0 +1,437 @@
+# ----------------------------------------------------------------------------
+# write.tcl  Write margins and energy of the extracted leaf
+# ----------------------------------------------------------------------------
+# Run by signoff once a corner and sample, from the project root:
+#     tclsh benches/write.tcl [-tighten N] [-pulse S] [-shortest]
+# -tighten divides abstol and gmin by N, for the solver check. -pulse sets
+# another WWL pulse, and -shortest searches the shortest pulse that writes
+# each bit with WBL at its rail, for the pulse study (doc/write.rst).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib bench.tcl]
+source [file join $root lib ngspice.tcl]
+
+namespace eval write {
+    # Timing at each supply, in seconds: the WWL pulse that the datasheet
+    # states, the settling time after WL rises, the edge of every line and
+    # the gap between the edges of two lines (doc/write.rst, Section 3)
+    # The write that sets the opposite bit first has a pulse of its own, and
+    # the pulse study searches up to the longest pulse.
+    variable timing {
+        0.7 {pulse 100e-6 settle 10e-6 edge 0.5e-9 gap 2e-9 preset 100e-6 longest 1e-3}
+        1.8 {pulse 30e-9 settle 50e-9 edge 0.1e-9 gap 1e-9 preset 100e-9 longest 10e-6}
+    }
+
+    # A level is on the written side when it is this far past VDD/2, in
+    # parts of the supply
+    variable side 0.1
+
+    # Points per settling time at least, for the flat intervals
+    variable points 100
+
+    variable columns {time q qb p_vdd p_vddh p_wbl}
+    variable past
+    array set past {0 0.0 1 0.0}
+
+    # The trapezoidal rule rings in the current of a source that drives a
+    # capacitance, and a sum of delivered power alone rectifies the ringing
+    # (0.5 pJ of a flat WWL pulse in a trial), so the bench integrates with
+    # Gear's method
+    variable method {method=gear}
+}
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+proc write::timing {vdd} {
+    variable timing
+    dict for {supply entry} $timing {
+        if {abs($vdd - $supply) < 1e-6} { return $entry }
+    }
+    error "write: no write timing for a supply of $vdd V"
+}
+
+# The events of one write that starts with the WL fall at start: WL low,
+# WBL at its level, WWL pulse, WL high again, WBL back to its hold level.
+# Returns the event times {wl_fall wbl_set wwl_rise wwl_fall wl_rise wbl_hold end}.
+proc write::events {start pulse edge gap} {
+    set wl_fall  $start
+    set wbl_set  [expr {$wl_fall + $edge + $gap}]
+    set wwl_rise [expr {$wbl_set + $edge + $gap}]
+    set wwl_fall [expr {$wwl_rise + $edge + $pulse}]
+    set wl_rise  [expr {$wwl_fall + $edge + $gap}]
+    set wbl_hold [expr {$wl_rise + $edge + $gap}]
+    list $wl_fall $wbl_set $wwl_rise $wwl_fall $wl_rise $wbl_hold [expr {$wbl_hold + $edge}]
+}
+
+# Two writes: the first sets the opposite bit with WBL past its rail by
+# past and the preset pulse, the second writes the bit with WBL at level and the pulse.
+# Returns the PWL points of WL, WWL and WBL and the times {confirm start
+# judge hold stop}, where confirm reads the first write, judge and hold
+# read the second.
+proc write::plan {bit level vdd vddh entry {past 0.0}} {
+    dict with entry {}
+    set rail [expr {$bit ? -$past : $vdd + $past}]
+    set wl  [list 0 $vdd]
+    set wwl [list 0 0]
+    set wbl [list 0 0]
+    set start $gap
+    set times {}
+    foreach value [list $rail $level] width [list $preset $pulse] {
+        lassign [events $start $width $edge $gap] wl_fall wbl_set wwl_rise wwl_fall wl_rise wbl_hold end
+        lappend wl  $wl_fall $vdd [expr {$wl_fall + $edge}] 0 $wl_rise 0 [expr {$wl_rise + $edge}] $vdd
+        lappend wwl $wwl_rise 0 [expr {$wwl_rise + $edge}] $vddh $wwl_fall $vddh [expr {$wwl_fall + $edge}] 0
+        lappend wbl $wbl_set 0 [expr {$wbl_set + $edge}] $value $wbl_hold $value [expr {$wbl_hold + $edge}] 0
+        lappend times $wl_fall [expr {$wl_rise + $edge + $settle}]
+        set start [expr {$wl_rise + $edge + $settle}]
+    }
+    lassign $times first confirm second judge
+    set hold [expr {$judge + $settle}]
+    set stop [expr {$hold + $edge}]
+    foreach name {wl wwl wbl} { lappend $name $stop [lindex [set $name] end] }
+    list $wl $wwl $wbl [list $confirm $second $judge $hold $stop]
+}
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+# Columns of a wrdata file with a header of vector names. Every row must
+# hold as many numbers as the header has names, and time must rise.
+proc write::read_result {path names} {
+    if {![file readable $path]} {
+        error "write: no result file at $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "write: $path holds [llength $lines] lines, too few for a transient"
+    }
+    set header [lindex $lines 0]
+    if {[llength $header] != [llength $names]} {
+        error "write: $path has the columns '$header', not [llength $names]"
+    }
+    set rows {}
+    set last -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != [llength $names]} {
+            error "write: line $number of $path holds [llength $line] values, not [llength $names]"
+        }
+        foreach value $line {
+            if {![gadsel::bench::finite $value]} {
+                error "write: line $number of $path holds $value, which is not a number"
+            }
+        }
+        if {[lindex $line 0] < $last} {
+            error "write: time runs backwards at line $number of $path"
+        }
+        set last [lindex $line 0]
+        lappend rows $line
+    }
+    return $rows
+}
+
+# Linear interpolation of column index at time
+proc write::at {rows index time} {
+    if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
+        error "write: time $time is outside the transient ([lindex $rows 0 0] to [lindex $rows end 0])"
+    }
+    set previous [lindex $rows 0]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $time} {
+            set t0 [lindex $previous 0]
+            if {$t == $t0} { return [lindex $row $index] }
+            set v0 [lindex $previous $index]
+            set v1 [lindex $row $index]
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous $row
+    }
+}
+
+# Energy of a delivered power column between two times: the positive part
+# of the line between each two of the simulator's own points, so that a
+# source counts only while it delivers
+proc write::energy {rows index from to} {
+    set total 0.0
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set p [lindex $row $index]
+        if {$previous ne {}} {
+            lassign $previous t0 p0
+            set low  [expr {max($t0, $from)}]
+            set high [expr {min($t, $to)}]
+            if {$high > $low && $t > $t0} {
+                set a [expr {$p0 + ($p - $p0) * ($low - $t0) / ($t - $t0)}]
+                set b [expr {$p0 + ($p - $p0) * ($high - $t0) / ($t - $t0)}]
+                set total [expr {$total + [positive $a $b [expr {$high - $low}]]}]
+            }
+        }
+        set previous [list $t $p]
+    }
+    return $total
+}
+
+# Area above zero of a line from a to b over a width
+proc write::positive {a b width} {
+    if {$a >= 0 && $b >= 0} { return [expr {0.5 * ($a + $b) * $width}] }
+    if {$a <= 0 && $b <= 0} { return 0.0 }
+    set high [expr {max($a, $b)}]
+    expr {0.5 * $high * $width * $high / abs($b - $a)}
+}
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+# Whether {q qb} lies on the side of bit, each node at least side times the
+# supply past VDD/2
+proc write::stored {bit levels vdd} {
+    variable side
+    lassign $levels q qb
+    set high [expr {(0.5 + $side) * $vdd}]
+    set low  [expr {(0.5 - $side) * $vdd}]
+    if {$bit} {
+        return [expr {$q >= $high && $qb <= $low}]
+    }
+    expr {$q <= $low && $qb >= $high}
+}
+
+# A write of bit succeeded when the cell, confirmed on the opposite bit
+# before the write, holds bit after it has settled and still holds it, no
+# less firmly, at the end. A cell that was not on the opposite bit before
+# the write ends the run, since such a write shows nothing.
+proc write::judge {bit vdd before settled end} {
+    foreach levels [list $before $settled $end] {
+        if {[llength $levels] != 2} { error "write: '$levels' are not the levels of Q and QB" }
+        foreach level $levels {
+            if {![gadsel::bench::finite $level]} { error "write: level $level of Q or QB is not a number" }
+        }
+    }
+    if {![stored [expr {!$bit}] $before $vdd]} {
+        return -code error -errorcode {GADSEL PRESET} \
+            "write: before the write of $bit the cell did not hold [expr {!$bit}] (Q [lindex $before 0] V, QB [lindex $before 1] V)"
+    }
+    if {![stored $bit $settled $vdd] || ![stored $bit $end $vdd]} {
+        return 0
+    }
+    set apart_settled [expr {abs([lindex $settled 0] - [lindex $settled 1])}]
+    set apart_end     [expr {abs([lindex $end 0] - [lindex $end 1])}]
+    expr {$apart_end >= $apart_settled - 0.01 * $vdd}
+}
+
+# ----------------------------------------------------------------------------
+# Margin search
+# ----------------------------------------------------------------------------
+# writes is a command that takes an offset of WBL from the rail of the
+# written bit in mV, toward the other rail, and returns 1 if the write
+# succeeds. The margin is the largest offset that writes, to 1 mV. Where
+# even the rail does not write, offsets past the rail are searched down to
+# half the supply, and a cell that writes nowhere gets minus half the supply.
+
+proc write::margin {writes vdd_mv} {
+    set vdd_mv [expr {int(round($vdd_mv))}]
+    if {$vdd_mv < 2} {
+        error "write: a supply of $vdd_mv mV is no range to search"
+    }
+    if {[{*}$writes $vdd_mv]} {
+        error "write: an offset of the full supply, $vdd_mv mV, still writes"
+    }
+    if {[{*}$writes 0]} {
+        set good 0
+        set bad $vdd_mv
+    } else {
+        set good [expr {-($vdd_mv / 2)}]
+        if {![{*}$writes $good]} {
+            return $good
+        }
+        set bad 0
+    }
+    while {$bad - $good > 1} {
+        set middle [expr {($good + $bad) / 2}]
+        if {[{*}$writes $middle]} {
+            set good $middle
+        } else {
+            set bad $middle
+        }
+    }
+    return $good
+}
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+proc write::pwl {source points} {
+    set words [lmap value $points { format %.12g $value }]
+    gadsel::ngspice::command "alter @$source\[pwl\] = \[ [join $words { }] \]"
+}
+
+# One transient of a write of bit with WBL at level. Returns {ok energy}:
+# whether the write succeeded, and the energy in J that VDD, VDDH and WBL
+# delivered from the WL fall of the write to the end of its settling.
+proc write::attempt {bit level vdd vddh entry dir} {
+    variable columns
+    variable points
+    variable past
+    lassign [plan $bit $level $vdd $vddh $entry $past($bit)] wl wwl wbl times
+    lassign $times confirm start judge hold stop
+    pwl vwl $wl
+    pwl vwwl $wwl
+    pwl vwbl $wbl
+    set step [expr {[dict get $entry settle] / $points}]
+    # The transient runs a step past the last PWL point, because ngspice
+    # can fail on a breakpoint that falls on its final time
+    gadsel::ngspice::command [format "tran %.4g %.9g 0 %.4g" [dict get $entry edge] [expr {$stop + $step}] $step]
+    gadsel::ngspice::command "let p_vdd = -v(vdd) * vvdd#branch"
+    gadsel::ngspice::command "let p_vddh = -v(wwl) * vwwl#branch"
+    gadsel::ngspice::command "let p_wbl = -v(wbl) * vwbl#branch"
+    set path [file join $dir write.txt]
+    file delete $path
+    gadsel::ngspice::command "wrdata $path v(q) v(qb) p_vdd p_vddh p_wbl"
+    gadsel::ngspice::command "destroy all"
+    set rows [read_result $path $columns]
+
+    set before  [list [at $rows 1 $confirm] [at $rows 2 $confirm]]
+    set settled [list [at $rows 1 $judge] [at $rows 2 $judge]]
+    set end     [list [at $rows 1 $hold] [at $rows 2 $hold]]
+    set ok [judge $bit $vdd $before $settled $end]
+    set parts [lmap index {3 4 5} { energy $rows $index $start $judge }]
+    list $ok [tcl::mathop::+ {*}$parts] $parts
+}
+
+# The first write of bit with WBL at its rail. The opposite bit is set with
+# WBL at its rail, or, where that does not hold, half a supply past it, as
+# far as the margin search goes, so that a cell that cannot be written one
+# way still gets a figure the other way.
+proc write::first {bit vdd vddh entry dir} {
+    variable past
+    set past($bit) 0.0
+    if {![catch {attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir} result options]} {
+        return $result
+    }
+    if {[lrange [dict get $options -errorcode] 0 1] ne {GADSEL PRESET}} {
+        return -options $options $result
+    }
+    set past($bit) [expr {$vdd / 2.0}]
+    puts [format "setting %d with WBL at its rail did not hold, so it is set with WBL %.4g V past the rail" [expr {!$bit}] $past($bit)]
+    attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir
+}
+
+# The writes command of the margin search: offset in mV from the rail of bit
+proc write::trial {bit vdd vddh entry dir offset_mv} {
+    set level [expr {$bit ? $vdd - $offset_mv / 1000.0 : $offset_mv / 1000.0}]
+    lassign [attempt $bit $level $vdd $vddh $entry $dir] ok
+    puts [format "step write %d with WBL at %.4f V: %s" $bit $level [expr {$ok ? "written" : "not written"}]]
+    return $ok
+}
+
+# ----------------------------------------------------------------------------
+# Shortest pulse
+# ----------------------------------------------------------------------------
+# writes takes a pulse in s. The search confirms that the longest pulse
+# writes, then halves the ratio of a writing and a failing pulse until it
+# is below 1 + resolution. Returns {pulse bound}: the shortest pulse found
+# to write, and 1 where the shortest of the range already writes, so that
+# the edges alone write and the figure is an upper bound.
+
+proc write::shortest {writes shortest longest resolution} {
+    if {!($shortest > 0 && $longest > $shortest && $resolution > 0)} {
+        error "write: no pulse range from $shortest s to $longest s at a resolution of $resolution"
+    }
+    if {![{*}$writes $longest]} {
+        error "write: even a pulse of $longest s does not write"
+    }
+    if {[{*}$writes $shortest]} {
+        return [list $shortest 1]
+    }
+    set good $longest
+    set bad $shortest
+    while {$good / $bad > 1 + $resolution} {
+        set middle [expr {sqrt($good * $bad)}]
+        if {[{*}$writes $middle]} {
+            set good $middle
+        } else {
+            set bad $middle
+        }
+    }
+    list $good 0
+}
+
+proc write::pulse_trial {bit vdd vddh entry dir pulse} {
+    dict set entry pulse $pulse
+    lassign [attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir] ok
+    puts [format "step write %d with a pulse of %.4g s: %s" $bit $pulse [expr {$ok ? "written" : "not written"}]]
+    return $ok
+}
+
+proc write::run {pulse search tighten} {
+    set run [gadsel::bench::environment {HEADER NETLIST DIR VDD VDDH}]
+    foreach key {HEADER NETLIST DIR} { dict set run $key [file normalize [dict get $run $key]] }
+    set vdd  [gadsel::bench::number SIGNOFF_VDD [dict get $run VDD]]
+    set vddh [gadsel::bench::number SIGNOFF_VDDH [dict get $run VDDH]]
+    set dir  [dict get $run DIR]
+    set entry [timing $vdd]
+    if {$pulse ne {}} { dict set entry pulse $pulse }
+
+    variable method
+    set deck [gadsel::bench::deck write $dir [dict get $run HEADER] [dict get $run NETLIST] gadsel_write_tb $tighten $method]
+    puts "solver: [gadsel::bench::settings $tighten] [string map {= " "} $method], other settings at the ngspice defaults"
+    puts [format "timing: pulse %.4g s, settle %.4g s, edge %.4g s, gap %.4g s, WWL high at %.4g V" \
+        [dict get $entry pulse] [dict get $entry settle] [dict get $entry edge] [dict get $entry gap] $vddh]
+
+    cd $dir
+    gadsel::ngspice::start $deck [file join $dir ngspice.log]
+    if {$search} {
+        foreach bit {0 1} {
+            first $bit $vdd $vddh $entry $dir
+            lassign [shortest [list write::pulse_trial $bit $vdd $vddh $entry $dir] 1e-11 [dict get $entry longest] 0.05] found bound
+            gadsel::bench::figure pulse${bit}_ns [expr {$found * 1e9}]
+            if {$bound} { puts "pulse${bit}_ns is an upper bound: the shortest pulse tried writes" }
+        }
+        gadsel::ngspice::stop
+        return
+    }
+    set energies {}
+    foreach bit {0 1} {
+        lassign [first $bit $vdd $vddh $entry $dir] ok energy parts
+        if {!$ok} {
+            puts "write $bit with WBL at its rail: not written"
+        }
+        puts [format "energy of write %d with WBL at its rail: VDD %.4g fJ, VDDH %.4g fJ, WBL %.4g fJ" \
+            $bit {*}[lmap part $parts { expr {$part * 1e15} }]]
+        lappend energies $energy
+        set margin($bit) [margin [list write::trial $bit $vdd $vddh $entry $dir] [expr {$vdd * 1000}]]
+    }
+    gadsel::ngspice::stop
+
+    gadsel::bench::figure margin0_mv $margin(0)
+    gadsel::bench::figure margin1_mv $margin(1)
+    gadsel::bench::figure energy0_fj [expr {[lindex $energies 0] * 1e15}]
+    gadsel::bench::figure energy1_fj [expr {[lindex $energies 1] * 1e15}]
+    gadsel::bench::figure energy_fj  [expr {([lindex $energies 0] + [lindex $energies 1]) / 2 * 1e15}]
+}
+
+# Sourced by the tests, which call the procedures themselves
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+set pulse {}
+set search 0
+set rest {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    if {$word eq "-pulse" && [gadsel::bench::finite [lindex $argv $index+1]] && [lindex $argv $index+1] > 0} {
+        set pulse [lindex $argv [incr index]]
+    } elseif {$word eq "-shortest"} {
+        set search 1
+    } else {
+        lappend rest $word
+    }
+}
+gadsel::bench::main write [list write::run $pulse $search] $rest

@@ -39,10 +39,10 @@ xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
 | layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
 | lib/      | sizes.tcl with every device size, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the command benches |
 | xschem/   | Schematics, symbols, testbenches and xschemrc |
-| benches/  | Command benches hold.tcl and leak.tcl, the cell study scripts and candidates, measurement scripts |
+| benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the cell study and write pulse study scripts and candidates, measurement scripts |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches, cell study |
+| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses |
 
 ## Figures
 
@@ -57,6 +57,11 @@ The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 | hold.drv_mv, worst sample (sf 2)     | 372 mV        | at most 450 mV |
 | hold.snm_mv at 0.5 V, worst (sf)     | 112.3 mV      | at least 80 mV |
 | leak.hold_na (tt)                    | 7.924e-05 nA  | at most 0.5 nA |
+| write.margin0_mv, worst corner (sf)  | 117 mV        | at least 100 mV |
+| write.margin1_mv, worst corner (ss)  | 281 mV        | at least 100 mV |
+| write.margin0_mv at 1.8 V (ss)       | 392 mV        | at least 100 mV |
+| write.margin1_mv at 1.8 V (fs)       | 1015 mV       | at least 100 mV |
+| write.energy_fj, largest (fs)        | 7.737 fJ      |                |
 | gadsel_bit8t.area_um2                | 11.565 um2    | at most 14 um2 |
 | gadsel_tap.area_um2                  | 3.004 um2     |                |
 | gadsel_pair.area_um2                 | 6.5342 um2    |                |
@@ -65,4 +70,6 @@ The leaf is 3.08 um by 3.755 um at the sizes of the cell study
 (doc/cell_study.rst), and the tap is 0.80 um by 3.755 um. doc/hold.rst
 gives the hold and retention figures at every corner with their solver
 settings. At ss, -40 C the retention figures are upper bounds, because
-ngspice cannot decide every step of the search there.
+ngspice cannot decide every step of the search there. doc/write.rst gives
+the write figures and the write pulses, 100 us at 0.7 V and 30 ns at 1.8 V,
+with the study behind them.
