@@ -434,4 +434,4 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         lappend rest $word
     }
 }
-gadsel::bench::main write [list write::run $pulse $search] $rest
+gadsel::bench::main write [list write::run $pulse $search] $rest {[-tighten N] [-pulse S] [-shortest]}

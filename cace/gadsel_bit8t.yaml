@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# gadsel_bit8t.yaml  CACE datasheet of the GADSEL leaf in hold
+# gadsel_bit8t.yaml  CACE datasheet of the GADSEL leaf in hold and write
 # ----------------------------------------------------------------------------
 # CACE runs from root and writes its netlists and runs there, so root lies
 # in build/ and every other path is relative to it.
@@ -10,10 +10,11 @@
 #
 # CACE takes the product of all condition values and cannot pair a corner
 # with its temperature, so every corner is a parameter of its own, named
-# after the corner. The merge keys (<<) copy the tt parameter.
+# after the corner. The merge keys (<<) copy the tt parameter, and the write
+# parameters add the corner's VDDH to its conditions.
 
 name: gadsel_bit8t
-description: Single-ended 8T SRAM leaf with a gated feedback loop, hold figures
+description: Single-ended 8T SRAM leaf with a gated feedback loop, hold and write figures
 PDK: sky130A
 cace_format: 5.2
 authorship: {}
@@ -28,10 +29,10 @@ paths:
   runs:      runs
 
 pins:
-  WL:  {description: Read-write wordline, held at VDD, type: signal, direction: input}
-  WWL: {description: Write wordline, held at 0, type: signal, direction: input}
+  WL:  {description: Read-write wordline, at VDD in hold, type: signal, direction: input}
+  WWL: {description: Write wordline, at 0 in hold and VDDH in a write, type: signal, direction: input}
   RWL: {description: Read wordline, held at 0, type: signal, direction: input}
-  WBL: {description: Write bitline, held at 0, type: signal, direction: inout}
+  WBL: {description: Write bitline, at 0 in hold, type: signal, direction: inout}
   RBL: {description: Read bitline, held at VDD, type: signal, direction: inout}
   VDD: {description: Array supply, type: power, direction: inout}
   VSS: {description: Ground, type: ground, direction: inout}
@@ -42,6 +43,7 @@ default_conditions:
   vdd:         {description: Array supply, display: VDD, unit: V, typical: 0.7}
   corner:      {description: Process corner, display: Corner, typical: tt}
   temperature: {description: Ambient temperature, display: Temp., unit: °C, typical: 27}
+  vddh:        {description: High level of WWL, display: VDDH, unit: V, typical: 1.8}
 
 parameters:
 
@@ -158,3 +160,55 @@ parameters:
         script_variables: [hold_na, hold0_na, hold1_na]
         spiceinit_path: ../../cace/spiceinit
     conditions: *tt
+
+  # --------------------------------------------------------------------------
+  # Write margins and energy
+  # --------------------------------------------------------------------------
+
+  write_tt: &write
+    display: Write margins (mV) and energy (fJ), tt 27 °C
+    description: Largest offset of WBL from its rail that still writes, and the energy of a write at the rail
+    spec:
+      margin0_mv: {minimum: {value: 100}, typical: {value: any}, maximum: {value: any}}
+      margin1_mv: {minimum: {value: 100}, typical: {value: any}, maximum: {value: any}}
+      energy_fj:  {minimum: {value: any}, typical: {value: any}, maximum: {value: any}}
+    tool:
+      ngspice:
+        template: gadsel_write_tb.sch
+        format: ascii
+        suffix: .data
+        variables: [null]
+        script: figures.py
+        script_variables: [margin0_mv, margin1_mv, energy_fj]
+        spiceinit_path: ../../cace/spiceinit
+    conditions:
+      <<: *tt
+      vddh: {enumerate: [1.8]}
+
+  write_ss:
+    <<: *write
+    display: Write margins (mV) and energy (fJ), ss -40 °C
+    conditions:
+      <<: *ss
+      vddh: {enumerate: [1.62]}
+
+  write_ff:
+    <<: *write
+    display: Write margins (mV) and energy (fJ), ff 85 °C
+    conditions:
+      <<: *ff
+      vddh: {enumerate: [1.98]}
+
+  write_sf:
+    <<: *write
+    display: Write margins (mV) and energy (fJ), sf -40 °C
+    conditions:
+      <<: *sf
+      vddh: {enumerate: [1.62]}
+
+  write_fs:
+    <<: *write
+    display: Write margins (mV) and energy (fJ), fs 85 °C
+    conditions:
+      <<: *fs
+      vddh: {enumerate: [1.98]}

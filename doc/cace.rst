@@ -1,20 +1,20 @@
 .. ----------------------------------------------------------------------------
-.. cace.rst  CACE datasheet of the leaf in hold
+.. cace.rst  CACE datasheet of the leaf in hold and write
 .. ----------------------------------------------------------------------------
 
-============================
-GADSEL CACE hold datasheet
-============================
+=====================================
+GADSEL CACE hold and write datasheet
+=====================================
 
 1. Datasheet
 ============
 
 cace/gadsel_bit8t.yaml is a CACE datasheet (format 5.2, CACE 2.13.0) of the
-leaf gadsel_bit8t in hold. It drives three xschem testbenches in ngspice and
-evaluates the written curves in Tcl with the routines of the signoff benches,
-so its figures carry the names and units of benches/hold.tcl and
-benches/leak.tcl. It is a second route to the same figures and does not
-replace signoff.
+leaf gadsel_bit8t in hold and write. It drives four xschem testbenches in
+ngspice and evaluates what they write in Tcl with the routines of the
+signoff benches, so its figures carry the names and units of
+benches/hold.tcl, benches/leak.tcl and benches/write.tcl. It is a second
+route to the same figures and does not replace signoff.
 
 The parameters of the datasheet are listed in the table below. CACE takes
 the product of all condition values and cannot pair a corner with its
@@ -41,6 +41,10 @@ parameter runs at VDD = 0.7 V.
      - hold_na (hold0_na, hold1_na)
      - at most 0.5 nA
      - tt 27 C
+   * - write_tt, _ss, _ff, _sf, _fs
+     - margin0_mv, margin1_mv, energy_fj
+     - at least 100 mV (margins)
+     - as above, VDDH 1.8 V at tt, 1.62 V at ss and sf, 1.98 V at ff and fs
 
 CACE scales a limit by the parameter's unit and then expects the result in
 base units. No parameter carries a unit, so that the figures keep the signoff
@@ -62,11 +66,11 @@ run fails or when any figure misses its limit.
      - Runs
      - Time, ``taskset -c 0,1``
    * - ``make cace``
-     - every parameter, 11 simulations
-     - 52 s
+     - every parameter, 16 simulations
+     - 100 s
    * - ``make cace-tt``
-     - hold_snm_tt, drv_tt and hold_leakage_tt
-     - 16 s
+     - hold_snm_tt, drv_tt, hold_leakage_tt and write_tt
+     - 22 s
 
 The environment is made once with ``python3 -m venv build/cace-venv`` and
 ``build/cace-venv/bin/pip install cace==2.13.0`` (20 s). Both targets run
@@ -75,7 +79,7 @@ The environment is made once with ``python3 -m venv build/cace-venv`` and
 cace-tt`` adding ``-p '*_tt'``. At most two ngspice processes run at once,
 each on one thread (cace/spiceinit). Netlists and runs are written under
 build/cace, where only the last three runs are kept because a full run
-leaves about 60 MB of curves. Each run folder holds figures.log with what
+leaves about 120 MB of curves and transients. Each run folder holds figures.log with what
 the Tcl evaluation printed.
 
 3. Method
@@ -106,6 +110,11 @@ unchanged, and each holds a code block that the signoff benches drop (lib
      - for each stored bit, Q forced through 1 Ohm and released within one
        sweep, ``dc rfq 1 1e30 1e30``, every source current written at the
        released point
+   * - xschem/gadsel_write_tb.sch
+     - the margin search of write::margin for each bit, one transient a
+       step with the write sequence and timing of benches/write.tcl at
+       0.7 V, each step's transient and its levels and decision written to
+       files
 
 Each code block holds the kit's combined library at the corner, the
 temperature, ``.param vdd``, the leaf netlist, the solver settings of
@@ -133,6 +142,20 @@ counts as one that does not. drv_mv is the lowest step from which every
 higher step holds, and the run fails when the top step does not hold, or
 when the 25 mV step, the bottom of the hold bench's search, holds with no
 step above it failing or undecided.
+
+For the write parameters figures.tcl sources benches/write.tcl. The
+control block cannot call Tcl between steps, so it runs the bisection in
+ngspice's control language, with the side test of write::judge repeated
+there. figures.tcl then runs write::margin again over the step files. Every
+step must exist, no other step may, the lines of each transient must follow
+write::plan within 1 mV, the recorded levels must be those of the transient,
+and write::judge on them must give the block's decision. The timing in the
+control block must equal write::timing at 0.7 V, checked at every run and by
+tests/cace.test, so a change of the pulse in benches/write.tcl needs the
+same change in the schematic. The energy is write::energy on the step with
+WBL at its rail. Unlike the signoff bench, the block does not set the
+opposite bit again with WBL past its rail when the rail fails, so a leaf
+that cannot be written one way ends the CACE run with an error.
 
 tests/cace.test runs the retention figure on written curves from 700 mV to
 25 mV: a trip at 300 mV gives 300 mV, an undecided step at 320 mV gives
@@ -225,6 +248,59 @@ bench does and counts an undecided step as one that does not hold.
 Every parameter passes, so ``make cace`` ends with status 0. The hold_na
 difference of 3% comes from the leaf netlist: CACE's schematic carries the
 kit's diffusion-area expressions, the extracted leaf its drawn areas.
+
+The write figures of ``taskset -c 0,1 make cace`` are given below beside those of
+``signoff sim signoff/gadsel.toml write --at vdd=0.7`` on the extracted leaf
+(GADSEL write bench and write pulses, Section 3). The margins agree within
+12 mV. The energy of CACE's schematic leaf is 1.5 fJ to 2.6 fJ lower,
+because the schematic carries no wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - margin0 CACE
+     - margin0 signoff
+     - margin1 CACE
+     - margin1 signoff
+     - energy CACE (fJ)
+     - energy signoff (fJ)
+   * - tt 27 C
+     - 319
+     - 318
+     - 373
+     - 376
+     - 3.381
+     - 5.708
+   * - ss -40 C
+     - 193
+     - 183
+     - 286
+     - 281
+     - 2.767
+     - 4.696
+   * - ff 85 C
+     - 322
+     - 325
+     - 373
+     - 375
+     - 4.836
+     - 7.412
+   * - sf -40 C
+     - 129
+     - 117
+     - 385
+     - 389
+     - 2.875
+     - 4.869
+   * - fs 85 C
+     - 415
+     - 412
+     - 283
+     - 284
+     - 5.13
+     - 7.737
 
 5. Routes that failed
 =====================

@@ -195,13 +195,13 @@ proc gadsel::bench::hold_levels {vdd} {
 # A bench takes -tighten N (N of 1 or more), which divides abstol and gmin,
 # and ends non-zero on any error, as signoff needs of a failed run.
 
-proc gadsel::bench::main {name run arguments} {
+proc gadsel::bench::main {name run arguments {usage {[-tighten N]}}} {
     set tighten 1
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-tighten"
             && [finite [lindex $arguments 1]] && [lindex $arguments 1] >= 1} {
         set tighten [lindex $arguments 1]
     } elseif {[llength $arguments]} {
-        puts stderr "usage: tclsh benches/$name.tcl \[-tighten N\]"
+        puts stderr "usage: tclsh benches/$name.tcl $usage"
         exit 2
     }
     if {[catch {{*}$run $tighten} message]} {

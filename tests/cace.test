@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cace.test  Retention figure of the CACE evaluation on written curves
+# cace.test  Retention and write figures of the CACE evaluation
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -80,5 +80,131 @@ test cace-drv-missing {a missing curve file fails} -setup {
 } -body {
     figures::drv $folder 0.7
 } -returnCodes error -match glob -result {butterfly: no curve file at *invR_455_down.txt}
+
+# ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+
+# The files of one step at 0.7 V, VDDH 1.8 V, as the control block of
+# gadsel_write_tb.sch writes them. The lines follow write::plan at its
+# points, and the cell holds the opposite bit up to the write and bit after
+# it when written. VDD delivers power and WBL sinks 1 uW throughout.
+proc write_step {folder bit offset written power} {
+    set vdd 0.7
+    set level [expr {$bit ? $vdd - $offset / 1000.0 : $offset / 1000.0}]
+    lassign [write::plan $bit $level $vdd 1.8 [write::timing $vdd]] wl wwl wbl times
+    set start [lindex $times 1]
+    set lines [lmap points [list $wl $wwl $wbl] { lmap {t v} $points { list $t $v } }]
+    set was [expr {!$bit}]
+    set now [expr {$written ? $bit : $was}]
+
+    set handle [open [file join $folder write${bit}_$offset.txt] w]
+    puts $handle " time v(x1.x0.q) v(x1.x0.qb) p_vdd p_vddh p_wbl v(wl) v(wwl) v(wbl)"
+    foreach t [lsort -real -unique [concat [dict keys $wl] [dict keys $wwl] [dict keys $wbl]]] {
+        set stored [expr {$t <= $start ? $was : $now}]
+        set row [list $t [expr {$stored * $vdd}] [expr {(1 - $stored) * $vdd}] $power 0 -1e-6]
+        foreach line $lines { lappend row [write::at $line 1 $t] }
+        puts $handle " [join $row { }]"
+    }
+    close $handle
+
+    set handle [open [file join $folder write${bit}_$offset.levels] w]
+    foreach name {bit offset level q_before qb_before q_settled qb_settled q_held qb_held confirmed written} \
+            value [list $bit $offset $level [expr {$was * $vdd}] [expr {(1 - $was) * $vdd}] \
+                [expr {$now * $vdd}] [expr {(1 - $now) * $vdd}] [expr {$now * $vdd}] [expr {(1 - $now) * $vdd}] 1 $written] {
+        puts $handle "$name = $value"
+    }
+    close $handle
+    return $written
+}
+
+proc trip_step {folder bit trip power offset} {
+    write_step $folder $bit $offset [expr {$offset <= $trip}] $power
+}
+
+# A run of a cell that writes each bit up to its trip offset in mV, with
+# the steps that write::margin asks for. VDD delivers 1 uW in the writes of
+# 0 and 3 uW in those of 1.
+proc write_folder {trip0 trip1} {
+    set folder [gadsel::test::scratch]
+    foreach bit {0 1} trip [list $trip0 $trip1] power {1e-6 3e-6} {
+        write::margin [list trip_step $folder $bit $trip $power] 700
+    }
+    return $folder
+}
+
+proc edit {path from to} {
+    set text [gadsel::bench::slurp $path]
+    gadsel::bench::write $path [regsub -line $from $text $to]
+}
+
+# From the WL fall to the first judging time, five edges, three gaps, the
+# pulse and the settling time
+set timing [write::timing 0.7]
+set window [expr {5 * [dict get $timing edge] + 3 * [dict get $timing gap] + [dict get $timing pulse] + [dict get $timing settle]}]
+set energy [format %.4g [expr {(1e-6 + 3e-6) / 2 * $window * 1e15}]]
+
+test cace-write-trip {known trips of both bits, one past the rail} -body {
+    figures::write [write_folder 309 376] 0.7 1.8
+    figures::write [write_folder -123 376] 0.7 1.8
+} -match glob -output "*margin0_mv = 309\nmargin1_mv = 376\n*margin0_mv = -123\nmargin1_mv = 376\n*"
+
+test cace-write-energy {energy from the WL fall to the first judging time, a sink counting zero} -body {
+    figures::write [write_folder 309 376] 0.7 1.8
+} -match glob -output "*energy_fj = $energy\n"
+
+test cace-write-disagree {a decision that write::judge does not give fails} -setup {
+    set folder [write_folder 309 376]
+    edit [file join $folder write0_309.levels] {^written = 1$} {written = 0}
+} -body {
+    figures::write $folder 0.7 1.8
+} -returnCodes error -result {write: write::judge gives 1 for write0_309, the control block 0}
+
+test cace-write-missing {a missing step file fails} -setup {
+    set folder [write_folder 309 376]
+    file delete [file join $folder write1_350.txt]
+} -body {
+    figures::write $folder 0.7 1.8
+} -returnCodes error -match glob -result {write: no result file at *write1_350.txt}
+
+test cace-write-garbled {a level that is not a number fails} -setup {
+    set folder [write_folder 309 376]
+    edit [file join $folder write0_350.levels] {^q_held = .*$} {q_held = nan}
+} -body {
+    figures::write $folder 0.7 1.8
+} -returnCodes error -match glob -result {write: q_held in *write0_350.levels is nan, which is not a number}
+
+test cace-write-lines {a step whose WBL is not that of write::plan fails} -setup {
+    set folder [write_folder 309 376]
+    file copy -force [file join $folder write0_175.txt] [file join $folder write0_350.txt]
+} -body {
+    figures::write $folder 0.7 1.8
+} -returnCodes error -match glob -result {write: WBL in write0_350.txt is 0.175 V at *, write::plan has 0.35 V}
+
+test cace-write-extra {a step that write::margin does not ask for fails} -setup {
+    set folder [write_folder 309 376]
+    write_step $folder 0 500 0 1e-6
+} -body {
+    figures::write $folder 0.7 1.8
+} -returnCodes error -result {write: the control block ran 24 steps, write::margin 23}
+
+test cace-write-timing {the control block of the write testbench has the timing of the write bench} -body {
+    figures::write_timing [file join $gadsel::test::root xschem gadsel_write_tb.sch] 0.7
+} -result {}
+
+test cace-write-timing-other {a control block with another pulse fails} -setup {
+    set path [file join [gadsel::test::scratch] gadsel_write_tb.sch]
+    file copy [file join $gadsel::test::root xschem gadsel_write_tb.sch] $path
+    edit $path {^let pulse\s*=.*$} {let pulse = 1e-3}
+} -body {
+    figures::write_timing $path 0.7
+} -returnCodes error -match glob -result {write: * sets pulse to 1e-3, benches/write.tcl to *}
+
+test cace-write-gear {a deck without Gear's method fails} -setup {
+    set folder [gadsel::test::scratch]
+    gadsel::bench::write [file join $folder gadsel_write_tb.spice] [gadsel::bench::options]
+} -body {
+    figures::deck $folder gadsel_write_tb [list ".option $write::method"]
+} -returnCodes error -match glob -result {* does not hold '.option method=gear' of the signoff benches}
 
 cleanupTests

@@ -9,6 +9,7 @@ KINDS = {
     "gadsel_hold_tb": ("hold", ["snm_mv", "snm0_mv", "snm1_mv"]),
     "gadsel_drv_tb": ("drv", ["drv_mv"]),
     "gadsel_leak_tb": ("leak", ["hold0_na", "hold1_na", "hold_na"]),
+    "gadsel_write_tb": ("write", ["margin0_mv", "margin1_mv", "energy_fj"]),
 }
 
 
@@ -19,8 +20,11 @@ def postprocess(results, conditions):
     folder = conditions["simpath"]
     kind, names = KINDS[template]
     script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "figures.tcl")
+    supplies = [str(conditions["vdd"])]
+    if kind == "write":
+        supplies.append(str(conditions["vddh"]))
     answer = subprocess.run(
-        ["tclsh", script, kind, folder, template, str(conditions["vdd"])],
+        ["tclsh", script, kind, folder, template, *supplies],
         capture_output=True,
         text=True,
     )

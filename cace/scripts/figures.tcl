@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
-# figures.tcl  Hold, retention and leakage figures of one CACE run
+# figures.tcl  Hold, retention, leakage and write figures of one CACE run
 # ----------------------------------------------------------------------------
 # Called by figures.py after each simulation run:
 #     tclsh cace/scripts/figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD
+#     tclsh cace/scripts/figures.tcl write RUN_FOLDER TEMPLATE VDD VDDH
 # Figures are printed as "name = value", as the signoff benches print them.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches hold.tcl]
 source [file join $here .. .. benches leak.tcl]
+source [file join $here .. .. benches write.tcl]
 
 namespace eval figures {
     variable ports {WL WWL RWL WBL RBL VDD VSS VPB VNB}
@@ -15,22 +17,35 @@ namespace eval figures {
     # Steps of the control block of gadsel_drv_tb.sch
     variable bottom_mv 25
     variable step_mv   5
+
+    # Files of the control block of gadsel_write_tb.sch, one pair a step
+    variable write_columns {time q qb p_vdd p_vddh p_wbl wl wwl wbl}
+    variable write_names   {bit offset level q_before qb_before q_settled qb_settled q_held qb_held confirmed written}
+
+    # A recorded level may differ from the written transient by rounding
+    # alone, and a line from write::plan by the interpolation at an edge
+    variable level_agree 1e-6
+    variable line_agree  1e-3
+
+    variable visited {}
 }
 
 # ----------------------------------------------------------------------------
 # Run checks
 # ----------------------------------------------------------------------------
 
-# The deck must carry the solver settings of the signoff benches, and the
-# leaf it includes must have the port order that the wrapper wires and the
-# inner nets q and qb that it reaches into.
-proc figures::deck {folder template} {
+# The deck must carry the solver settings of the signoff benches and any
+# options of a bench of its own, and the leaf it includes must have the port
+# order that the wrapper wires and the inner nets q and qb that it reaches
+# into.
+proc figures::deck {folder template {extra {}}} {
     variable ports
     set deck [file join $folder $template.spice]
     set lines [lmap line [split [gadsel::bench::slurp $deck] \n] { string trim $line }]
-    set options [gadsel::bench::options]
-    if {[lsearch -exact $lines $options] < 0} {
-        error "$deck does not hold '$options' of lib/bench.tcl"
+    foreach options [linsert $extra 0 [gadsel::bench::options]] {
+        if {[lsearch -exact $lines $options] < 0} {
+            error "$deck does not hold '$options' of the signoff benches"
+        }
     }
 
     set includes [lsearch -all -inline -regexp $lines {^\.include\s+\S+/gadsel_bit8t\.spice$}]
@@ -193,24 +208,185 @@ proc figures::leak {folder vdd} {
 }
 
 # ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+# The control block runs the search of write::margin in ngspice. Each step
+# writes its transient to write<bit>_<offset>.txt and the levels and
+# decision it read to write<bit>_<offset>.levels. Here write::margin runs
+# again on those files, so that a step the block did not run, or one it
+# ran past the search, ends the run.
+
+# The timing, points and side of the control block in path must be those
+# of benches/write.tcl at the supply. longest bounds the pulse study only.
+proc figures::write_timing {path vdd} {
+    set wanted [dict remove [write::timing $vdd] longest]
+    dict set wanted points $write::points
+    dict set wanted side   $write::side
+    set found {}
+    foreach line [split [gadsel::bench::slurp $path] \n] {
+        if {[regexp {^\s*let\s+(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    dict for {name value} $wanted {
+        set given {}
+        if {[dict exists $found $name]} { set given [dict get $found $name] }
+        if {[llength $given] != 1} {
+            error "write: $path sets $name [llength $given] times, not once"
+        }
+        set given [lindex $given 0]
+        if {![gadsel::bench::finite $given] || abs($given - $value) > 1e-9 * abs($value)} {
+            error "write: $path sets $name to $given, benches/write.tcl to $value"
+        }
+    }
+}
+
+proc figures::record {path bit offset} {
+    variable write_names
+    set record {}
+    foreach line [split [gadsel::bench::slurp $path] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set record $name $value
+        }
+    }
+    foreach name $write_names {
+        if {![dict exists $record $name]} {
+            error "write: $path holds no $name"
+        }
+        if {![gadsel::bench::finite [dict get $record $name]]} {
+            error "write: $name in $path is [dict get $record $name], which is not a number"
+        }
+    }
+    foreach name {confirmed written} {
+        if {[dict get $record $name] != 0 && [dict get $record $name] != 1} {
+            error "write: $name in $path is [dict get $record $name], not 0 or 1"
+        }
+    }
+    if {[dict get $record bit] != $bit || [dict get $record offset] != $offset} {
+        error "write: $path records bit [dict get $record bit] at [dict get $record offset] mV"
+    }
+    return $record
+}
+
+# One step for write::margin, a write of bit with WBL offset mV from its
+# rail. The written lines must follow write::plan, and the recorded levels
+# must be those of the transient at the judging times of write::plan.
+# write::judge on the recorded levels must give the block's decision.
+proc figures::step {folder vdd vddh bit offset} {
+    variable write_columns
+    variable level_agree
+    variable line_agree
+    variable visited
+    set name write${bit}_$offset
+    lappend visited $name
+    set record [record [file join $folder $name.levels] $bit $offset]
+    set rows [write::read_result [file join $folder $name.txt] $write_columns]
+
+    # Lines
+    set level [expr {$bit ? $vdd - $offset / 1000.0 : $offset / 1000.0}]
+    lassign [write::plan $bit $level $vdd $vddh [write::timing $vdd]] wl wwl wbl times
+    foreach points [list $wl $wwl $wbl] column {6 7 8} line {WL WWL WBL} {
+        foreach {time value} $points {
+            set found [write::at $rows $column $time]
+            if {abs($found - $value) > $line_agree} {
+                error "write: $line in $name.txt is $found V at $time s, write::plan has $value V"
+            }
+        }
+    }
+
+    # Levels
+    lassign $times confirm start judge hold
+    set levels {}
+    foreach time [list $confirm $judge $hold] moment {before settled held} {
+        set pair {}
+        foreach node {q qb} column {1 2} {
+            set recorded [dict get $record ${node}_$moment]
+            set found [write::at $rows $column $time]
+            if {abs($recorded - $found) > $level_agree} {
+                error "write: ${node}_$moment of $name is $recorded V, its transient has $found V at $time s"
+            }
+            lappend pair $recorded
+        }
+        lappend levels $pair
+    }
+
+    # Decision
+    if {[catch {write::judge $bit $vdd {*}$levels} written options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] eq {GADSEL PRESET} && [dict get $record confirmed] == 1} {
+            error "write: the control block found the cell set before $name, write::judge did not"
+        }
+        return -options $options $written
+    }
+    if {[dict get $record confirmed] != 1} {
+        error "write: write::judge found the cell set before $name, the control block did not"
+    }
+    if {$written != [dict get $record written]} {
+        error "write: write::judge gives $written for $name, the control block [dict get $record written]"
+    }
+    puts [format "step write %d with WBL at %.4f V: %s" $bit $level [expr {$written ? "written" : "not written"}]]
+    return $written
+}
+
+# Energy of the write of bit with WBL at its rail, the step at offset 0,
+# from the WL fall of the write to its first judging time
+proc figures::write_energy {folder vdd vddh bit} {
+    variable write_columns
+    set rows [write::read_result [file join $folder write${bit}_0.txt] $write_columns]
+    lassign [write::plan $bit [expr {$bit * $vdd}] $vdd $vddh [write::timing $vdd]] - - - times
+    lassign $times confirm start judge
+    set parts [lmap index {3 4 5} { write::energy $rows $index $start $judge }]
+    puts [format "energy of write %d with WBL at its rail: VDD %.4g fJ, VDDH %.4g fJ, WBL %.4g fJ" \
+        $bit {*}[lmap part $parts { expr {$part * 1e15} }]]
+    tcl::mathop::+ {*}$parts
+}
+
+proc figures::write {folder vdd vddh} {
+    variable visited
+    set visited {}
+    foreach bit {0 1} {
+        set margin($bit) [write::margin [list figures::step $folder $vdd $vddh $bit] [expr {1000 * $vdd}]]
+    }
+    set files [glob -nocomplain -directory $folder -tails write*.levels]
+    if {[llength $files] != [llength $visited]} {
+        error "write: the control block ran [llength $files] steps, write::margin [llength $visited]"
+    }
+    set energy0 [write_energy $folder $vdd $vddh 0]
+    set energy1 [write_energy $folder $vdd $vddh 1]
+    gadsel::bench::figure margin0_mv $margin(0)
+    gadsel::bench::figure margin1_mv $margin(1)
+    gadsel::bench::figure energy0_fj [expr {$energy0 * 1e15}]
+    gadsel::bench::figure energy1_fj [expr {$energy1 * 1e15}]
+    gadsel::bench::figure energy_fj  [expr {($energy0 + $energy1) / 2 * 1e15}]
+}
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
 # Sourced by the tests, which call the procedures themselves
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
-    if {[llength $argv] != 4 || [lindex $argv 0] ni {hold drv leak}} {
+    set kind [lindex $argv 0]
+    if {!($kind in {hold drv leak} && [llength $argv] == 4) && !($kind eq "write" && [llength $argv] == 5)} {
         puts stderr "usage: tclsh figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD"
+        puts stderr "       tclsh figures.tcl write RUN_FOLDER TEMPLATE VDD VDDH"
         exit 2
     }
-    lassign $argv kind folder template vdd
+    lassign $argv kind folder template vdd vddh
     if {[catch {
         set vdd [gadsel::bench::number VDD $vdd]
-        figures::deck $folder $template
+        set more {}
+        if {$kind eq "write"} {
+            set more [list [gadsel::bench::number VDDH $vddh]]
+            figures::deck $folder $template [list ".option $write::method"]
+            figures::write_timing [file join $folder $template.spice] $vdd
+        } else {
+            figures::deck $folder $template
+        }
         set fallbacks [figures::log $folder]
         if {$kind eq "leak" && $fallbacks} {
             error "leak: a solve fell back to the transient operating point"
         }
-        figures::$kind $folder $vdd
+        figures::$kind $folder $vdd {*}$more
     } message]} {
         puts stderr "figures: $message"
         exit 1
