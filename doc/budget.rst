@@ -61,10 +61,11 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 111 s to 165 s
+     - 111 s to 201 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 15 s to 26 s, own tests 96 s to 139 s (157 to
-       160 cases with the cell study's readers and the M7 finger layouts)
+       virtual environment 15 s to 29 s, own tests 96 s to 172 s (157 to
+       160 cases with the cell study's readers and the M7 finger layouts,
+       207 cases and 172 s with the write bench's tests)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells
@@ -75,11 +76,14 @@ A line whose part is not built yet keeps the plan's estimate.
      - 12
      - 128 s to 187 s
      - spec check of the .ci/run reports (128 s, 143 s, 164 s, 187 s), 211
-       runs on the chosen leaf (Section 3)
+       runs on the chosen leaf (Section 3); with the write rows the whole
+       spec check took 202 s
    * - write, read, leak, truth, versus
      - 4
-     - not built
-     - plan estimate
+     - write: 10 runs, 2 s to 9 s each
+     - write rows in the .ci/run report of the write bench's commit
+       (Section 4); read, truth and versus are not built and keep the
+       plan's estimate
    * - pattern, extracted 8x8 array
      - 11
      - not built
@@ -90,23 +94,28 @@ A line whose part is not built yet keeps the plan's estimate.
      - up to 200 runs, 7.3 minutes on 2 cores of load alone at 4.4 s
    * - Faults: the other six
      - 5
-     - 5.7 s for two
-     - poly_spacing and m5_gate_open, faults check of the .ci/run report
+     - 39 s for three
+     - poly_spacing, m5_gate_open and m4_shrunk, faults check of the .ci/run
+       report of the write bench's commit (5.7 s for the first two alone);
+       m4_shrunk rebuilds the leaf and runs the write bench at five corners
    * - Macro configuration and setup check
      - 8
      - not built
      - plan estimate
    * - CACE datasheet at tt
      -
-     - 19 s to 23 s
-     - ``make cace-tt`` in .ci/run, three simulations
+     - 19 s to 30 s
+     - ``make cace-tt`` in .ci/run, three simulations, and four with the
+       write datasheet (30 s)
    * - Whole CI
      - 67
-     - 266 s to 386 s
+     - 266 s to 473 s
      - ``taskset -c 0,1 bash .ci/run``, 2 cores, four runs on clean clones
        of the cell study step with an empty HOME (266 s on the final commit
-       with 160 test cases, 297 s, 338 s, 386 s), each ending SIGNOFF OPEN;
-       the slowest ran while other work used the other six cores
+       with 160 test cases, 297 s, 338 s, 386 s), and 473 s on a clean
+       clone of the write bench's commit, each ending SIGNOFF OPEN; the
+       slowest of the first four ran while other work used the other six
+       cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -142,3 +151,31 @@ planned for the hold line. A run costs more because the search now reaches
 down to 25 mV, one step more, and because the chosen leaf holds down to
 supplies where the sweeps at ss need the transient operating point and are
 swept again from the other end (301 of them in the 211 runs).
+
+4. Runs of the write rows
+=========================
+
+The write bench runs once a corner and supply, and every write row of that
+corner and supply reads the same run: write0_margin, write1_margin and the
+stretch row write_energy at 0.7 V, write0_margin_1v8 and write1_margin_1v8
+at 1.8 V. The table below counts the run folders under
+build/signoff/gadsel/spec/write of the .ci/run of the write bench's commit.
+The seconds a run are the span of the files that each run folder holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Rows
+     - Seconds a run
+   * - 5, one a corner at 0.7 V
+     - write0_margin, write1_margin, write_energy
+     - 6.2 to 9.2
+   * - 5, one a corner at 1.8 V
+     - write0_margin_1v8, write1_margin_1v8
+     - 2.2 to 3.0
+
+Each run sets the opposite bit and writes with WBL at its rail, then bisects
+each margin to 1 mV, so a run holds about 25 transients. The faults check
+runs the write bench 5 more times for m4_shrunk, at 0.7 V only, because
+that fault names write1_margin alone.
