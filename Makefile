@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS    := gadsel_pair gadsel_tap gadsel_bit8t
+CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
 
 LAYOUTS   := $(CELLS:%=build/mag/%.mag)
@@ -66,6 +66,8 @@ build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/draw.tcl lib/sizes.tcl
 build/mag/gadsel_pair.mag: layout/pair.tcl
 build/mag/gadsel_bit8t.mag: layout/bit8t.tcl
 build/mag/gadsel_tap.mag: layout/tap.tcl build/mag/gadsel_bit8t.mag
+build/mag/gadsel_wdrv.mag: layout/wdrv.tcl build/mag/gadsel_bit8t.mag
+build/mag/gadsel_pch.mag: layout/pch.tcl build/mag/gadsel_bit8t.mag
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -80,7 +82,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc lib/sizes.tcl
 	@test -s $@
 
 # Testbenches are top levels, netlisted without a subcircuit around them
-build/netlist/%_tb.spice: xschem/%_tb.sch xschem/gadsel_bit8t_hold.sym xschem/xschemrc
+build/netlist/%_tb.spice: xschem/%_tb.sch xschem/gadsel_bit8t_hold.sym xschem/xschemrc lib/modes.tcl
 	@mkdir -p build/netlist $$HOME/.xschem
 	@rm -f $@
 	$(XSCHEMTB) -o build/netlist -N $*_tb.spice xschem/$*_tb.sch

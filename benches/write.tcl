@@ -52,37 +52,54 @@ proc write::timing {vdd} {
     error "write: no write timing for a supply of $vdd V"
 }
 
-# The events of one write that starts with the WL fall at start: WL low,
-# WBL at its level, WWL pulse, WL high again, WBL back to its hold level.
-# Returns the event times {wl_fall wbl_set wwl_rise wwl_fall wl_rise wbl_hold end}.
+# The events of one write that starts with its first edge at start, in the
+# write order of lib/modes.tcl. Each edge follows the one before by an
+# edge and a gap, and WWL falls a pulse after it has risen. Returns the
+# event times {wl_fall wbl_set wwl_rise wwl_fall wl_rise wbl_hold end}.
 proc write::events {start pulse edge gap} {
-    set wl_fall  $start
-    set wbl_set  [expr {$wl_fall + $edge + $gap}]
-    set wwl_rise [expr {$wbl_set + $edge + $gap}]
-    set wwl_fall [expr {$wwl_rise + $edge + $pulse}]
-    set wl_rise  [expr {$wwl_fall + $edge + $gap}]
-    set wbl_hold [expr {$wl_rise + $edge + $gap}]
-    list $wl_fall $wbl_set $wwl_rise $wwl_fall $wl_rise $wbl_hold [expr {$wbl_hold + $edge}]
+    set time $start
+    set at {}
+    foreach step [gadsel::modes::order] {
+        dict set at $step $time
+        set time [expr {$time + $edge + ($step eq {WWL rise} ? $pulse : $gap)}]
+    }
+    set names {{WL fall} {WBL set} {WWL rise} {WWL fall} {WL rise} {WBL release}}
+    set times [lmap name $names { dict get $at $name }]
+    lappend times [expr {[tcl::mathfunc::max {*}$times] + $edge}]
+}
+
+# WBL in a write of bit, offset V from the map's level toward the other
+# rail; a negative offset lies past the rail
+proc write::level {bit vdd offset} {
+    set rail [gadsel::modes::volts write$bit WBL $vdd]
+    expr {$rail + ($rail > $vdd / 2.0 ? -$offset : $offset)}
 }
 
 # Two writes: the first sets the opposite bit with WBL past its rail by
-# past and the preset pulse, the second writes the bit with WBL at level and the pulse.
+# past and the preset pulse, the second writes the bit with WBL at level and
+# the pulse. Every other level is the map's, in hold between the writes.
 # Returns the PWL points of WL, WWL and WBL and the times {confirm start
 # judge hold stop}, where confirm reads the first write, judge and hold
 # read the second.
 proc write::plan {bit level vdd vddh entry {past 0.0}} {
     dict with entry {}
-    set rail [expr {$bit ? -$past : $vdd + $past}]
-    set wl  [list 0 $vdd]
-    set wwl [list 0 0]
-    set wbl [list 0 0]
+    foreach line {WL WWL WBL} {
+        set idle($line) [gadsel::modes::volts hold $line $vdd $vddh]
+        set [string tolower $line] [list 0 $idle($line)]
+    }
+    set opposite [expr {!$bit}]
     set start $gap
     set times {}
-    foreach value [list $rail $level] width [list $preset $pulse] {
+    foreach mode [list write$opposite write$bit] value [list [level $opposite $vdd [expr {-$past}]] $level] \
+            width [list $preset $pulse] {
+        set active(WL)  [gadsel::modes::volts $mode WL $vdd $vddh]
+        set active(WWL) [gadsel::modes::volts $mode WWL $vdd $vddh]
+        set active(WBL) $value
         lassign [events $start $width $edge $gap] wl_fall wbl_set wwl_rise wwl_fall wl_rise wbl_hold end
-        lappend wl  $wl_fall $vdd [expr {$wl_fall + $edge}] 0 $wl_rise 0 [expr {$wl_rise + $edge}] $vdd
-        lappend wwl $wwl_rise 0 [expr {$wwl_rise + $edge}] $vddh $wwl_fall $vddh [expr {$wwl_fall + $edge}] 0
-        lappend wbl $wbl_set 0 [expr {$wbl_set + $edge}] $value $wbl_hold $value [expr {$wbl_hold + $edge}] 0
+        foreach line {WL WWL WBL} on [list $wl_fall $wwl_rise $wbl_set] off [list $wl_rise $wwl_fall $wbl_hold] {
+            lappend [string tolower $line] $on $idle($line) [expr {$on + $edge}] $active($line) \
+                $off $active($line) [expr {$off + $edge}] $idle($line)
+        }
         lappend times $wl_fall [expr {$wl_rise + $edge + $settle}]
         set start [expr {$wl_rise + $edge + $settle}]
     }
@@ -91,6 +108,16 @@ proc write::plan {bit level vdd vddh entry {past 0.0}} {
     set stop [expr {$hold + $edge}]
     foreach name {wl wwl wbl} { lappend $name $stop [lindex [set $name] end] }
     list $wl $wwl $wbl [list $confirm $second $judge $hold $stop]
+}
+
+# RWL and RBL keep their map level through hold and both writes, and are
+# driven by DC sources
+proc write::steady_lines {vdd} {
+    foreach line $gadsel::modes::lines {
+        if {$line in {WL WWL WBL}} continue
+        set level [gadsel::modes::steady {hold write0 write1} $line]
+        gadsel::ngspice::command "alter [gadsel::bench::source_of $line] dc = [expr {$level * double($vdd)}]"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -313,7 +340,7 @@ proc write::attempt {bit level vdd vddh entry dir} {
 proc write::first {bit vdd vddh entry dir} {
     variable past
     set past($bit) 0.0
-    if {![catch {attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir} result options]} {
+    if {![catch {attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir} result options]} {
         return $result
     }
     if {[lrange [dict get $options -errorcode] 0 1] ne {GADSEL PRESET}} {
@@ -321,12 +348,12 @@ proc write::first {bit vdd vddh entry dir} {
     }
     set past($bit) [expr {$vdd / 2.0}]
     puts [format "setting %d with WBL at its rail did not hold, so it is set with WBL %.4g V past the rail" [expr {!$bit}] $past($bit)]
-    attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir
+    attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir
 }
 
 # The writes command of the margin search: offset in mV from the rail of bit
 proc write::trial {bit vdd vddh entry dir offset_mv} {
-    set level [expr {$bit ? $vdd - $offset_mv / 1000.0 : $offset_mv / 1000.0}]
+    set level [level $bit $vdd [expr {$offset_mv / 1000.0}]]
     lassign [attempt $bit $level $vdd $vddh $entry $dir] ok
     puts [format "step write %d with WBL at %.4f V: %s" $bit $level [expr {$ok ? "written" : "not written"}]]
     return $ok
@@ -366,7 +393,7 @@ proc write::shortest {writes shortest longest resolution} {
 
 proc write::pulse_trial {bit vdd vddh entry dir pulse} {
     dict set entry pulse $pulse
-    lassign [attempt $bit [expr {$bit * $vdd}] $vdd $vddh $entry $dir] ok
+    lassign [attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir] ok
     puts [format "step write %d with a pulse of %.4g s: %s" $bit $pulse [expr {$ok ? "written" : "not written"}]]
     return $ok
 }
@@ -388,6 +415,7 @@ proc write::run {pulse search tighten} {
 
     cd $dir
     gadsel::ngspice::start $deck [file join $dir ngspice.log]
+    steady_lines $vdd
     if {$search} {
         foreach bit {0 1} {
             first $bit $vdd $vddh $entry $dir

@@ -66,13 +66,20 @@ signoff/pending until then.
        Q. The pulse was set before the fault and not shortened for it.
    * - R6
      - The truth bench cannot see inverted RBL entries and fails a good read.
-     - Truth bench with bench-only forcing switches and separate read data,
-       work order step 4.
-     - Open.
+     - For the driver and the precharge: gadsel_wdrv drives WBL to 0 while
+       WE is low (tests/wdrv.test: the extracted driver puts WBL within a
+       tenth of the supply of its rail for all four D and WE at 0.7 V and
+       1.8 V), and gadsel::modes::controls derives D, WE and PCHB from the
+       WBL and RBL entries of the mode map, so that inverting any of those
+       eight entries changes what the driver or the precharge does
+       (tests/modes.test: controls-inverted). The bench-only forcing
+       switches and the separate read data come with the truth bench, work
+       order step 7.
+     - Open until the truth bench. The driver part is closed.
    * - R7
      - signoff does not simulate the macro's setup and hold.
      - Own setup and hold check char/setup_hold.tcl with its fault, work
-       order step 9.
+       order step 11.
      - Open.
    * - R8
      - The specification rows cost about twice their budget.
@@ -85,11 +92,11 @@ signoff/pending until then.
      - poly_spacing and m5_gate_open name their items (drc:gadsel_pair,
        lvs:gadsel_bit8t) and rebuild only the cell they patch. The faults
        check took 5.7 s in the CI run of GADSEL CI budget, Section 2. The truth faults come
-       in step 4.
+       in step 7.
      - Closed for the two faults built; open for the rest.
    * - R10
      - The Liberty check of the 8x8 macro has no real budget.
-     - Macro configuration measured on a 2x2 tiling, work order step 7.
+     - Macro configuration measured on a 2x2 tiling, work order step 9.
      - Open.
    * - R11
      - The area target ignores the sizes that the study needs.
@@ -150,16 +157,19 @@ closes it exists.
      - Forcing every line to its opposite level before each mode leaves the
        cell holding 1 before write-1, read and hold, so no data check starts
        from the other bit. Found by reading.
-     - Not built yet. The truth bench of step 4 judges data without forcing,
+     - Not built yet. The truth bench of step 7 judges data without forcing,
        from a confirmed opposite bit, and reads and holds both values
        (plan:case:truth_forcing).
    * - C4
      - If WE falls before WWL, the write driver pulls WBL to 0 through a
        still open M4 and the 1 just written turns into 0, while the planned
        check sweeps only D. Found by reading.
-     - Not built yet. WE and D must stay valid until WWL has fallen, with WE
-       setup and hold in the Liberty and swept by char/setup_hold.tcl, steps
-       4 and 9 (plan:case:we_hold).
+     - Partly built. The write order of the mode map releases WBL (WE
+       falls) only after WWL has fallen, and gadsel::modes::check_order
+       refuses an order that does not (tests/modes.test: order-we-early);
+       the write bench takes its edges from that order. The bench case of WE
+       falling early (step 7), and WE setup and hold in the Liberty and in
+       char/setup_hold.tcl (step 11) are not built (plan:case:we_hold).
    * - C5
      - A plain sum of the VDD, VDDH, WBL and RBL source currents is the
        current into VSS and cancels leakage that flows from VDD into WBL
@@ -242,3 +252,39 @@ The write bench and its pulse study raised the items below.
        tests/extraction.test: leaf-storage-labels checks the ports and
        both names.
 
+5. Findings of the column cells
+===============================
+
+The write driver, the precharge and the mode map raised the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - What was found
+     - State
+   * - K1
+     - At 0.7 V and -40 C gadsel_wdrv needs up to 1.34 us to bring WBL
+       within 10 mV of VDD in a write of 1 (sf), far more than the 2.5 ns
+       between the WBL edge and the WWL rise in the write bench, which
+       drives WBL from an ideal source. The write still succeeds within the
+       100 us pulse.
+     - Stated as a setup of D and WE of 2 us at 0.7 V and 1 ns at 1.8 V
+       before the WWL rise (GADSEL column write driver, Section 5.6). Open
+       until the Liberty carries it (plan:case:we_hold).
+   * - K2
+     - The first precharge size was set by holding RBL against a read with
+       PCHB low, a case that the mode map never has, and it added 3.4 fF to
+       RBL. The read needs PCHB high before RWL rises, because at sf, -40 C
+       a read pulls RBL down even against the precharge.
+     - Closed. MP is sized for the restore alone, 1.68 um, and the
+       precharge time is 2.5 us at 0.7 V and 1 ns at 1.8 V (GADSEL RBL
+       precharge cell, Sections 3 and 5).
+   * - K3
+     - Two leaves stacked on a shared VSS rail fail mcon.2 and li.3 in a
+       trial Magic run, because the VSS contacts of the leaf sit 0.035 um
+       inside its edge.
+     - Open for the array (signoff/pending,
+       plan:cell:gadsel_bit8t_vss_edge). The driver and the precharge meet
+       a column on its VDD rail.

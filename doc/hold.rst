@@ -22,8 +22,8 @@ tested Tcl. Supplies and line levels are stepped with alter on sources and
 resistors only, because alterparam with reset draws new mismatch on this
 ngspice (review case C2).
 
-The hold levels follow the supply. WL and RBL are at VDD, and WWL, RWL and
-WBL are at 0. The forcing elements of the testbench are listed below.
+The line levels are the hold column of the mode map (GADSEL mode map,
+Section 1) and follow the supply. The forcing elements of the testbench are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -251,5 +251,5 @@ proc gadsel_bit8t {args} {
     magic::label QB center locali
 
     gadsel::row_cell $width $top
-    return [dict create width $width height $top well $well]
+    return [dict create width $width height $top well $well wbl [gadsel::snap $x_wbl] rbl [gadsel::snap $x_rbl]]
 }

@@ -31,6 +31,14 @@ proc gadsel::build {cell out sizes} {
             gadsel_tap name $cell {*}$gadsel::sizes::tap \
                 height [dict get $gadsel::row height] well [dict get $gadsel::row well]
         }
+        gadsel_wdrv - gadsel_pch {
+            # column cells take the leaf's pitch and its bitline tracks
+            set generator [string range $cell 7 end]
+            uplevel #0 [list source layout/$generator.tcl]
+            uplevel #0 [list source [file join $out layout row.tcl]]
+            $cell name $cell {*}[set gadsel::sizes::$generator] \
+                pitch [dict get $gadsel::row width] wbl [dict get $gadsel::row wbl] rbl [dict get $gadsel::row rbl]
+        }
         default { error "build.tcl: no generator for $cell" }
     }
 

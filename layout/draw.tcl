@@ -40,6 +40,7 @@ proc gadsel::describe {kind} {
         fingers { return "finger count, a whole number of at least 1" }
         height  { return "height in um, a number" }
         tapwidth { return "tap width, at least [gadsel::tap_least] um by rule $gadsel::rule::name(licon.tap_encl_dir)" }
+        position { return "position in um, a number of at least 0" }
         name    { return "cell name" }
         device  { return "device sizes w, l and fingers" }
     }
@@ -58,11 +59,15 @@ proc gadsel::check {cell key value kind} {
                 gadsel::fail $cell "argument $key '$value' is not a cell name"
             }
         }
-        width - length - height - tapwidth {
+        width - length - height - tapwidth - position {
             if {![string is double -strict $value]} {
                 gadsel::fail $cell "argument $key '$value' is not a number ([gadsel::describe $kind])"
             }
-            if {$kind eq "tapwidth"} {
+            if {$kind eq "position"} {
+                if {$value < 0} {
+                    gadsel::fail $cell "argument $key $value um is below 0 um"
+                }
+            } elseif {$kind eq "tapwidth"} {
                 if {$value < [gadsel::tap_least] - 1e-9} {
                     gadsel::fail $cell "argument $key $value um is below [gadsel::tap_least] um (rule $gadsel::rule::name(licon.tap_encl_dir))"
                 }

@@ -13,6 +13,8 @@ namespace eval gadsel::bench {
     variable solver {abstol 1e-15 gmin 1e-16}
 }
 
+source [file join $gadsel::bench::root lib modes.tcl]
+
 # ----------------------------------------------------------------------------
 # Run environment
 # ----------------------------------------------------------------------------
@@ -177,16 +179,22 @@ proc gadsel::bench::deck {name dir header netlist testbench tighten {extra {}}} 
 # ----------------------------------------------------------------------------
 # Line levels
 # ----------------------------------------------------------------------------
-# Hold levels follow the supply: WL and RBL at VDD, WWL, RWL and WBL at 0.
-# The sources are those of the hold and leak testbenches.
+# Each line of the leaf has a source named after it (vwl for WL) in the
+# hold, leak and write testbenches.
 
-proc gadsel::bench::hold_levels {vdd} {
-    foreach source {vvdd vwl vrbl} {
-        gadsel::ngspice::command "alter $source dc = $vdd"
+proc gadsel::bench::source_of {line} {
+    string cat v [string tolower $line]
+}
+
+proc gadsel::bench::mode_levels {mode vdd {vddh {}}} {
+    foreach line $gadsel::modes::lines {
+        gadsel::ngspice::command "alter [source_of $line] dc = [gadsel::modes::volts $mode $line $vdd $vddh]"
     }
-    foreach source {vwwl vrwl vwbl} {
-        gadsel::ngspice::command "alter $source dc = 0"
-    }
+}
+
+proc gadsel::bench::hold_levels {vdd {vddh {}}} {
+    gadsel::ngspice::command "alter vvdd dc = $vdd"
+    mode_levels hold $vdd $vddh
 }
 
 # ----------------------------------------------------------------------------

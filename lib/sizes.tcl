@@ -8,6 +8,19 @@ namespace eval gadsel::sizes {
     variable pair {wn 0.42 wp 0.84 l 0.15 fingers 2}
     variable tap  {w 0.41}
 
+    # Column cells, sized in doc/wdrv.rst and doc/pch.rst
+    variable wdrv {
+        MND {w 0.84 l 0.15 fingers 1}
+        MNE {w 0.84 l 0.15 fingers 1}
+        MPD {w 0.84 l 0.15 fingers 1}
+        MPE {w 0.84 l 0.15 fingers 1}
+        MNO {w 0.56 l 0.15 fingers 3}
+        MPO {w 0.84 l 0.15 fingers 3}
+    }
+    variable pch {
+        MP {w 0.84 l 0.15 fingers 2}
+    }
+
     variable bit8t {
         M1 {w 0.42 l 0.3  fingers 1}
         M2 {w 0.84 l 0.15 fingers 1}

@@ -91,7 +91,7 @@ test cace-drv-missing {a missing curve file fails} -setup {
 # it when written. VDD delivers power and WBL sinks 1 uW throughout.
 proc write_step {folder bit offset written power} {
     set vdd 0.7
-    set level [expr {$bit ? $vdd - $offset / 1000.0 : $offset / 1000.0}]
+    set level [write::level $bit $vdd [expr {$offset / 1000.0}]]
     lassign [write::plan $bit $level $vdd 1.8 [write::timing $vdd]] wl wwl wbl times
     set start [lindex $times 1]
     set lines [lmap points [list $wl $wwl $wbl] { lmap {t v} $points { list $t $v } }]

@@ -142,7 +142,7 @@ proc gadsel::test::extract {folder cell} {
     return [file join $dir $cell.spice]
 }
 
-# Magic's full rule deck on a built cell laid between two taps.
+# Magic's full rule deck on built cells laid side by side.
 proc gadsel::test::drc {folder cells} {
     set dir [scratch]
     set script [file join $dir drc.tcl]

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Hold levels: WL and RBL at vdd, WWL, RWL and WBL at 0.} -100 -260 0 0 0.3 0.3 {}
+T {Line sources at the hold levels of lib/modes.tcl.} -100 -260 0 0 0.3 0.3 {}
 T {rfq sets the stored bit and is then opened (1e30) for the leakage solve.} -100 -230 0 0 0.3 0.3 {}
 C {gadsel_bit8t_hold.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 -40 0 0 {name=l1 sig_type=std_logic lab=wl}
@@ -25,19 +25,19 @@ C {devices/lab_pin.sym} 80 60 0 1 {name=l11 sig_type=std_logic lab=qb}
 C {devices/vsource.sym} 300 -100 0 0 {name=vvdd value="dc \{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l13 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 400 -100 0 0 {name=vwl value="dc \{vdd\}" savecurrent=false}
+C {devices/vsource.sym} 400 -100 0 0 {name=vwl value="tcleval(dc [gadsel::level hold WL])" savecurrent=false}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l14 sig_type=std_logic lab=wl}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l15 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 500 -100 0 0 {name=vrbl value="dc \{vdd\}" savecurrent=false}
+C {devices/vsource.sym} 500 -100 0 0 {name=vrbl value="tcleval(dc [gadsel::level hold RBL])" savecurrent=false}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l16 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l17 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 300 40 0 0 {name=vwwl value="dc 0" savecurrent=false}
+C {devices/vsource.sym} 300 40 0 0 {name=vwwl value="tcleval(dc [gadsel::level hold WWL])" savecurrent=false}
 C {devices/lab_pin.sym} 300 10 0 0 {name=l18 sig_type=std_logic lab=wwl}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l19 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 400 40 0 0 {name=vrwl value="dc 0" savecurrent=false}
+C {devices/vsource.sym} 400 40 0 0 {name=vrwl value="tcleval(dc [gadsel::level hold RWL])" savecurrent=false}
 C {devices/lab_pin.sym} 400 10 0 0 {name=l20 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l21 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 500 40 0 0 {name=vwbl value="dc 0" savecurrent=false}
+C {devices/vsource.sym} 500 40 0 0 {name=vwbl value="tcleval(dc [gadsel::level hold WBL])" savecurrent=false}
 C {devices/lab_pin.sym} 500 10 0 0 {name=l22 sig_type=std_logic lab=wbl}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l23 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 300 200 0 0 {name=vfq value="dc 0" savecurrent=false}

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Hold levels until the bench sets the PWL of vwl, vwwl and vwbl for a write.} -100 -260 0 0 0.3 0.3 {}
+T {Hold levels of lib/modes.tcl until the bench sets the PWL of vwl, vwwl and vwbl for a write.} -100 -260 0 0 0.3 0.3 {}
 T {vwwl stands for the WWL driver on the VDDH rail, so its high level is vddh.} -100 -230 0 0 0.3 0.3 {}
 C {gadsel_bit8t_hold.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 -40 0 0 {name=l1 sig_type=std_logic lab=wl}
@@ -25,21 +25,24 @@ C {devices/lab_pin.sym} 80 60 0 1 {name=l11 sig_type=std_logic lab=qb}
 C {devices/vsource.sym} 300 -100 0 0 {name=vvdd value="dc \{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l13 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 400 -100 0 0 {name=vwl value="pwl(0 \{vdd\} 1 \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} 400 -100 0 0 {name=vwl value="tcleval(pwl(0 [gadsel::level hold WL] 1 [gadsel::level hold WL]))" savecurrent=false}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l14 sig_type=std_logic lab=wl}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l15 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 500 -100 0 0 {name=vrbl value="dc \{vdd\}" savecurrent=false}
+C {devices/vsource.sym} 500 -100 0 0 {name=vrbl value="tcleval(dc [gadsel::level [list hold write0 write1] RBL])" savecurrent=false}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l16 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l17 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 300 40 0 0 {name=vwwl value="pwl(0 0 1 0)" savecurrent=false}
+C {devices/vsource.sym} 300 40 0 0 {name=vwwl value="tcleval(pwl(0 [gadsel::level hold WWL] 1 [gadsel::level hold WWL]))" savecurrent=false}
 C {devices/lab_pin.sym} 300 10 0 0 {name=l18 sig_type=std_logic lab=wwl}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l19 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 400 40 0 0 {name=vrwl value="dc 0" savecurrent=false}
+C {devices/vsource.sym} 400 40 0 0 {name=vrwl value="tcleval(dc [gadsel::level [list hold write0 write1] RWL])" savecurrent=false}
 C {devices/lab_pin.sym} 400 10 0 0 {name=l20 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l21 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 500 40 0 0 {name=vwbl value="pwl(0 0 1 0)" savecurrent=false}
+C {devices/vsource.sym} 500 40 0 0 {name=vwbl value="tcleval(pwl(0 [gadsel::level hold WBL] 1 [gadsel::level hold WBL]))" savecurrent=false}
 C {devices/lab_pin.sym} 500 10 0 0 {name=l22 sig_type=std_logic lab=wbl}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l23 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -100 240 0 0 {name=LEVELS only_toplevel=false value="tcleval(* Line levels of lib/modes.tcl, 1 for VDD or VDDH
+.csparam [gadsel::levels [list WL WWL WBL] [list hold write0 write1]]
+)"}
 C {devices/code_shown.sym} -100 320 0 0 {name=CACE only_toplevel=false value="
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .temp CACE\{temperature\}
@@ -78,6 +81,9 @@ let side   = 0.1
 let supply   = CACE\{vdd\}
 let wwl_high = CACE\{vddh\}
 let step     = settle / points
+let wl_idle  = wl_hold * supply
+let wwl_idle = wwl_hold * wwl_high
+let wbl_idle = wbl_hold * supply
 let full     = floor(supply * 1000 + 0.5)
 let half     = -floor(full / 2)
 let high     = (0.5 + side) * supply
@@ -90,6 +96,9 @@ let wl_points  = 0 * vector(20)
 let wwl_points = 0 * vector(20)
 let wbl_points = 0 * vector(20)
 let moments    = 0 * vector(3)
+let which      = 0
+let wl_active  = 0
+let wwl_active = 0
 let q_levels   = 0 * vector(3)
 let qb_levels  = 0 * vector(3)
 let bit        = 0
@@ -139,25 +148,32 @@ foreach written_bit 0 1
   let offset = full
   while stage lt 4
 
-    * Lines of write::plan
+    * Lines of write::plan and write::level. The edges follow the write
+    * order of lib/modes.tcl, and figures.tcl holds them to write::plan.
     if bit eq 1
-      let rail = 0
-      let level = supply - offset / 1000
+      let rail = wbl_write0 * supply
+      let level = wbl_write1 * supply + (1 - 2 * wbl_write1) * offset / 1000
     else
-      let rail = supply
-      let level = offset / 1000
+      let rail = wbl_write1 * supply
+      let level = wbl_write0 * supply + (1 - 2 * wbl_write0) * offset / 1000
     end
-    let wl_points[1] = supply
+    let wl_points[1]  = wl_idle
+    let wwl_points[1] = wwl_idle
+    let wbl_points[1] = wbl_idle
     let start = gap
     let index = 0
     while index lt 2
       if index eq 0
         let value = rail
         let width = preset
+        let which = 1 - bit
       else
         let value = level
         let width = pulse
+        let which = bit
       end
+      let wl_active  = (wl_write1 * which + wl_write0 * (1 - which)) * supply
+      let wwl_active = (wwl_write1 * which + wwl_write0 * (1 - which)) * wwl_high
       let wl_fall  = start
       let wbl_set  = wl_fall + edge + gap
       let wwl_rise = wbl_set + edge + gap
@@ -166,36 +182,38 @@ foreach written_bit 0 1
       let wbl_hold = wl_rise + edge + gap
       let at = 2 + 8 * index
       let wl_points[$&at]      = wl_fall
-      let wl_points[$&at + 1]  = supply
+      let wl_points[$&at + 1]  = wl_idle
       let wl_points[$&at + 2]  = wl_fall + edge
-      let wl_points[$&at + 3]  = 0
+      let wl_points[$&at + 3]  = wl_active
       let wl_points[$&at + 4]  = wl_rise
-      let wl_points[$&at + 5]  = 0
+      let wl_points[$&at + 5]  = wl_active
       let wl_points[$&at + 6]  = wl_rise + edge
-      let wl_points[$&at + 7]  = supply
+      let wl_points[$&at + 7]  = wl_idle
       let wwl_points[$&at]     = wwl_rise
-      let wwl_points[$&at + 1] = 0
+      let wwl_points[$&at + 1] = wwl_idle
       let wwl_points[$&at + 2] = wwl_rise + edge
-      let wwl_points[$&at + 3] = wwl_high
+      let wwl_points[$&at + 3] = wwl_active
       let wwl_points[$&at + 4] = wwl_fall
-      let wwl_points[$&at + 5] = wwl_high
+      let wwl_points[$&at + 5] = wwl_active
       let wwl_points[$&at + 6] = wwl_fall + edge
-      let wwl_points[$&at + 7] = 0
+      let wwl_points[$&at + 7] = wwl_idle
       let wbl_points[$&at]     = wbl_set
-      let wbl_points[$&at + 1] = 0
+      let wbl_points[$&at + 1] = wbl_idle
       let wbl_points[$&at + 2] = wbl_set + edge
       let wbl_points[$&at + 3] = value
       let wbl_points[$&at + 4] = wbl_hold
       let wbl_points[$&at + 5] = value
       let wbl_points[$&at + 6] = wbl_hold + edge
-      let wbl_points[$&at + 7] = 0
+      let wbl_points[$&at + 7] = wbl_idle
       let start = wl_rise + edge + settle
       let moments[$&index] = start
       let index = index + 1
     end
     let moments[2] = moments[1] + settle
     let wl_points[18]  = moments[2] + edge
-    let wl_points[19]  = supply
+    let wl_points[19]  = wl_idle
+    let wwl_points[19] = wwl_idle
+    let wbl_points[19] = wbl_idle
     let wwl_points[18] = moments[2] + edge
     let wbl_points[18] = moments[2] + edge
 

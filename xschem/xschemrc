@@ -32,6 +32,38 @@ namespace eval gadsel {
     return $value
   }
 
+  # Line level of lib/modes.tcl as a SPICE expression, held by a source
+  # through the modes given
+  proc level {modes line} {
+    if {[catch {modes::spice $modes $line} value]} {
+      if {![info exists ::has_x]} {
+        puts stderr "gadsel: no level of $line in $modes: $value"
+        exit 1
+      }
+      error $value
+    }
+    return $value
+  }
+
+  # Levels of lib/modes.tcl as name=level pairs, wl_hold=1 and so on, for
+  # a .csparam line of a control block
+  proc levels {lines modes} {
+    set pairs {}
+    foreach line $lines {
+      foreach mode $modes {
+        if {[catch {modes::level $mode $line} value]} {
+          if {![info exists ::has_x]} {
+            puts stderr "gadsel: no level of $line in $mode: $value"
+            exit 1
+          }
+          error $value
+        }
+        lappend pairs [string tolower $line]_$mode=$value
+      }
+    }
+    join $pairs { }
+  }
+
   # Width over all fingers
   proc total_width {cell args} {
     set device [lrange $args 0 end-1]
@@ -47,4 +79,13 @@ if {[info exists env(GADSEL_SIZES)] && $env(GADSEL_SIZES) ne {}} {
   source $env(GADSEL_SIZES)
 } else {
   source [file join $gadsel_xschem_dir .. lib sizes.tcl]
+}
+
+# Line levels
+# GADSEL_MODES overrides the mode map in the same way, for the tests and
+# for faults that patch a copy of it.
+if {[info exists env(GADSEL_MODES)] && $env(GADSEL_MODES) ne {}} {
+  source $env(GADSEL_MODES)
+} else {
+  source [file join $gadsel_xschem_dir .. lib modes.tcl]
 }

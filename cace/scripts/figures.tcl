@@ -283,7 +283,7 @@ proc figures::step {folder vdd vddh bit offset} {
     set rows [write::read_result [file join $folder $name.txt] $write_columns]
 
     # Lines
-    set level [expr {$bit ? $vdd - $offset / 1000.0 : $offset / 1000.0}]
+    set level [write::level $bit $vdd [expr {$offset / 1000.0}]]
     lassign [write::plan $bit $level $vdd $vddh [write::timing $vdd]] wl wwl wbl times
     foreach points [list $wl $wwl $wbl] column {6 7 8} line {WL WWL WBL} {
         foreach {time value} $points {
@@ -332,7 +332,7 @@ proc figures::step {folder vdd vddh bit offset} {
 proc figures::write_energy {folder vdd vddh bit} {
     variable write_columns
     set rows [write::read_result [file join $folder write${bit}_0.txt] $write_columns]
-    lassign [write::plan $bit [expr {$bit * $vdd}] $vdd $vddh [write::timing $vdd]] - - - times
+    lassign [write::plan $bit [write::level $bit $vdd 0.0] $vdd $vddh [write::timing $vdd]] - - - times
     lassign $times confirm start judge
     set parts [lmap index {3 4 5} { write::energy $rows $index $start $judge }]
     puts [format "energy of write %d with WBL at its rail: VDD %.4g fJ, VDDH %.4g fJ, WBL %.4g fJ" \

@@ -37,12 +37,12 @@ xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
-| lib/      | sizes.tcl with every device size, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the command benches |
+| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the command benches |
 | xschem/   | Schematics, symbols, testbenches and xschemrc |
 | benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the cell study and write pulse study scripts and candidates, measurement scripts |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses |
+| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge |
 
 ## Figures
 
@@ -65,6 +65,8 @@ The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 | gadsel_bit8t.area_um2                | 11.565 um2    | at most 14 um2 |
 | gadsel_tap.area_um2                  | 3.004 um2     |                |
 | gadsel_pair.area_um2                 | 6.5342 um2    |                |
+| gadsel_wdrv.area_um2                 | 14.26 um2     |                |
+| gadsel_pch.area_um2                  | 8.8858 um2    |                |
 
 The leaf is 3.08 um by 3.755 um at the sizes of the cell study
 (doc/cell_study.rst), and the tap is 0.80 um by 3.755 um. doc/hold.rst
@@ -72,4 +74,6 @@ gives the hold and retention figures at every corner with their solver
 settings. At ss, -40 C the retention figures are upper bounds, because
 ngspice cannot decide every step of the search there. doc/write.rst gives
 the write figures and the write pulses, 100 us at 0.7 V and 30 ns at 1.8 V,
-with the study behind them.
+with the study behind them. The column write driver (doc/wdrv.rst) and the RBL precharge
+(doc/pch.rst) are one leaf pitch wide, and doc/modes.rst gives the mode map
+from which every bench takes its line levels.
