@@ -4,19 +4,7 @@
 
 proc gadsel_bit8t {args} {
     set devices {M1 M2 M3 M4 M5 M6 M7 M8}
-    set wanted [dict create name name]
-    foreach device $devices { dict set wanted $device device }
-    if {[llength $args] % 2} {
-        gadsel::fail gadsel_bit8t "arguments must be name and value pairs, got '$args'"
-    }
-    set given [dict create {*}$args]
-    foreach device $devices {
-        if {[dict exists $given $device]} {
-            set sizes [gadsel::arguments "gadsel_bit8t $device" [dict get $given $device] {w width l length fingers fingers}]
-            dict set given $device $sizes
-        }
-    }
-    set a [gadsel::arguments gadsel_bit8t $given $wanted]
+    set a [gadsel::device_arguments gadsel_bit8t $args $devices {}]
     foreach device $devices {
         if {$device ne "M7" && [dict get $a $device fingers] > 1} {
             gadsel::fail "gadsel_bit8t $device" "argument fingers [dict get $a $device fingers]: only M7 is drawn in fingers, the other devices take one finger and a wider W"

@@ -33,6 +33,23 @@ proc gadsel::arguments {cell given wanted} {
     return $values
 }
 
+# A cell whose devices each take {w l fingers}, named after the devices,
+# beside its name and the plain arguments of others
+proc gadsel::device_arguments {cell given devices others} {
+    if {[llength $given] % 2} {
+        gadsel::fail $cell "arguments must be name and value pairs, got '$given'"
+    }
+    set given [dict create {*}$given]
+    set wanted [dict create name name]
+    foreach device $devices {
+        if {[dict exists $given $device]} {
+            dict set given $device [gadsel::arguments "$cell $device" [dict get $given $device] {w width l length fingers fingers}]
+        }
+        dict set wanted $device device
+    }
+    gadsel::arguments $cell $given [dict merge $wanted $others]
+}
+
 proc gadsel::describe {kind} {
     switch -- $kind {
         width   { return "transistor width, at least [gadsel::rule diff.gate_width] um by rule $gadsel::rule::name(diff.gate_width)" }

@@ -4,14 +4,7 @@
 
 proc gadsel_pch {args} {
     set cell gadsel_pch
-    if {[llength $args] % 2} {
-        gadsel::fail $cell "arguments must be name and value pairs, got '$args'"
-    }
-    set given [dict create {*}$args]
-    if {[dict exists $given MP]} {
-        dict set given MP [gadsel::arguments "$cell MP" [dict get $given MP] {w width l length fingers fingers}]
-    }
-    set a [gadsel::arguments $cell $given {name name MP device pitch position wbl position rbl position}]
+    set a [gadsel::device_arguments $cell $args MP {pitch position wbl position rbl position}]
     set name    [dict get $a name]
     set pitch   [dict get $a pitch]
     set x_wbl   [dict get $a wbl]

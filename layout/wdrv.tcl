@@ -4,22 +4,7 @@
 
 proc gadsel_wdrv {args} {
     set devices {MND MNE MPD MPE MNO MPO}
-    set wanted [dict create name name]
-    foreach device $devices { dict set wanted $device device }
-    dict set wanted pitch position
-    dict set wanted wbl position
-    dict set wanted rbl position
-    if {[llength $args] % 2} {
-        gadsel::fail gadsel_wdrv "arguments must be name and value pairs, got '$args'"
-    }
-    set given [dict create {*}$args]
-    foreach device $devices {
-        if {[dict exists $given $device]} {
-            set sizes [gadsel::arguments "gadsel_wdrv $device" [dict get $given $device] {w width l length fingers fingers}]
-            dict set given $device $sizes
-        }
-    }
-    set a [gadsel::arguments gadsel_wdrv $given $wanted]
+    set a [gadsel::device_arguments gadsel_wdrv $args $devices {pitch position wbl position rbl position}]
     foreach device {MND MNE MPD MPE} {
         if {[dict get $a $device fingers] > 1} {
             gadsel::fail "gadsel_wdrv $device" "argument fingers [dict get $a $device fingers]: only MNO and MPO are drawn in fingers, the NAND devices take one finger and a wider W"
