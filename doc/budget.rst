@@ -61,17 +61,19 @@ A line whose part is not built yet keeps the plan's estimate.
      - Run
    * - Install, build, own tests
      - 7
-     - 111 s to 201 s
+     - 111 s to 243 s
      - .ci/run: install 0 s with every package present, CACE into its
-       virtual environment 15 s to 29 s, own tests 96 s to 172 s (157 to
+       virtual environment 15 s to 29 s, own tests 96 s to 218 s (157 to
        160 cases with the cell study's readers and the M7 finger layouts,
-       207 cases and 172 s with the write bench's tests)
+       207 cases and 172 s with the write bench's tests, 279 cases and
+       218 s with the column cells and the mode map, Section 5)
    * - Drawn checks, about 12 cells
      - 8
-     - 4.9 s for 3 cells
+     - 4.9 s for 3 cells, 6 s for 5
      - ``taskset -c 0,1 signoff run signoff/gadsel.toml --only
        drc,lvs,pex,lef``; in the .ci/run report drc took 5.1 s, lvs 1.6 s,
-       pex 1.6 s and lef 1.1 s, in parallel
+       pex 1.6 s and lef 1.1 s, in parallel; with gadsel_wdrv and
+       gadsel_pch drc took 6 s and lvs, pex and lef 3 s each
    * - hold (hold, drv rows, 0.5 V stretch) and leak
      - 12
      - 128 s to 187 s
@@ -109,12 +111,13 @@ A line whose part is not built yet keeps the plan's estimate.
        write datasheet (30 s)
    * - Whole CI
      - 67
-     - 266 s to 473 s
+     - 266 s to 564 s
      - ``taskset -c 0,1 bash .ci/run``, 2 cores, four runs on clean clones
        of the cell study step with an empty HOME (266 s on the final commit
-       with 160 test cases, 297 s, 338 s, 386 s), and 473 s on a clean
-       clone of the write bench's commit, each ending SIGNOFF OPEN; the
-       slowest of the first four ran while other work used the other six
+       with 160 test cases, 297 s, 338 s, 386 s), 473 s on a clean clone of
+       the write bench's commit, and 564 s on a clean clone of the column
+       cells' commit (Section 5), each ending SIGNOFF OPEN; the slowest of
+       the first four and the last ran while other work used the other six
        cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
@@ -179,3 +182,48 @@ Each run sets the opposite bit and writes with WBL at its rail, then bisects
 each margin to 1 mV, so a run holds about 25 transients. The faults check
 runs the write bench 5 more times for m4_shrunk, at 0.7 V only, because
 that fault names write1_margin alone.
+
+5. Cost of the column cells and the mode map
+============================================
+
+gadsel_wdrv and gadsel_pch add two cells to the drawn checks and three test
+files to ``make test``, and no simulation run to the spec check. Their
+sizing studies run outside CI. The costs are listed below. The test times
+were taken one file at a time on one core (``taskset -c 2 tclsh
+tests/NAME.test``), and the CI times come from the .ci/run of the column
+cells' commit, which ran while tests and builds used cores 2 to 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Seconds
+     - Run
+   * - tests/wdrv.test, 22 cases
+     - 28
+     - one core; a build of the leaf and of a driver for most cases, Magic
+       DRC of abutted drivers, an extraction and eight operating points
+   * - tests/pch.test, 19 cases
+     - 35
+     - one core; a build of a precharge for most cases, Magic DRC of
+       abutted precharges, an extraction and four operating points
+   * - tests/modes.test, 31 cases
+     - 0.2
+     - one core; one xschem netlist of the hold testbench
+   * - Drawn checks of five cells
+     - 6
+     - drc 6 s, lvs, pex and lef 3 s each, in parallel, in .ci/run
+   * - Own tests in .ci/run
+     - 218
+     - 279 cases, against 172 s for 207 cases before the column cells
+   * - Spec check in .ci/run
+     - 235
+     - the same 221 runs as before; 202 s in the write bench's run, so the
+       difference is the load on the other cores
+   * - Whole .ci/run
+     - 564
+     - clean clone, empty HOME, ``taskset -c 0,1``
+
+``benches/wdrv_study.sh`` (20 transients, two at a time) and
+``benches/pch_study.sh all`` (about 9 minutes on two cores) are not run in
+CI.
