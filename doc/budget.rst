@@ -115,10 +115,10 @@ A line whose part is not built yet keeps the plan's estimate.
      - ``taskset -c 0,1 bash .ci/run``, 2 cores, four runs on clean clones
        of the cell study step with an empty HOME (266 s on the final commit
        with 160 test cases, 297 s, 338 s, 386 s), 473 s on a clean clone of
-       the write bench's commit, and 564 s on a clean clone of the column
-       cells' commit (Section 5), each ending SIGNOFF OPEN; the slowest of
-       the first four and the last ran while other work used the other six
-       cores
+       the write bench's commit, and 564 s and 499 s on clean clones of the
+       column cells' commits (Section 5), each ending SIGNOFF OPEN; the
+       slowest of the first four and the 564 s run ran while other work
+       used the other six cores
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -190,8 +190,9 @@ gadsel_wdrv and gadsel_pch add two cells to the drawn checks and three test
 files to ``make test``, and no simulation run to the spec check. Their
 sizing studies run outside CI. The costs are listed below. The test times
 were taken one file at a time on one core (``taskset -c 2 tclsh
-tests/NAME.test``), and the CI times come from the .ci/run of the column
-cells' commit, which ran while tests and builds used cores 2 to 7.
+tests/NAME.test``). The CI times come from two runs of .ci/run on clean
+clones of the column cells' commits, the first while tests and builds used
+cores 2 to 7 and the second while one test file ran on cores 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -214,15 +215,18 @@ cells' commit, which ran while tests and builds used cores 2 to 7.
      - 6
      - drc 6 s, lvs, pex and lef 3 s each, in parallel, in .ci/run
    * - Own tests in .ci/run
-     - 218
+     - 218, 235
      - 279 cases, against 172 s for 207 cases before the column cells
    * - Spec check in .ci/run
-     - 235
-     - the same 221 runs as before; 202 s in the write bench's run, so the
-       difference is the load on the other cores
+     - 235, 175
+     - the same 221 runs as before (202 s in the write bench's run); the
+       spread comes from the load on the other cores
+   * - Faults check in .ci/run
+     - 50, 36
+     - three faults, against 39 s in the write bench's run
    * - Whole .ci/run
-     - 564
-     - clean clone, empty HOME, ``taskset -c 0,1``
+     - 564, 499
+     - clean clones, empty HOME, ``taskset -c 0,1``
 
 ``benches/wdrv_study.sh`` (20 transients, two at a time) and
 ``benches/pch_study.sh all`` (about 9 minutes on two cores) are not run in

@@ -282,9 +282,11 @@ The write driver, the precharge and the mode map raised the items below.
        precharge time is 2.5 us at 0.7 V and 1 ns at 1.8 V (GADSEL RBL
        precharge cell, Sections 3 and 5).
    * - K3
-     - Two leaves stacked on a shared VSS rail fail mcon.2 and li.3 in a
-       trial Magic run, because the VSS contacts of the leaf sit 0.035 um
-       inside its edge.
+     - Two rows of tap, leaf and tap abutted at their cell edges so that
+       they share VSS fail mcon.2, li.3 and li.c2, because the leaf draws
+       its rails wholly inside its outline and the two VSS contact rows land
+       0.07 um apart (tests/extraction.test: leaf-stacked-vss, a listed
+       miss).
      - Open for the array (signoff/pending,
        plan:cell:gadsel_bit8t_vss_edge). The driver and the precharge meet
        a column on its VDD rail.

@@ -239,5 +239,5 @@ proc gadsel_bit8t {args} {
     magic::label QB center locali
 
     gadsel::row_cell $width $top
-    return [dict create width $width height $top well $well wbl [gadsel::snap $x_wbl] rbl [gadsel::snap $x_rbl]]
+    return [dict create width $width height $top well [gadsel::snap $well] wbl [gadsel::snap $x_wbl] rbl [gadsel::snap $x_rbl]]
 }

@@ -99,6 +99,57 @@ test leaf-m7-fingers-parallel {three M7 fingers lie in parallel between QB and V
         [expr {[lindex $shapes 0 0] in $m6_gates && $qb in $m6_gates && $qb ne [lindex $shapes 0 0]}]
 } -result {3 1 1 VNB 1}
 
+# Rows of the array that share a VSS rail put a row of tap, leaf and tap
+# on the same row turned upside down. Returns the DRC count and the rules
+# that fail.
+proc stacked_rows {folder} {
+    set dir [gadsel::test::scratch]
+    set script [file join $dir stacked.tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @MAG@ [file join $folder mag]] {
+        addpath @MAG@
+        load stacked -silent
+        units internal
+        snap internal
+        foreach flip {1 0} {
+            set x 0
+            foreach cell {gadsel_tap gadsel_bit8t gadsel_tap} {
+                box values $x 0 $x 0
+                getcell $cell
+                set placed [box values]
+                set width [expr {[lindex $placed 2] - [lindex $placed 0]}]
+                set height [expr {[lindex $placed 3] - [lindex $placed 1]}]
+                if {$flip} {
+                    upsidedown
+                    set placed [box values]
+                    move s [expr {[lindex $placed 3]}]
+                } else {
+                    move n [expr {-[lindex $placed 1]}]
+                }
+                set x [expr {$x + $width}]
+            }
+        }
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        puts "DRC COUNT [drc list count total]"
+        foreach {why boxes} [drc listall why] { puts "DRC WHY $why" }
+        quit -noprompt
+    }]
+    close $handle
+    lassign [gadsel::test::magic $script] status output
+    if {![regexp {DRC COUNT (\d+)} $output -> count]} { error "stacked: Magic printed no count:\n$output" }
+    list $count [lsort [regexp -all -inline -line {^DRC WHY .*$} $output]]
+}
+
+test leaf-stacked-vss {a row of tap, leaf and tap on the same row turned upside down, sharing VSS, is clean} -body {
+    set out [gadsel::test::scratch]
+    gadsel::test::build gadsel_bit8t [gadsel::test::leaf {}] $out
+    gadsel::test::build gadsel_tap [gadsel::test::leaf {}] $out
+    stacked_rows $out
+} -result {0 {}}
+
 # Q and QB carry plain labels, which name the storage nodes in an extraction
 # that LVS has not matched. Each name must sit on the devices of its node,
 # and neither may become a port. LVS of the labelled leaf is judged by
