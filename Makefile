@@ -8,12 +8,14 @@ export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+XSCHEMDECK := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory; set gadsel_deck 1'
 CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
+DECKS    := gadsel_read_tb gadsel_wl_low_tb
 
 LAYOUTS   := $(CELLS:%=build/mag/%.mag)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-TESTBENCH := $(BENCHES:%=build/netlist/%.spice)
+TESTBENCH := $(BENCHES:%=build/netlist/%.spice) $(DECKS:%=build/deck/%.spice)
 
 .PHONY: all views signoff test cace cace-tt clean
 
@@ -31,25 +33,28 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# CACE datasheet
+# CACE datasheets
 # ----------------------------------------------------------------------------
 # CACE keeps its last leaf netlist when xschem fails and stops when its run
 # folder is missing, so both are set up first. cace/bin puts the project
-# xschemrc in place of the kit's for CACE's xschem runs.
+# xschemrc in place of the kit's for CACE's xschem runs. The read datasheet
+# runs even when the leaf's fails, and the target fails if either does.
 
 CACE_VENV ?= build/cace-venv
-CACE      := PATH=$(CURDIR)/cace/bin:$$PATH COLUMNS=160 $(CACE_VENV)/bin/cace cace/gadsel_bit8t.yaml \
-             -s schematic -j 2 --parallel-parameters 2 --max-runs 3 --no-progress-bar
+CACE      := PATH=$(CURDIR)/cace/bin:$$PATH COLUMNS=160 $(CACE_VENV)/bin/cace
+CACE_ARGS := -s schematic -j 2 --parallel-parameters 2 --max-runs 3 --no-progress-bar
+CACE_LEAF := $(CACE) cace/gadsel_bit8t.yaml $(CACE_ARGS)
+CACE_READ := $(CACE) cace/gadsel_read.yaml $(CACE_ARGS)
 
 cace: views
 	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
-	rm -rf build/cace/netlist && mkdir -p build/cace
-	$(CACE)
+	rm -rf build/cace/netlist build/cace-read/netlist && mkdir -p build/cace build/cace-read
+	status=0; $(CACE_LEAF) || status=1; $(CACE_READ) || status=1; exit $$status
 
 cace-tt: views
 	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
-	rm -rf build/cace/netlist && mkdir -p build/cace
-	$(CACE) -p '*_tt'
+	rm -rf build/cace/netlist build/cace-read/netlist && mkdir -p build/cace build/cace-read
+	status=0; $(CACE_LEAF) -p '*_tt' || status=1; $(CACE_READ) -p '*_tt' || status=1; exit $$status
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -87,3 +92,15 @@ build/netlist/%_tb.spice: xschem/%_tb.sch xschem/gadsel_bit8t_hold.sym xschem/xs
 	@rm -f $@
 	$(XSCHEMTB) -o build/netlist -N $*_tb.spice xschem/$*_tb.sch
 	@test -s $@
+
+# Testbenches that signoff runs as decks, without their CACE block
+build/deck/%_tb.spice: xschem/%_tb.sch xschem/xschemrc lib/modes.tcl lib/timing.tcl
+	@mkdir -p build/deck $$HOME/.xschem
+	@rm -f $@
+	$(XSCHEMDECK) -o build/deck -N $*_tb.spice xschem/$*_tb.sch
+	@test -s $@
+
+build/deck/gadsel_read_tb.spice: xschem/gadsel_read_column.sch xschem/gadsel_read_column.sym \
+                                 xschem/gadsel_bit8t.sym xschem/gadsel_pch.sym xschem/gadsel_bit8t.sch \
+                                 xschem/gadsel_pch.sch lib/sizes.tcl
+build/deck/gadsel_wl_low_tb.spice: xschem/gadsel_bit8t.sym xschem/gadsel_bit8t.sch lib/sizes.tcl

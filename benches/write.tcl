@@ -124,61 +124,12 @@ proc write::steady_lines {vdd} {
 # Results
 # ----------------------------------------------------------------------------
 
-# Columns of a wrdata file with a header of vector names. Every row must
-# hold as many numbers as the header has names, and time must rise.
 proc write::read_result {path names} {
-    if {![file readable $path]} {
-        error "write: no result file at $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[llength $lines] < 3} {
-        error "write: $path holds [llength $lines] lines, too few for a transient"
-    }
-    set header [lindex $lines 0]
-    if {[llength $header] != [llength $names]} {
-        error "write: $path has the columns '$header', not [llength $names]"
-    }
-    set rows {}
-    set last -inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $names]} {
-            error "write: line $number of $path holds [llength $line] values, not [llength $names]"
-        }
-        foreach value $line {
-            if {![gadsel::bench::finite $value]} {
-                error "write: line $number of $path holds $value, which is not a number"
-            }
-        }
-        if {[lindex $line 0] < $last} {
-            error "write: time runs backwards at line $number of $path"
-        }
-        set last [lindex $line 0]
-        lappend rows $line
-    }
-    return $rows
+    lindex [gadsel::bench::result write $path [llength $names]] 1
 }
 
-# Linear interpolation of column index at time
 proc write::at {rows index time} {
-    if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
-        error "write: time $time is outside the transient ([lindex $rows 0 0] to [lindex $rows end 0])"
-    }
-    set previous [lindex $rows 0]
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t >= $time} {
-            set t0 [lindex $previous 0]
-            if {$t == $t0} { return [lindex $row $index] }
-            set v0 [lindex $previous $index]
-            set v1 [lindex $row $index]
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous $row
-    }
+    gadsel::bench::at write $rows $index $time
 }
 
 # Energy of a delivered power column between two times: the positive part
@@ -221,13 +172,7 @@ proc write::positive {a b width} {
 # supply past VDD/2
 proc write::stored {bit levels vdd} {
     variable side
-    lassign $levels q qb
-    set high [expr {(0.5 + $side) * $vdd}]
-    set low  [expr {(0.5 - $side) * $vdd}]
-    if {$bit} {
-        return [expr {$q >= $high && $qb <= $low}]
-    }
-    expr {$q <= $low && $qb >= $high}
+    gadsel::bench::stored $bit $levels $vdd $side
 }
 
 # A write of bit succeeded when the cell, confirmed on the opposite bit

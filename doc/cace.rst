@@ -1,13 +1,16 @@
 .. ----------------------------------------------------------------------------
-.. cace.rst  CACE datasheet of the leaf in hold and write
+.. cace.rst  CACE datasheets of the leaf and the read column
 .. ----------------------------------------------------------------------------
 
-=====================================
-GADSEL CACE hold and write datasheet
-=====================================
+======================
+GADSEL CACE datasheets
+======================
 
-1. Datasheet
-============
+1. Datasheets
+=============
+
+1.1 Leaf
+--------
 
 cace/gadsel_bit8t.yaml is a CACE datasheet (format 5.2, CACE 2.13.0) of the
 leaf gadsel_bit8t in hold and write. It drives four xschem testbenches in
@@ -50,13 +53,80 @@ CACE scales a limit by the parameter's unit and then expects the result in
 base units. No parameter carries a unit, so that the figures keep the signoff
 units (mV and nA), and the display names state them.
 
+1.2 Read column
+---------------
+
+cace/gadsel_read.yaml is a CACE datasheet (format 5.2, CACE 2.13.0) of the
+read path. The column xschem/gadsel_read_column.sch holds 16 leaves
+gadsel_bit8t and one precharge gadsel_pch on its RBL, and the read testbench
+xschem/gadsel_read_tb.sch drives two such columns from shared row lines.
+Column one stores 1 in the read row x0 and 0 in the other fifteen rows, and
+column zero the opposite, so one transient reads both data values. The
+datasheet is named gadsel_read_column after the column, because CACE looks
+for a symbol of the datasheet's name. Its figures are those of the signoff
+read bench (benches/read.tcl, read::judge), with the same names and units.
+
+The parameters are listed in the table below. As in the leaf datasheet,
+each corner is a parameter of its own, and no parameter carries a unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 36 28
+
+   * - Parameters
+     - VDD
+     - Limits
+     - Corners
+   * - read_tt, read_ss, read_ff, read_sf, read_fs
+     - 1.8 V
+     - swing_mv at least 150 mV, t150_ns at most 1 ns, flips 0
+     - tt 27 C, ss -40 C, ff 85 C, sf -40 C, fs 85 C
+   * - read_0v7_tt
+     - 0.7 V
+     - t150_ns at most 10000 ns, flips 0, swing_mv none (target 150 mV)
+     - tt 27 C
+
+At 0.7 V a swing of 150 mV is a stretch target, which the slow corners
+miss. CACE 2.13.0 can show a limit that does not fail (``fail: false``),
+but it then marks every value as a pass, so the 0.7 V swing carries no
+limit and the parameter's display name states the target.
+
+Every parameter reports the figures of the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - drop0_mv
+     - Fall of RBL of column one from the RWL rise of read 1 to 10 ns after it
+   * - leak_mv
+     - The same fall of RBL of column zero
+   * - swing_mv
+     - drop0_mv less leak_mv
+   * - t150_ns
+     - Time from the RWL rise of read 1 to a swing of 150 mV. A swing that
+       stays below 150 mV gives the length of read 1, which misses the
+       limit.
+   * - swing_read_mv
+     - Swing at the read time of lib/timing.tcl
+   * - wl_low_us
+     - Time for which read 2 holds WL of the read row low
+   * - flips
+     - Leaves that lost their bit after read 1 or after read 2
+   * - bits_checked
+     - Bits judged, 32 leaves at two times
+
 2. Running
 ==========
 
-The datasheet is run by two make targets. Both use the CACE of a virtual
-environment named by ``CACE_VENV`` (default build/cace-venv), install
-nothing, and end with a non-zero status when that CACE is missing, when any
-run fails or when any figure misses its limit.
+The datasheets are run by two make targets. Both use the CACE of a virtual
+environment named by ``CACE_VENV`` (default build/cace-venv) and install
+nothing. Each runs the leaf datasheet and then the read datasheet, which
+also runs when the leaf datasheet fails. The target ends with a non-zero
+status when that CACE is missing, when any run of either datasheet fails
+or when any figure misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -64,29 +134,33 @@ run fails or when any figure misses its limit.
 
    * - Target
      - Runs
-     - Time, ``taskset -c 0,1``
+     - Time, ``taskset -c 6,7``
    * - ``make cace``
-     - every parameter, 16 simulations
-     - 100 s
+     - every parameter, 16 simulations of the leaf and 6 of the read column
+     - 83 s
    * - ``make cace-tt``
-     - hold_snm_tt, drv_tt, hold_leakage_tt and write_tt
+     - hold_snm_tt, drv_tt, hold_leakage_tt, write_tt, read_tt and
+       read_0v7_tt
      - 22 s
 
 The environment is made once with ``python3 -m venv build/cace-venv`` and
 ``build/cace-venv/bin/pip install cace==2.13.0`` (20 s). Both targets run
-``cace cace/gadsel_bit8t.yaml -s schematic -j 2 --parallel-parameters 2
---max-runs 3 --no-progress-bar`` with cace/bin first on PATH, ``make
-cace-tt`` adding ``-p '*_tt'``. At most two ngspice processes run at once,
-each on one thread (cace/spiceinit). Netlists and runs are written under
-build/cace, where only the last three runs are kept because a full run
-leaves about 120 MB of curves and transients. Each run folder holds figures.log with what
-the Tcl evaluation printed.
+``cace DATASHEET -s schematic -j 2 --parallel-parameters 2 --max-runs 3
+--no-progress-bar`` on cace/gadsel_bit8t.yaml and then on
+cace/gadsel_read.yaml, with cace/bin first on PATH, ``make cace-tt`` adding
+``-p '*_tt'``. At most two ngspice processes run at once, each on one
+thread (cace/spiceinit). The leaf datasheet writes its netlists and runs
+under build/cace, the read datasheet under build/cace-read. Each root keeps
+only its own last three runs, because a full run of the leaf leaves about
+120 MB of curves and transients (8 MB for the read column). Separate roots
+keep each datasheet from pruning the other's runs. Each run folder holds
+figures.log with what the Tcl evaluation printed.
 
 3. Method
 =========
 
-3.1 Testbenches
----------------
+3.1 Leaf testbenches
+--------------------
 
 The templates are the testbenches of the signoff benches. Their circuits are
 unchanged, and each holds a code block that the signoff benches drop (lib
@@ -165,7 +239,8 @@ a top that does not fail, and so does a missing curve file.
 Before any figure, the evaluation checks that the deck carries the options
 line of lib/bench.tcl, that the leaf it includes has the ports WL WWL RWL
 WBL RBL VDD VSS VPB VNB in that order and nets q and qb, and that ngspice
-printed no error or warning beyond those that lib/ngspice.tcl allows. A
+printed no error or warning beyond those that lib/ngspice.tcl allows and
+the model checks of Section 3.4. A
 missing file, an unread number or a failed check ends the run with an error,
 which CACE reports as a failed parameter.
 
@@ -180,11 +255,56 @@ signoff benches use the extracted leaf instead.
 CACE netlists every testbench with the kit's xschemrc, which makes xschem
 listen on TCP port 2022. cace/bin/xschem is put first on PATH by both
 targets and passes xschem/xschemrc in its place, which sources the kit's file
-and leaves the port closed. The tt parameters run by the same command under
-``strace -f -e trace=listen,bind`` opened no listening socket.
+and leaves the port closed. The tt parameters of the leaf datasheet, run by
+the same command under ``strace -f -e trace=listen,bind``, opened no
+listening socket.
+
+3.4 Read column
+---------------
+
+The template is the read testbench itself, which signoff also runs as a
+deck. Its block CACE holds the kit's combined library at the corner, the
+temperature, ``.param vdd`` and a second control block that writes the
+.data file that CACE expects. The Makefile drops that block when it
+netlists the testbench as a signoff deck (``set gadsel_deck 1``), and CACE's
+own netlisting keeps it. The leaves and the precharge are drawn schematics,
+so xschem writes their subcircuits into the testbench netlist and no leaf
+netlist is included. CACE also copies gadsel_read_column.sym into each run
+folder as a primitive, but xschem takes the column from xschem/. The
+netlist of the tt run of Section 4.2 holds gadsel_read_column, gadsel_pch
+and gadsel_bit8t as subcircuits.
+
+The testbench's own control block runs the transient with the solver
+settings of gadsel::bench::solver and Gear's method, and writes read.txt to
+ngspice's working folder, which CACE makes the run folder. figures.tcl,
+which sources benches/read.tcl and through it lib/timing.tcl, then checks
+the run in three steps:
+
+1. read::deck finds ``.option abstol=1e-15 gmin=1e-16`` and ``.option
+   method=gear`` in the CACE netlist, gadsel_read_tb.spice in the run
+   folder.
+2. The ngspice logs are checked as for the leaf (Section 3.2).
+3. read::judge reads read.txt at the run's VDD and gives the figures. Its
+   notes (a t150_ns that is only a lower bound, the leaves that lost their
+   bit) go to figures.log.
+
+At ff the kit's bin of the precharge pfet (pshort_model.32) fails three
+model checks at load. A2 is above 1 and is clamped to 1, and Pdibl1 and
+Pdibl2 are negative. figures.tcl accepts these warnings as lib/ngspice.tcl
+accepts the Eta0 warnings, and every other warning still ends the run.
+
+tests/cace.test calls figures.tcl as the CACE hook does on a known read at
+1.8 V, which gives drop0_mv 1500, leak_mv 10, swing_mv 1490, t150_ns 0.5034,
+swing_read_mv 298, wl_low_us 80, flips 0 and bits_checked 64. A run folder
+without read.txt fails, and so do a deck without the solver options and a
+log that holds the ngspice warning of a PWL source with non-increasing time
+points. A log with the three model checks of the ff bin passes.
 
 4. Figures
 ==========
+
+4.1 Leaf
+--------
 
 The figures of the table below were printed by ``taskset -c 2-7 make
 cace`` (its recipe as in Section 2) on the chosen leaf of the cell study
@@ -301,6 +421,72 @@ because the schematic carries no wiring capacitance.
      - 284
      - 5.13
      - 7.737
+
+4.2 Read column
+---------------
+
+The figures of the table below were printed by ``taskset -c 6,7 make cace``
+(run RUN_2026-12-25_16-23-59 of build/cace-read), and ``taskset -c 6,7 make
+cace-tt`` (run RUN_2026-12-25_16-25-09) printed the same figures for read_tt
+and read_0v7_tt. Every parameter passes, flips is 0 and bits_checked 64 in
+every run, and wl_low_us is 40 at 1.8 V and 30 at 0.7 V, the WL-low times
+of lib/timing.tcl at the time of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Parameter
+     - swing_mv
+     - t150_ns
+     - drop0_mv
+     - leak_mv
+     - swing_read_mv
+   * - read_tt
+     - 1865
+     - 0.02096
+     - 1852
+     - -13.43
+     - 1867
+   * - read_ss
+     - 1879
+     - 0.02358
+     - 1863
+     - -16.21
+     - 1877
+   * - read_ff
+     - 1774
+     - 0.01628
+     - 1826
+     - 51.51
+     - 1831
+   * - read_sf
+     - 1784
+     - 0.01444
+     - 1764
+     - -20.21
+     - 1783
+   * - read_fs
+     - 1841
+     - 0.02519
+     - 1884
+     - 43.56
+     - 1890
+   * - read_0v7_tt
+     - 486.9
+     - 2.893
+     - 480.9
+     - -6.016
+     - 727.6
+
+At 1.8 V drop0_mv exceeds VDD at four of the five corners, because PCHB
+couples RBL above VDD as it rises before the read (GADSEL read bench,
+Section 4). In read.txt of read_tt both RBLs stand at 1.966 V before read 1,
+166 mV above VDD, and the schematic column carries no wiring capacitance on
+RBL. RBL of column zero then rises by another 35 mV with RWL, which makes
+leak_mv negative. The read figures were not compared with those of the
+signoff read bench on the extracted column, which was not run for this
+datasheet.
 
 5. Routes that failed
 =====================

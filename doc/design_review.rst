@@ -135,9 +135,16 @@ closes it exists.
        current from an operating point, lay within 1.25 times of every
        transient figure that crossed. A stored 1 did not flip in the first
        runs of this case (scratch decks, not committed).
-     - Still open. The datasheet must state a maximum WL-low time that
-       exceeds every access, and the read bench must hold a read that long
-       (plan:case:wl_low_time).
+     - Closed. The maximum WL-low time is 30 us at 0.7 V and 40 us at
+       1.8 V, four standard deviations of a fit to 40 mismatch samples at
+       fs, 85 C, where the shortest survival was 63.72 us and 85.39 us
+       (GADSEL maximum WL-low time, Section 1). The rows wl_low_0v7,
+       wl_low_1v8, wl_low_mc_0v7 and wl_low_mc_1v8 hold every bit to that
+       time at every corner and over mismatch at fs and ff, the read bench
+       holds one read that long on the 16-leaf column at every corner with
+       no bit lost (read_bits_0v7, read_bits_1v8), and tests/read.test
+       (timing-wl-low-covers) holds the limit above every read and write
+       gap of lib/timing.tcl and the write bench.
    * - C2
      - With ngspice 45 here and the kit's mismatch models, alterparam
        followed by reset draws new mismatch values when the seed is set only
@@ -290,3 +297,48 @@ The write driver, the precharge and the mode map raised the items below.
      - Open for the array (signoff/pending,
        plan:cell:gadsel_bit8t_vss_edge). The driver and the precharge meet
        a column on its VDD rail.
+
+6. Findings of the read bench
+=============================
+
+The read bench and the WL-low bench raised the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - What was found
+     - State
+   * - D1
+     - The shortest survival of 40 samples does not bound the WL-low time.
+       With the limit at 80 us, the read bench lost a stored 0 at fs,
+       1.8 V in 2 of 40 samples, which are other draws than those of the
+       WL-low bench.
+     - Closed. The limits are set four standard deviations of a
+       log-normal fit below the geometric mean (GADSEL maximum WL-low
+       time, Section 1), and the read bench holds them with no bit lost
+       over 40 samples at fs at both supplies and at ss, 1.8 V.
+   * - D2
+     - At 0.7 V and -40 C the read stack conducts below threshold, and
+       the read time spreads from 26.33 ns to 3403 ns over 40 samples at
+       ss, against 105.5 ns nominal. The stretch swing at 10 ns is 15.32 mV
+       at ss.
+     - The read time at 0.7 V is 10 us, four standard deviations of a fit
+       (GADSEL read bench, Section 5), held by read_time_0v7 and
+       read_time_mc_0v7. The stretch row read_swing_0v7 stays listed as
+       unmet (signoff/pending).
+   * - D3
+     - The rise of PCHB couples RBL 8 mV to 61 mV above VDD at 1.8 V before
+       the read starts.
+     - Stated. Drops are taken from the level at the RWL edge, so the swing
+       does not count the step (GADSEL read bench, Section 4).
+   * - D4
+     - With gmin at 1e-17 S the operating point of the read at ss, -40 C and
+       0.7 V does not converge within 100 iterations, and the transient
+       operating point that ngspice falls back on loses every stored bit.
+     - The bench's own settings converge at every corner and sample run.
+       The tighter runs of studies/deck_solver.sh raise the iteration limit
+       to 1000, and the post script refuses a run whose leaves lost their
+       bits before the first read.
+

@@ -177,6 +177,111 @@ proc gadsel::bench::deck {name dir header netlist testbench tighten {extra {}}} 
 }
 
 # ----------------------------------------------------------------------------
+# Transient results
+# ----------------------------------------------------------------------------
+# who names the bench in messages.
+
+# A wrdata file with a header of vector names, as {header rows}. Every row
+# must hold count numbers, as the header does, and time must rise.
+proc gadsel::bench::result {who path count} {
+    if {![file readable $path]} {
+        error "$who: no result file at $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "$who: $path holds [llength $lines] lines, too few for a transient"
+    }
+    set header [lindex $lines 0]
+    if {[llength $header] != $count} {
+        error "$who: $path has the columns '$header', not $count"
+    }
+    set rows {}
+    set last -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $count} {
+            error "$who: line $number of $path holds [llength $line] values, not $count"
+        }
+        foreach value $line {
+            if {![finite $value]} {
+                error "$who: line $number of $path holds $value, which is not a number"
+            }
+        }
+        if {[lindex $line 0] < $last} {
+            error "$who: time runs backwards at line $number of $path"
+        }
+        set last [lindex $line 0]
+        lappend rows $line
+    }
+    list $header $rows
+}
+
+# Linear interpolation of column index at time
+proc gadsel::bench::at {who rows index time} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$time < $first || $time > $last} {
+        error "$who: time $time is outside the transient ($first to $last)"
+    }
+    # First row at or after time, by bisection
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] >= $time} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    set row [lindex $rows $low]
+    set t [lindex $row 0]
+    if {$low == 0 || $t == $time} { return [lindex $row $index] }
+    set previous [lindex $rows $low-1]
+    set t0 [lindex $previous 0]
+    if {$t == $t0} { return [lindex $row $index] }
+    set v0 [lindex $previous $index]
+    set v1 [lindex $row $index]
+    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}
+}
+
+# Times at which column crosses level in direction (rise or fall),
+# interpolated between the simulator's points
+proc gadsel::bench::crossings {rows column level direction} {
+    set found {}
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set v [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set up [expr {$v0 < $level && $v >= $level}]
+            set down [expr {$v0 > $level && $v <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                lappend found [expr {$v == $v0 ? $t : $t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    return $found
+}
+
+# Whether {q qb} lies on the side of bit, each node at least side times the
+# supply past VDD/2
+proc gadsel::bench::stored {bit levels vdd side} {
+    lassign $levels q qb
+    set high [expr {(0.5 + $side) * $vdd}]
+    set low  [expr {(0.5 - $side) * $vdd}]
+    if {$bit} {
+        return [expr {$q >= $high && $qb <= $low}]
+    }
+    expr {$q <= $low && $qb >= $high}
+}
+
+# ----------------------------------------------------------------------------
 # Line levels
 # ----------------------------------------------------------------------------
 # Each line of the leaf has a source named after it (vwl for WL) in the
@@ -213,7 +318,8 @@ proc gadsel::bench::main {name run arguments {usage {[-tighten N]}}} {
         exit 2
     }
     if {[catch {{*}$run $tighten} message]} {
-        gadsel::ngspice::stop
+        # The deck benches judge files and run no ngspice of their own
+        if {[info commands gadsel::ngspice::stop] ne {}} { gadsel::ngspice::stop }
         puts stderr "$name: $message"
         exit 1
     }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cace.test  Retention and write figures of the CACE evaluation
+# cace.test  Retention, write and read figures of the CACE evaluation
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -206,5 +206,113 @@ test cace-write-gear {a deck without Gear's method fails} -setup {
 } -body {
     figures::deck $folder gadsel_write_tb [list ".option $write::method"]
 } -returnCodes error -match glob -result {* does not hold '.option method=gear' of the signoff benches}
+
+# ----------------------------------------------------------------------------
+# Read
+# ----------------------------------------------------------------------------
+
+# Lines of a read at 1.8 V as points {time volts ...} in ns and V, joined
+# by straight lines. The first precharge ends at 1.05 ns, past the 1 ns of
+# lib/timing.tcl. RWL crosses half the supply at 2.05 ns, after which RBL of
+# column one falls 300 mV/ns and RBL of column zero 2 mV/ns for 5 ns. The
+# swing of 298 mV/ns reaches 150 mV after 0.5034 ns and 298 mV at the read
+# time of 1 ns, the drops 10 ns after the edge are 1500 mV and 10 mV, and
+# read 2 holds WL low for exactly 80 us.
+proc read_points {} {
+    set end [expr {41.05 + 80000}]
+    dict create \
+        wl_sel   [list 0 1.8 2.0 1.8 2.1 0 23.1 0 23.2 1.8 41.0 1.8 41.1 0 [expr {$end - 0.05}] 0 [expr {$end + 0.05}] 1.8] \
+        rwl_sel  [list 0 0 2.0 0 2.1 1.8 22.0 1.8 22.1 0 41.0 0 41.1 1.8 [expr {$end - 1.15}] 1.8 [expr {$end - 1.05}] 0] \
+        pchb     [list 0 0 1.0 0 1.1 1.8 24.2 1.8 24.3 0 39.9 0 40.0 1.8 [expr {$end + 1.05}] 1.8 [expr {$end + 1.15}] 0] \
+        rbl_one  [list 0 1.8 2.05 1.8 7.05 0.3 24.3 0.3 30 1.8 41.05 1.8 51.05 0 [expr {$end + 1.15}] 0 [expr {$end + 9}] 1.8] \
+        rbl_zero [list 0 1.8 2.05 1.8 7.05 1.79 24.3 1.79 30 1.8 [expr {$end + 60}] 1.8]
+}
+
+proc point_at {points time} {
+    set previous {}
+    foreach {t v} $points {
+        if {$t >= $time} {
+            if {$previous eq {}} { return $v }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $v]
+    }
+    lindex $points end
+}
+
+# A run folder with read.txt of the read above, every leaf holding the bit
+# of read::bits, and deck as the testbench netlist
+proc read_folder {deck} {
+    set folder [gadsel::test::scratch]
+    set lines [read_points]
+    dict for {cell bit} [read::bits] {
+        dict set lines $cell.q  [list 0 [expr {$bit * 1.8}]]
+        dict set lines $cell.qb [list 0 [expr {(1 - $bit) * 1.8}]]
+    }
+    set times {}
+    dict for {name points} $lines {
+        foreach {t v} $points { lappend times $t }
+    }
+    set rows [list [concat time [dict keys $lines]]]
+    foreach time [lsort -real -unique $times] {
+        set row [list [format %.12g [expr {$time * 1e-9}]]]
+        dict for {name points} $lines { lappend row [format %.9g [point_at $points $time]] }
+        lappend rows $row
+    }
+    gadsel::bench::write [file join $folder read.txt] [join $rows \n]
+    file copy [file join $gadsel::test::root tests cases $deck] [file join $folder gadsel_read_tb.spice]
+    return $folder
+}
+
+# figures.tcl as CACE's hook calls it, as {status output}
+proc read_figures {folder} {
+    set script [file join $gadsel::test::root cace scripts figures.tcl]
+    set status [catch {exec tclsh $script read $folder gadsel_read_tb 1.8 2>@1} output]
+    list $status $output
+}
+
+test cace-read-figures {a known read gives its figures} -body {
+    read_figures [read_folder cace_read_deck.spice]
+} -match glob -result "0 {fallbacks: 0 *
+drop0_mv = 1500
+leak_mv = 10
+swing_mv = 1490
+t150_ns = 0.5034
+swing_read_mv = 298
+wl_low_us = 80
+flips = 0
+bits_checked = 64}"
+
+test cace-read-missing {a run folder without read.txt fails} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    file delete [file join $folder read.txt]
+} -body {
+    read_figures $folder
+} -match glob -result {1 {*figures: read: no result file at */read.txt*}}
+
+test cace-read-options {a deck without the solver options fails} -body {
+    read_figures [read_folder cace_read_bare.spice]
+} -match glob -result {1 {figures: read: */gadsel_read_tb.spice does not hold '.option abstol=1e-15 gmin=1e-16'*}}
+
+test cace-read-warning {a warning of ngspice fails the run} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    gadsel::bench::write [file join $folder ngspice_stderr.out] \
+        "Warning : voltage source vpchb has non-increasing PWL time points."
+} -body {
+    read_figures $folder
+} -match glob -result {1 {figures: ngspice in *: Warning : voltage source vpchb has non-increasing PWL time points.*}}
+
+test cace-read-model-checks {the model checks of the kit's ff precharge bin pass} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    gadsel::bench::write [file join $folder ngspice_stderr.out] [join {
+        {Checking parameters for BSIM 4.5 model xone.xp.xmp:pshort_model.32}
+        {Warning: A2 = 1.14097 is larger than 1. A2 is set to 1 and A1 is set to 0.}
+        {Warning: Pdibl1 = -0.0385503 is negative.}
+        {Warning: Pdibl2 = -0.000276625 is negative.}
+    } \n]
+} -body {
+    lindex [read_figures $folder] 0
+} -result 0
 
 cleanupTests

@@ -64,6 +64,43 @@ namespace eval gadsel {
     join $pairs { }
   }
 
+  # Driver and precharge controls of lib/modes.tcl in a mode as
+  # name=level pairs, pchb_read=1 pchb_before_read=0 and so on
+  proc controls {mode} {
+    if {[catch {modes::controls $mode} found]} {
+      if {![info exists ::has_x]} {
+        puts stderr "gadsel: no controls in $mode: $found"
+        exit 1
+      }
+      error $found
+    }
+    set pairs {}
+    dict for {name level} $found {
+      lappend pairs [string tolower $name]_$mode=$level
+    }
+    join $pairs { }
+  }
+
+  # Times of lib/timing.tcl as .param lines chosen by vdd
+  proc timing {} {
+    if {[catch {timing::spice} found]} {
+      if {![info exists ::has_x]} {
+        puts stderr "gadsel: no timing: $found"
+        exit 1
+      }
+      error $found
+    }
+    return $found
+  }
+
+  # spice_ignore of a testbench's CACE block. The Makefile netlists a
+  # testbench that signoff runs as a deck with gadsel_deck set, because
+  # signoff supplies the models, corner and cells itself and cannot read
+  # CACE's placeholders.
+  proc cace_block {} {
+    expr {[info exists ::gadsel_deck] ? "true" : "false"}
+  }
+
   # Width over all fingers
   proc total_width {cell args} {
     set device [lrange $args 0 end-1]
@@ -80,6 +117,9 @@ if {[info exists env(GADSEL_SIZES)] && $env(GADSEL_SIZES) ne {}} {
 } else {
   source [file join $gadsel_xschem_dir .. lib sizes.tcl]
 }
+
+# Access timing
+source [file join $gadsel_xschem_dir .. lib timing.tcl]
 
 # Line levels
 # GADSEL_MODES overrides the mode map in the same way, for the tests and

@@ -10,6 +10,10 @@ KINDS = {
     "gadsel_drv_tb": ("drv", ["drv_mv"]),
     "gadsel_leak_tb": ("leak", ["hold0_na", "hold1_na", "hold_na"]),
     "gadsel_write_tb": ("write", ["margin0_mv", "margin1_mv", "energy_fj"]),
+    "gadsel_read_tb": (
+        "read",
+        ["swing_mv", "t150_ns", "flips", "drop0_mv", "leak_mv", "swing_read_mv", "wl_low_us", "bits_checked"],
+    ),
 }
 
 

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# figures.tcl  Hold, retention, leakage and write figures of one CACE run
+# figures.tcl  Hold, retention, leakage, write and read figures of one CACE run
 # ----------------------------------------------------------------------------
 # Called by figures.py after each simulation run:
-#     tclsh cace/scripts/figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD
+#     tclsh cace/scripts/figures.tcl hold|drv|leak|read RUN_FOLDER TEMPLATE VDD
 #     tclsh cace/scripts/figures.tcl write RUN_FOLDER TEMPLATE VDD VDDH
 # Figures are printed as "name = value", as the signoff benches print them.
 
@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches hold.tcl]
 source [file join $here .. .. benches leak.tcl]
 source [file join $here .. .. benches write.tcl]
+source [file join $here .. .. benches read.tcl]
 
 namespace eval figures {
     variable ports {WL WWL RWL WBL RBL VDD VSS VPB VNB}
@@ -28,6 +29,15 @@ namespace eval figures {
     variable line_agree  1e-3
 
     variable visited {}
+
+    # The kit's ff bin of the precharge pfet (pshort_model.32) fails these
+    # model checks at load, as other bins fail the Eta0 check that
+    # lib/ngspice.tcl accepts, so they are accepted in the same way.
+    variable checks {
+        {^Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.$}
+        {^Warning: Pdibl1 = \S+ is negative\.$}
+        {^Warning: Pdibl2 = \S+ is negative\.$}
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -66,6 +76,8 @@ proc figures::deck {folder template {extra {}}} {
 
 # Any error or warning of ngspice ends the run, as in the pipe benches
 proc figures::log {folder} {
+    variable checks
+    set allowed [join [concat $gadsel::ngspice::allowed $checks] |]
     set fallbacks 0
     foreach name {ngspice_stdout.out ngspice_stderr.out} {
         set path [file join $folder $name]
@@ -73,7 +85,7 @@ proc figures::log {folder} {
         if {![file exists $path]} continue
         foreach line [split [gadsel::bench::slurp $path] \n] {
             if {[regexp {^Note: Transient op started$} $line]} { incr fallbacks }
-            if {[regexp [join $gadsel::ngspice::allowed |] $line]} continue
+            if {[regexp $allowed $line]} continue
             if {[regexp $gadsel::ngspice::failure $line]} {
                 error "ngspice in $folder: $line"
             }
@@ -360,14 +372,30 @@ proc figures::write {folder vdd vddh} {
 }
 
 # ----------------------------------------------------------------------------
+# Read
+# ----------------------------------------------------------------------------
+# The testbench's own control block writes read.txt to ngspice's working
+# folder, which CACE makes the run folder. Within the namespace figures
+# this procedure hides Tcl's read, so files here are read through
+# gadsel::bench::slurp.
+
+proc figures::read {folder vdd} {
+    lassign [read::judge [file join $folder read.txt] $vdd] figures notes
+    foreach note $notes { puts $note }
+    dict for {name value} $figures {
+        gadsel::bench::figure $name $value
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
 # Sourced by the tests, which call the procedures themselves
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     set kind [lindex $argv 0]
-    if {!($kind in {hold drv leak} && [llength $argv] == 4) && !($kind eq "write" && [llength $argv] == 5)} {
-        puts stderr "usage: tclsh figures.tcl hold|drv|leak RUN_FOLDER TEMPLATE VDD"
+    if {!($kind in {hold drv leak read} && [llength $argv] == 4) && !($kind eq "write" && [llength $argv] == 5)} {
+        puts stderr "usage: tclsh figures.tcl hold|drv|leak|read RUN_FOLDER TEMPLATE VDD"
         puts stderr "       tclsh figures.tcl write RUN_FOLDER TEMPLATE VDD VDDH"
         exit 2
     }
@@ -379,6 +407,8 @@ if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
             set more [list [gadsel::bench::number VDDH $vddh]]
             figures::deck $folder $template [list ".option $write::method"]
             figures::write_timing [file join $folder $template.spice] $vdd
+        } elseif {$kind eq "read"} {
+            read::deck [file join $folder $template.spice] 1
         } else {
             figures::deck $folder $template
         }
