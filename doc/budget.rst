@@ -82,10 +82,11 @@ A line whose part is not built yet keeps the plan's estimate.
        spec check took 202 s
    * - write, read, leak, truth, versus
      - 4
-     - write: 10 runs, 2 s to 9 s each
+     - write: 10 runs, 2 s to 9 s each; read and WL-low: 220 runs, 85 s
+       on 2 cores
      - write rows in the .ci/run report of the write bench's commit
-       (Section 4); read, truth and versus are not built and keep the
-       plan's estimate
+       (Section 4), read and WL-low rows in Section 6; truth and versus
+       are not built and keep the plan's estimate
    * - pattern, extracted 8x8 array
      - 11
      - not built
@@ -118,7 +119,8 @@ A line whose part is not built yet keeps the plan's estimate.
        the write bench's commit, and 564 s, 499 s and 887 s on clean clones
        of the column cells' commits (Section 5), each ending SIGNOFF OPEN;
        the slowest of the first four and the 564 s run ran while other work
-       used the other six cores
+       used the other six cores; 349 s on a clean clone of the read bench's
+       commit (Section 6)
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -236,3 +238,67 @@ of these figures is that of the machine. The slowest, 887 s, is within the
 ``benches/wdrv_study.sh`` (20 transients, two at a time) and
 ``benches/pch_study.sh all`` (about 9 minutes on two cores) are not run in
 CI.
+
+6. Cost of the read and WL-low benches
+======================================
+
+The read and WL-low benches are decks that signoff runs once a corner,
+supply and sample, each followed by its Tcl judging script. The table below
+counts the run folders under build/signoff/gadsel/spec of the .ci/run of
+the read bench's commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Rows
+   * - read
+     - 10, one a corner at 0.7 V and at 1.8 V
+     - read_swing, read_swing_0v7, read_time_1v8, read_time_0v7,
+       read_bits_1v8, read_bits_0v7
+   * - read
+     - 40, samples at ss, 0.7 V
+     - read_time_mc_0v7
+   * - wl_low
+     - 10, one a corner at 0.7 V and at 1.8 V
+     - wl_low_0v7, wl_low_1v8
+   * - wl_low
+     - 160, 40 samples at fs and at ff, at 0.7 V and at 1.8 V
+     - wl_low_mc_0v7, wl_low_mc_1v8
+
+The 220 runs took 85 s on two cores in ``taskset -c 2,3 signoff sim
+signoff/gadsel.toml read wl_low``, about 0.8 core-seconds a run. The steps of
+the clean-clone run are given below. That run ran alone, with an empty HOME
+and Debian's default PATH (``env -i``), and installed python3-tk, which CACE
+needs, on its first run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 3, 12
+     - Debian packages, and cace 2.13.0 into its environment
+   * - own tests
+     - 128
+     - 322 cases, 320 passed and the two listed misses; tests/read.test
+       (37 cases, 12 s on one core) extracts the leaf and the precharge and
+       runs the read bench once at ss for its hand check
+   * - signoff
+     - 184
+     - spec 163 s for the 441 runs of every bench, faults 21 s, the drawn
+       checks in seconds
+   * - CACE at tt
+     - 22
+     - the leaf's four tt parameters and read_tt and read_0v7_tt
+   * - whole .ci/run
+     - 349
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+``studies/deck_solver.sh`` (20 runs and 20 tighter runs, 126 s on two
+cores) and the mismatch runs of the read bench at 1.8 V and at fs, 0.7 V
+(GADSEL read bench, Section 5) are not run in CI.
+
