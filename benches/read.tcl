@@ -76,6 +76,9 @@ proc read::level {rows index name time} {
 # Each access of a line active at high: {start end} at its half-supply
 # crossings. Every start must have an end before the next start.
 proc read::pulses {rows index name vdd {active high}} {
+    if {$active ni {high low}} {
+        error "read: a line is active high or low, not '$active'"
+    }
     set column [dict get $index $name]
     set on  [expr {$active eq "high" ? "rise" : "fall"}]
     set off [expr {$active eq "high" ? "fall" : "rise"}]
@@ -200,7 +203,7 @@ proc read::judge {path vdd} {
         error "read: the precharge does not end once before each read"
     }
     set precharge [dict get $timing precharge]
-    set starts [concat 0.0 [lindex $precharges 0 1]]
+    set starts [list [lindex $rows 0 0] [lindex $precharges 0 1]]
     foreach start $starts end $ends {
         if {$end - $start < $precharge * (1 - 1e-6)} {
             error "read: the precharge that ends at [format %.6g $end] s lasts [format %.6g [expr {$end - $start}]] s, less than the $precharge s of lib/timing.tcl"

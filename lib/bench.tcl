@@ -251,6 +251,9 @@ proc gadsel::bench::at {who rows index time} {
 # Times at which column crosses level in direction (rise or fall),
 # interpolated between the simulator's points
 proc gadsel::bench::crossings {rows column level direction} {
+    if {$direction ni {rise fall}} {
+        error "bench: a crossing is a rise or a fall, not '$direction'"
+    }
     set found {}
     set previous {}
     foreach row $rows {

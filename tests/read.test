@@ -139,6 +139,12 @@ test read-falling-edge-patch {the judging with drops timed from the falling edge
     expr {$status ? "refused: $result" : "figures: [dict get [lindex $result 0] drop0_mv]"}
 } -match glob -result {refused: read: RWL is not high*}
 
+test read-bad-direction {an edge that is neither a rise nor a fall, or a line neither high nor low, is refused} -body {
+    lassign [read::load [read_file]] index rows
+    list [catch {gadsel::bench::crossings $rows 1 0.9 up} first] $first \
+        [catch {read::pulses $rows $index rwl_sel 1.8 on} second] $second
+} -result {1 {bench: a crossing is a rise or a fall, not 'up'} 1 {read: a line is active high or low, not 'on'}}
+
 test read-three-pulses {a transient with one read is refused} -body {
     set lines [read_lines]
     figures [read_file [dict create \
