@@ -11,7 +11,7 @@ XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type 
 XSCHEMDECK := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory; set gadsel_deck 1'
 CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
-DECKS    := gadsel_read_tb gadsel_wl_low_tb
+DECKS    := gadsel_read_tb gadsel_wl_low_tb gadsel_truth_tb gadsel_we_hold_tb
 
 LAYOUTS   := $(CELLS:%=build/mag/%.mag)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
@@ -104,3 +104,6 @@ build/deck/gadsel_read_tb.spice: xschem/gadsel_read_column.sch xschem/gadsel_rea
                                  xschem/gadsel_bit8t.sym xschem/gadsel_pch.sym xschem/gadsel_bit8t.sch \
                                  xschem/gadsel_pch.sch lib/sizes.tcl
 build/deck/gadsel_wl_low_tb.spice: xschem/gadsel_bit8t.sym xschem/gadsel_bit8t.sch lib/sizes.tcl
+build/deck/gadsel_truth_tb.spice build/deck/gadsel_we_hold_tb.spice: \
+        xschem/gadsel_bit8t.sym xschem/gadsel_wdrv.sym xschem/gadsel_pch.sym \
+        xschem/gadsel_bit8t.sch xschem/gadsel_wdrv.sch xschem/gadsel_pch.sch lib/sizes.tcl lib/truth.tcl

@@ -10,16 +10,15 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
 source [file join $root lib ngspice.tcl]
+source [file join $root lib timing.tcl]
 
 namespace eval write {
-    # Timing at each supply, in seconds: the WWL pulse that the datasheet
-    # states, the settling time after WL rises, the edge of every line and
-    # the gap between the edges of two lines (doc/write.rst, Section 3)
-    # The write that sets the opposite bit first has a pulse of its own, and
-    # the pulse study searches up to the longest pulse.
+    # The pulse, settling time, edge and gap come from lib/timing.tcl. The
+    # write that sets the opposite bit first has a pulse of its own, and the
+    # pulse study searches up to the longest pulse.
     variable timing {
-        0.7 {pulse 100e-6 settle 10e-6 edge 0.5e-9 gap 2e-9 preset 100e-6 longest 1e-3}
-        1.8 {pulse 30e-9 settle 50e-9 edge 0.1e-9 gap 1e-9 preset 100e-9 longest 10e-6}
+        0.7 {preset 100e-6 longest 1e-3}
+        1.8 {preset 100e-9 longest 10e-6}
     }
 
     # A level is on the written side when it is this far past VDD/2, in
@@ -47,7 +46,11 @@ namespace eval write {
 proc write::timing {vdd} {
     variable timing
     dict for {supply entry} $timing {
-        if {abs($vdd - $supply) < 1e-6} { return $entry }
+        if {abs($vdd - $supply) < 1e-6} {
+            set shared [gadsel::timing::at $supply]
+            return [dict create pulse [dict get $shared write] settle [dict get $shared settle] \
+                edge [dict get $shared edge] gap [dict get $shared gap] {*}$entry]
+        }
     }
     error "write: no write timing for a supply of $vdd V"
 }

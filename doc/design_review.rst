@@ -72,10 +72,20 @@ signoff/pending until then.
        1.8 V), and gadsel::modes::controls derives D, WE and PCHB from the
        WBL and RBL entries of the mode map, so that inverting any of those
        eight entries changes what the driver or the precharge does
-       (tests/modes.test: controls-inverted). The bench-only forcing
-       switches and the separate read data come with the truth bench, work
-       order step 7.
-     - Open until the truth bench. The driver part is closed.
+       (tests/modes.test: controls-inverted). The truth bench forces every
+       line to the opposite of its own copy of Table 1 through bench-only
+       switches before each mode of its level pass, judges RBL at the end of
+       the precharge, and judges read data on its own in the data pass
+       (GADSEL truth bench, Sections 3 and 4). tests/truth.test:
+       truth-level-low and truth-level-high count an inverted level in
+       either direction, truth-rbl-precharge counts an RBL short of its
+       precharge, and netlist-map shows that an inverted map entry moves the
+       line's source but not its forcing source. In the faults check each
+       of the twenty truth faults fails spec:truth_table.
+     - Closed. At 0.7 V and 85 C an inverted RBL entry is seen only at the
+       other corners, because the off precharge device lifts the floating
+       RBL of one leaf within the precharge time (GADSEL truth bench,
+       Section 6).
    * - R7
      - signoff does not simulate the macro's setup and hold.
      - Own setup and hold check char/setup_hold.tcl with its fault, work
@@ -91,9 +101,11 @@ signoff/pending until then.
      - The fault section overruns.
      - poly_spacing and m5_gate_open name their items (drc:gadsel_pair,
        lvs:gadsel_bit8t) and rebuild only the cell they patch. The faults
-       check took 5.7 s in the CI run of GADSEL CI budget, Section 2. The truth faults come
-       in step 7.
-     - Closed for the two faults built; open for the rest.
+       check took 5.7 s in the CI run of GADSEL CI budget, Section 2. The
+       twenty truth faults rebuild only the truth deck, and their runs are
+       counted in GADSEL CI budget, Section 7.
+     - Closed for the faults built; open for tap_missing,
+       guard_segment_missing and liberty_setup_short.
    * - R10
      - The Liberty check of the 8x8 macro has no real budget.
      - Macro configuration measured on a 2x2 tiling, work order step 9.
@@ -164,9 +176,13 @@ closes it exists.
      - Forcing every line to its opposite level before each mode leaves the
        cell holding 1 before write-1, read and hold, so no data check starts
        from the other bit. Found by reading.
-     - Not built yet. The truth bench of step 7 judges data without forcing,
-       from a confirmed opposite bit, and reads and holds both values
-       (plan:case:truth_forcing).
+     - Closed. The data pass of the truth bench forces nothing. Each write
+       is checked to start from the opposite bit, and hold and read run from
+       both bits with the bit checked after every step (GADSEL truth bench,
+       Section 4). tests/truth.test: sequence-start-refused refuses a data
+       pass whose write starts from the bit it writes,
+       truth-start-unconfirmed counts a write that does not start from the
+       opposite bit, and sequence-data-covers lists the steps.
    * - C4
      - If WE falls before WWL, the write driver pulls WBL to 0 through a
        still open M4 and the 1 just written turns into 0, while the planned
@@ -174,9 +190,12 @@ closes it exists.
      - Partly built. The write order of the mode map releases WBL (WE
        falls) only after WWL has fallen, and gadsel::modes::check_order
        refuses an order that does not (tests/modes.test: order-we-early);
-       the write bench takes its edges from that order. The bench case of WE
-       falling early (step 7), and WE setup and hold in the Liberty and in
-       char/setup_hold.tcl (step 11) are not built (plan:case:we_hold).
+       the write and truth benches take their edges from that order. The
+       WE case (xschem/gadsel_we_hold_tb.sch, stretch row we_hold_1v8)
+       writes 1 with WE falling 1 ns before WWL at 1.8 V and loses the bit
+       at all five corners (GADSEL truth bench, Section 7). WE setup and
+       hold in the Liberty and in char/setup_hold.tcl (step 11) are not
+       built (plan:case:we_hold).
    * - C5
      - A plain sum of the VDD, VDDH, WBL and RBL source currents is the
        current into VSS and cancels leakage that flows from VDD into WBL

@@ -150,8 +150,9 @@ the one before, with the write pulse between the WWL rise and the WWL fall.
 falls, WL rises before WWL falls, WBL is set after WWL rises, or WBL is
 released before WWL falls. The last rule is a rule of use of the macro: if
 WE falls while WWL is still high, the driver pulls WBL to 0 through an open
-M4 and a 1 just written becomes 0. WE setup and hold against the WWL fall are
-not yet carried by the Liberty files or by a setup and hold sweep
+M4 and a 1 just written becomes 0, which the WE case of GADSEL truth bench,
+Section 7, shows at every corner at 1.8 V. WE setup and hold against the WWL
+fall are not yet carried by the Liberty files or by a setup and hold sweep
 (signoff/pending, plan:case:we_hold).
 
 4. Users of the map
@@ -181,8 +182,14 @@ from the map. The table below lists how each user reads it.
      - the control block reads the hold and write levels of WL, WWL and WBL
        from ``.csparam`` lines that xschem writes from the map; its edges
        are held to ``write::plan`` by cace/scripts/figures.tcl
+   * - xschem truth and WE testbenches
+     - ``gadsel::truth::pwl`` in lib/truth.tcl writes the PWL of WL, WWL and
+       RWL from the map's levels and of D, WE and PCHB from
+       gadsel::modes::controls, with the write edges in the map's write
+       order
 
 Setting GADSEL_MODES to another copy of the map makes xschem netlist the
 testbenches from that copy, which tests/modes.test uses to show an inverted
-entry in a netlist. The truth bench (step 7 of the work order) will hold its
-own copy of Table 1 and judge the map against it.
+entry in a netlist. The truth bench holds its own copy of Table 1 and
+judges the levels that the map makes against it (GADSEL truth bench), and
+each of the twenty faults truth_LINE_MODE inverts one entry of the map.

@@ -1,19 +1,21 @@
 # ----------------------------------------------------------------------------
-# timing.tcl  Read timing and WL-low limit of the datasheet
+# timing.tcl  Access timing and WL-low limit of the datasheet
 # ----------------------------------------------------------------------------
-# Times in seconds at each supply. The read bench and its testbench take
-# them from here, and the truth bench judges read data at the read time.
+# Times in seconds at each supply.
 
 namespace eval gadsel::timing {
-    variable names {precharge read wl_low edge gap}
+    variable names {precharge read wl_low write settle setup edge gap}
 
     # precharge  PCHB low before a read (doc/pch.rst, Section 5)
     # read       RWL rise to a swing of 150 mV, with margin (doc/read.rst)
     # wl_low     longest time WL may stay low (doc/wl_low.rst)
+    # write      WWL pulse of a write (doc/write.rst)
+    # settle     WL rise to a settled cell after a write (doc/write.rst)
+    # setup      D and WE valid before WWL rises (doc/wdrv.rst, Section 5.6)
     # edge, gap  ramp of every line, and the pause between two edges
     variable table {
-        0.7 {precharge 2.5e-6 read 10e-6 wl_low 30e-6 edge 0.5e-9 gap 2e-9}
-        1.8 {precharge 1e-9   read 1e-9 wl_low 40e-6 edge 0.1e-9 gap 1e-9}
+        0.7 {precharge 2.5e-6 read 10e-6 wl_low 30e-6 write 100e-6 settle 10e-6 setup 2e-6 edge 0.5e-9 gap 2e-9}
+        1.8 {precharge 1e-9   read 1e-9  wl_low 40e-6 write 30e-9  settle 50e-9 setup 1e-9 edge 0.1e-9 gap 1e-9}
     }
 
     variable checked {}

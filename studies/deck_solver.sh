@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# deck_solver.sh  Read and WL-low figures with a tighter solver
+# deck_solver.sh  Figures of the deck benches with a tighter solver
 # ----------------------------------------------------------------------------
 # Each run folder of the two deck benches is copied and run again with
 # abstol and gmin divided by ten and the largest time step divided by ten,
@@ -15,8 +15,8 @@ out=${1:-build/deck_solver}
 tighten=10
 rm -rf "$out" "$out-1v8"
 # signoff sim ends non-zero when a row misses, so each run is judged below
-signoff sim signoff/gadsel.toml read wl_low --samples 0 --at vdd=0.7 -j 2 --out "$out" > "$out.log" 2>&1
-signoff sim signoff/gadsel.toml read wl_low --samples 0 --at vdd=1.8 -j 2 --out "$out-1v8" >> "$out.log" 2>&1
+signoff sim signoff/gadsel.toml read wl_low truth --samples 0 --at vdd=0.7 -j 2 --out "$out" > "$out.log" 2>&1
+signoff sim signoff/gadsel.toml read wl_low truth we_hold --samples 0 --at vdd=1.8 -j 2 --out "$out-1v8" >> "$out.log" 2>&1
 
 abstol=$(tclsh <<< 'source lib/bench.tcl; puts [gadsel::bench::options 1]')
 tighter=$(tclsh <<< "source lib/bench.tcl; puts [gadsel::bench::options $tighten]")
@@ -31,12 +31,15 @@ tighten_run() {
         { echo "deck_solver: $tight/run.sp holds no solver line or step bound" >&2; return 1; }
     sed -i "s|^$abstol\$|$tighter\n.option itl1=1000|; s|^\(\.csparam t_max *= *{.*\)}\$|\1 / $tighten}|" "$tight/run.sp"
     (cd "$tight" && ngspice -b run.sp > run.log 2>&1) || return 1
-    SIGNOFF_DIR=$(realpath "$tight") SIGNOFF_VDD=$3 tclsh "benches/$4.tcl" -tighten "$tighten" > "$tight/post.log" 2>&1
+    # VDDH of the corner, which the truth judge needs, from the deck
+    local vddh
+    vddh=$(sed -n 's/^\.param vddh=\(.*\)$/\1/p' "$tight/run.sp" | head -n 1)
+    SIGNOFF_DIR=$(realpath "$tight") SIGNOFF_VDD=$3 SIGNOFF_VDDH=$vddh tclsh "benches/$4.tcl" -tighten "$tighten" > "$tight/post.log" 2>&1
 }
 
 status=0
 printf '%-7s %-5s %-5s %-14s %-12s %-12s\n' bench corner vdd figure settings tighter
-for folder in "$out"/spec/{read,wl_low}/*_vdd_0.7 "$out-1v8"/spec/{read,wl_low}/*_vdd_1.8; do
+for folder in "$out"/spec/{read,wl_low,truth}/*_vdd_0.7 "$out-1v8"/spec/{read,wl_low,truth,we_hold}/*_vdd_1.8; do
     grep -q ' = ' "$folder/post.log" 2>/dev/null ||
         { echo "deck_solver: no figures in $folder" >&2; status=1; continue; }
     bench=$(basename "$(dirname "$folder")")

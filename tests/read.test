@@ -324,14 +324,14 @@ test wl-low-negative {a negative survival is refused} -body {
 
 test timing-table {the table holds every time at both supplies} -body {
     list [dict keys [gadsel::timing::at 0.7]] [dict keys [gadsel::timing::at 1.8]]
-} -result {{precharge read wl_low edge gap} {precharge read wl_low edge gap}}
+} -result {{precharge read wl_low write settle setup edge gap} {precharge read wl_low write settle setup edge gap}}
 
 test timing-refused {a table with a missing, unknown or bad time is refused} -body {
     lmap table {
-        {0.7 {precharge 1 read 1 wl_low 1 edge 1}}
-        {0.7 {precharge 1 read 1 wl_low 1 edge 1 gap 1 pulse 1}}
-        {0.7 {precharge 1 read 0 wl_low 1 edge 1 gap 1}}
-        {0.7 {precharge 1 read nan wl_low 1 edge 1 gap 1}}
+        {0.7 {precharge 1 read 1 wl_low 1 write 1 settle 1 setup 1 edge 1}}
+        {0.7 {precharge 1 read 1 wl_low 1 write 1 settle 1 setup 1 edge 1 gap 1 pulse 1}}
+        {0.7 {precharge 1 read 0 wl_low 1 write 1 settle 1 setup 1 edge 1 gap 1}}
+        {0.7 {precharge 1 read nan wl_low 1 write 1 settle 1 setup 1 edge 1 gap 1}}
         {0.7}
     } { catch {gadsel::timing::check $table} message; set message }
 } -result {{timing: gap appears 0 times at 0.7 V} {timing: unknown time pulse at 0.7 V} {timing: read at 0.7 V is '0', not a positive time} {timing: read at 0.7 V is 'nan', not a positive time} {timing: the table is not pairs of a supply and its times}}
@@ -339,9 +339,9 @@ test timing-refused {a table with a missing, unknown or bad time is refused} -bo
 test timing-spice {three supplies nest in order} -body {
     set saved $gadsel::timing::table
     set gadsel::timing::table {
-        1.8 {precharge 3 read 3 wl_low 3 edge 3 gap 3}
-        0.7 {precharge 1 read 1 wl_low 1 edge 1 gap 1}
-        1.2 {precharge 2 read 2 wl_low 2 edge 2 gap 2}
+        1.8 {precharge 3 read 3 wl_low 3 write 3 settle 3 setup 3 edge 3 gap 3}
+        0.7 {precharge 1 read 1 wl_low 1 write 1 settle 1 setup 1 edge 1 gap 1}
+        1.2 {precharge 2 read 2 wl_low 2 write 2 settle 2 setup 2 edge 2 gap 2}
     }
     set gadsel::timing::checked {}
     set lines [gadsel::timing::spice]

@@ -93,6 +93,18 @@ namespace eval gadsel {
     return $found
   }
 
+  # Sources and times of the truth testbench from lib/truth.tcl
+  proc truth {what args} {
+    if {[catch {truth::$what {*}$args} found]} {
+      if {![info exists ::has_x]} {
+        puts stderr "gadsel: no truth $what $args: $found"
+        exit 1
+      }
+      error $found
+    }
+    return $found
+  }
+
   # spice_ignore of a testbench's CACE block. The Makefile netlists a
   # testbench that signoff runs as a deck with gadsel_deck set, because
   # signoff supplies the models, corner and cells itself and cannot read
@@ -129,3 +141,6 @@ if {[info exists env(GADSEL_MODES)] && $env(GADSEL_MODES) ne {}} {
 } else {
   source [file join $gadsel_xschem_dir .. lib modes.tcl]
 }
+
+# Truth bench sequence
+source [file join $gadsel_xschem_dir .. lib truth.tcl]

@@ -37,13 +37,13 @@ xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
-| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the read timing and the WL-low limit, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches |
-| xschem/   | Schematics, symbols, testbenches (the read and WL-low testbenches run by signoff as decks) and xschemrc |
-| benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the judging scripts read.tcl and wl_low.tcl of the deck benches, the cell study and write pulse study scripts and candidates, measurement scripts |
-| studies/  | Studies that run outside CI: deck_solver.sh, the read and WL-low figures with a tighter solver |
+| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches |
+| xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
+| benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches, the cell study and write pulse study scripts and candidates, measurement scripts |
+| studies/  | Studies that run outside CI: deck_solver.sh, the figures of the deck benches with a tighter solver |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
-| tests/    | tcltest files, faults/ with the planted patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time |
+| tests/    | tcltest files, faults/ with the planted patches and truth_modes.tcl, which writes the twenty truth patches, misses |
+| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench |
 
 ## Figures
 
@@ -69,6 +69,8 @@ The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 | read.t150_ns at 0.7 V, worst sample (ss 11) | 3403 ns | read time 10 us |
 | wl_low.survive_us at 0.7 V, worst sample (fs 32) | 63.72 us | limit 30 us |
 | wl_low.survive_us at 1.8 V, worst sample (fs 32) | 85.39 us | limit 40 us |
+| truth.errors, every corner at 0.7 V and 1.8 V | 0 | 0 |
+| we_hold.lost at 1.8 V, every corner | 1 | stretch, rule of use |
 | gadsel_bit8t.area_um2                | 11.565 um2    | at most 14 um2 |
 | gadsel_tap.area_um2                  | 3.004 um2     |                |
 | gadsel_pair.area_um2                 | 6.5342 um2    |                |
@@ -86,4 +88,5 @@ with the study behind them. The column write driver (doc/wdrv.rst) and the RBL p
 from which every bench takes its line levels. doc/read.rst gives the read of
 a 16-leaf column and the read times, 10 us at 0.7 V and 1 ns at 1.8 V, and
 doc/wl_low.rst the longest time WL may stay low, 30 us at 0.7 V and 40 us
-at 1.8 V.
+at 1.8 V. doc/truth.rst holds the leaf, driver and precharge to Table 1 of
+the reference and shows that a 1 is lost when WE falls before WWL.
