@@ -258,12 +258,7 @@ proc read::judge {path vdd} {
 
 # The deck must carry the solver settings that the bench states
 proc read::deck {path tighten} {
-    set lines [lmap line [split [gadsel::bench::slurp $path] \n] { string trim $line }]
-    foreach wanted [list [gadsel::bench::options $tighten] {.option method=gear}] {
-        if {[lsearch -exact $lines $wanted] < 0} {
-            error "read: $path does not hold '$wanted'"
-        }
-    }
+    gadsel::bench::deck_settings read $path $tighten
 }
 
 proc read::run {tighten} {

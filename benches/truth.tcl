@@ -176,24 +176,15 @@ proc truth::judge {path vdd vddh} {
 }
 
 # ----------------------------------------------------------------------------
-# Deck
+# Run
 # ----------------------------------------------------------------------------
-
-proc truth::deck {path tighten} {
-    set lines [lmap line [split [gadsel::bench::slurp $path] \n] { string trim $line }]
-    foreach wanted [list [gadsel::bench::options $tighten] {.option method=gear}] {
-        if {[lsearch -exact $lines $wanted] < 0} {
-            error "truth: $path does not hold '$wanted'"
-        }
-    }
-}
 
 proc truth::run {tighten} {
     set run [gadsel::bench::environment {DIR VDD VDDH}]
     set dir [file normalize [dict get $run DIR]]
     set vdd [gadsel::bench::number SIGNOFF_VDD [dict get $run VDD]]
     set vddh [gadsel::bench::number SIGNOFF_VDDH [dict get $run VDDH]]
-    deck [file join $dir run.sp] $tighten
+    gadsel::bench::deck_settings truth [file join $dir run.sp] $tighten
     puts "solver: [gadsel::bench::settings $tighten] method gear, largest step 1/2000 of the transient, other settings at the ngspice defaults"
     set timing [gadsel::timing::at $vdd]
     puts [format "timing: write %.4g s, setup %.4g s, precharge %.4g s, read %.4g s, settle %.4g s, edge %.4g s, gap %.4g s" \

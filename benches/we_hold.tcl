@@ -49,7 +49,7 @@ proc we_hold::run {tighten} {
     set run [gadsel::bench::environment {DIR VDD}]
     set dir [file normalize [dict get $run DIR]]
     set vdd [gadsel::bench::number SIGNOFF_VDD [dict get $run VDD]]
-    truth::deck [file join $dir run.sp] $tighten
+    gadsel::bench::deck_settings we_hold [file join $dir run.sp] $tighten
     puts [format "case: WE falls %.4g s before WWL at the end of a write of 1" $gadsel::truth::we_early]
     dict for {name value} [judge [file join $dir we_hold.txt] $vdd] {
         gadsel::bench::figure $name $value

@@ -85,10 +85,7 @@ proc wl_low::run {tighten} {
     set run [gadsel::bench::environment {DIR VDD}]
     set dir [file normalize [dict get $run DIR]]
     set vdd [gadsel::bench::number SIGNOFF_VDD [dict get $run VDD]]
-    set lines [lmap line [split [gadsel::bench::slurp [file join $dir run.sp]] \n] { string trim $line }]
-    foreach wanted [list [gadsel::bench::options $tighten] {.option method=gear}] {
-        if {[lsearch -exact $lines $wanted] < 0} { error "wl_low: the deck does not hold '$wanted'" }
-    }
+    gadsel::bench::deck_settings wl_low [file join $dir run.sp] $tighten
     puts "solver: [gadsel::bench::settings $tighten] method gear, largest step a five hundredth of the transient, other settings at the ngspice defaults"
     puts [format "limit: WL may stay low for %.4g s at %.4g V (lib/timing.tcl)" [gadsel::timing::get $vdd wl_low] $vdd]
 

@@ -66,7 +66,8 @@ A line whose part is not built yet keeps the plan's estimate.
        virtual environment 15 s to 29 s, own tests 96 s to 218 s (157 to
        160 cases with the cell study's readers and the M7 finger layouts,
        207 cases and 172 s with the write bench's tests, 279 cases and
-       218 s with the column cells and the mode map, Section 5)
+       218 s with the column cells and the mode map, Section 5, 355 cases
+       and 158 s with the truth bench, Section 7)
    * - Drawn checks, about 12 cells
      - 8
      - 4.9 s for 3 cells, 6 s for 5
@@ -83,18 +84,19 @@ A line whose part is not built yet keeps the plan's estimate.
    * - write, read, leak, truth, versus
      - 4
      - write: 10 runs, 2 s to 9 s each; read and WL-low: 220 runs, 85 s
-       on 2 cores
+       on 2 cores; truth and WE case: 15 runs, 0.6 core-seconds each
      - write rows in the .ci/run report of the write bench's commit
-       (Section 4), read and WL-low rows in Section 6; truth and versus
-       are not built and keep the plan's estimate
+       (Section 4), read and WL-low rows in Section 6, truth rows in
+       Section 7; versus is not built and keeps the plan's estimate
    * - pattern, extracted 8x8 array
      - 11
      - not built
      - plan estimate
    * - Faults: truth (20 entries)
      - 12
-     - not built
-     - up to 200 runs, 7.3 minutes on 2 cores of load alone at 4.4 s
+     - about 68 s
+     - 200 runs; the faults check of the .ci/run of the truth bench's
+       commit took 89 s for the 23 faults (Section 7)
    * - Faults: the other six
      - 5
      - 39 s for three
@@ -120,7 +122,8 @@ A line whose part is not built yet keeps the plan's estimate.
        of the column cells' commits (Section 5), each ending SIGNOFF OPEN;
        the slowest of the first four and the 564 s run ran while other work
        used the other six cores; 349 s on a clean clone of the read bench's
-       commit (Section 6)
+       commit (Section 6); 474 s on a clean clone of the truth bench's
+       commit (Section 7)
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -301,4 +304,67 @@ needs, on its first run.
 ``studies/deck_solver.sh`` (20 runs and 20 tighter runs, 126 s on two
 cores) and the mismatch runs of the read bench at 1.8 V and at fs, 0.7 V
 (GADSEL read bench, Section 5) are not run in CI.
+
+7. Cost of the truth bench and its faults
+=========================================
+
+The truth bench and the WE case are decks, run once a corner and supply.
+One truth run, a transient of 589 us at 0.7 V or 872 ns at 1.8 V on the
+extracted leaf, driver and precharge, took 0.56 s to 0.60 s of one core
+with ``ngspice -b`` in its run folder (tt and ss at 0.7 V, tt at 1.8 V, ff
+at 0.7 V), the model load included. The run folders of the .ci/run of the
+truth bench's commit hold the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Contents
+   * - truth_table
+     - 10
+     - one a corner at 0.7 V and at 1.8 V (spec/truth)
+   * - we_hold_1v8
+     - 5
+     - one a corner at 1.8 V (spec/we_hold)
+   * - twenty truth faults
+     - 200
+     - ten for each fault (faults/truth_*/run/spec/truth); report.json
+       gives each fault as caught by spec:truth_table with 10 values
+
+In each fault signoff copies the project, applies the patch, netlists the
+truth deck again, extracts the three cells and runs the row's ten runs,
+which took 6 s to 8 s a fault. The steps of the clean-clone run are given
+below. It ran with an empty HOME and Debian's default PATH (``env -i``),
+while the tighter-solver study of the truth bench used two of the other six
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 0, 16
+     - Debian packages present, cace 2.13.0 into its environment
+   * - own tests
+     - 158
+     - 355 cases, 353 passed and the two listed misses; tests/truth.test
+       runs the truth bench once at tt, 1.8 V for its hand check
+   * - signoff
+     - 276
+     - spec 186 s for every bench, faults 89 s for 23 faults, the drawn
+       checks in seconds
+   * - CACE at tt
+     - 24
+     - the leaf's four tt parameters and read_tt and read_0v7_tt
+   * - whole .ci/run
+     - 474
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+Against the read bench's commit (Section 6) the run grew by 125 s: the
+faults check by 68 s, the own tests by 30 s and the spec check by 23 s. The
+projection for 2 cores stays far below 50 minutes, so no simulated time was
+cut.
 

@@ -361,3 +361,44 @@ The read bench and the WL-low bench raised the items below.
        to 1000, and the post script refuses a run whose leaves lost their
        bits before the first read.
 
+
+7. Findings of the truth bench
+==============================
+
+The truth bench and its faults raised the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - What was found
+     - State
+   * - E1
+     - signoff voids a run whose post script prints a line that starts
+       with "error:", so the first judge, which listed each mismatch that
+       way, turned every fault into a run without a value, which is no
+       catch.
+     - Closed. The judge prints mismatches as "mismatch:" lines and counts
+       them in errors.
+   * - E2
+     - In the first level pass each mode started from the hold levels of
+       D, WE and PCHB once the switches opened, so the precharge of hold
+       refilled RBL before an inverted RBL entry of a write could turn it
+       off, and the RBL fault of write-0 passed at tt, 0.7 V and at ff and
+       fs at both supplies.
+     - Closed. The mode's first edges are made while the lines are forced
+       (GADSEL truth bench, Section 3).
+   * - E3
+     - At 0.7 V and 85 C the off precharge device lifts the RBL of one leaf
+       from 0 V to 0.63 V in 0.4 us (fs) and 0.8 us (ff), within the
+       precharge time, so an inverted RBL entry is not seen in those two
+       runs. A weak pull on every line failed good cells at -40 C instead.
+     - Stated. Each RBL fault fails 8 of the 10 runs of the row (GADSEL
+       truth bench, Section 6).
+   * - E4
+     - With one leaf on RBL the rise of PCHB couples RBL up to 321 mV above
+       VDD at 1.8 V, against 8 mV to 61 mV on the 16-leaf column of the read
+       bench (D3).
+     - Stated. Read data is judged as the drop from the level at the end of
+       the precharge, before PCHB rises (GADSEL truth bench, Section 5).

@@ -195,8 +195,9 @@ precharge.
 ==========
 
 The table below gives the figures of ``signoff sim signoff/gadsel.toml
-truth`` on the extracted cells of this commit, one run a corner and supply.
-Every run checked 20 levels and 10 data and counted no error.
+truth`` on the extracted cells, one run a corner and supply, which the spec
+check of the clean-clone CI run of GADSEL CI budget, Section 7, repeated
+exactly. Every run checked 20 levels and 10 data and counted no error.
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +275,8 @@ expects spec:truth_table to fail. Its build netlists the truth testbench
 again and nothing else. Every one of the twenty faults failed the row. The
 table below gives, for each fault, the runs of the row (out of ten, five
 corners at two supplies) that counted an error in the level pass and in the
-data pass, from ``signoff run --only faults`` on a copy of signoff/gadsel.toml
-that holds only the twenty truth faults.
+data pass, in the faults check of the clean-clone CI run of GADSEL CI
+budget, Section 7.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +351,13 @@ files and the setup and hold check do not carry that rule yet.
 
 ``studies/deck_solver.sh`` ran every corner of the truth bench at both
 supplies and of the WE case at 1.8 V again with abstol and gmin ten times
-tighter and the largest step ten times smaller, and judged them with the
-same script. Every figure stayed put, as listed in Section 9.
+tighter, the largest step ten times smaller and the DC iteration limit at
+1000, and judged them with the same scripts. errors, level_errors,
+data_errors and lost stayed put in every run. Of the figures that gate
+nothing, level_worst_mv stayed below 0.2 mV, and read0_drop_mv moved by at
+most 13.2 mV (tt, 1.8 V, from -314.8 mV to -301.6 mV), far from the 150 mV at
+which a read of 0 would read 1. The study took 175 s on two cores with the
+read and WL-low benches.
 
 9. Not run
 ==========

@@ -176,6 +176,17 @@ proc gadsel::bench::deck {name dir header netlist testbench tighten {extra {}}} 
     return [write [file join $dir $name.sp] [join [concat $lines .end] \n]]
 }
 
+# A deck that signoff ran must hold the bench's solver settings and Gear's
+# method, as the testbench states them
+proc gadsel::bench::deck_settings {who path tighten} {
+    set lines [lmap line [split [slurp $path] \n] { string trim $line }]
+    foreach wanted [list [options $tighten] {.option method=gear}] {
+        if {[lsearch -exact $lines $wanted] < 0} {
+            error "$who: $path does not hold '$wanted'"
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Transient results
 # ----------------------------------------------------------------------------

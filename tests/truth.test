@@ -164,6 +164,18 @@ test truth-read-figures {the smallest drop of a read of 1 and the largest of a r
     list [format %.4g [dict get $figures read1_drop_mv]] [format %.4g [dict get $figures read0_drop_mv]]
 } -result {1800 100}
 
+test truth-level-worst {the largest distance of a matching line is reported, in either order} -body {
+    set hold [lindex [marks_of level mode hold line WL] 0]
+    set read [lindex [marks_of level mode read line RWL] 0]
+    set found {}
+    foreach pair {{1.75 1.77} {1.77 1.75}} {
+        lassign $pair first second
+        lassign [truth::judge [truth_file [list [list $hold wl $first] [list $read rwl $second]]] $vdd $vddh] figures
+        lappend found [format %.4g [dict get $figures level_worst_mv]]
+    }
+    set found
+} -result {50 50}
+
 test truth-forcing-stale {forcing switches that do not follow the sequence are refused} -body {
     set mark [lindex [marks_of force] 1]
     truth::judge [truth_file [list [list $mark force 0.0]]] $vdd $vddh
@@ -198,6 +210,14 @@ test truth-cut {a transient that ends before the sequence fails} -body {
 test truth-column-missing {a missing column fails} -body {
     truth::judge [truth_file {} [lrange $truth::columns 0 end-1]] $vdd $vddh
 } -returnCodes error -match glob -result {truth: * has the columns '*', not 12}
+
+test truth-deck-settings {a deck without the bench's solver settings fails} -body {
+    set path [file join [gadsel::test::scratch] run.sp]
+    set handle [open $path w]
+    puts $handle "* deck\n.option abstol=1e-15 gmin=1e-16\n.end"
+    close $handle
+    gadsel::bench::deck_settings truth $path 1
+} -returnCodes error -match glob -result {truth: * does not hold '.option method=gear'}
 
 test truth-supply {a supply that is not a positive number is refused} -body {
     list [catch {truth::judge [truth_file] $vdd abc} message] $message
