@@ -122,8 +122,8 @@ A line whose part is not built yet keeps the plan's estimate.
        of the column cells' commits (Section 5), each ending SIGNOFF OPEN;
        the slowest of the first four and the 564 s run ran while other work
        used the other six cores; 349 s on a clean clone of the read bench's
-       commit (Section 6); 474 s on a clean clone of the truth bench's
-       commit (Section 7)
+       commit (Section 6); 474 s and 463 s on clean clones of the truth
+       bench's commits (Section 7)
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
@@ -363,7 +363,12 @@ cores.
      - 474
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
 
-Against the read bench's commit (Section 6) the run grew by 125 s: the
+A second clean-clone run, on the commit that moved the deck settings check
+into lib/bench.tcl and added two test cases, took 463 s with no other work
+on the machine: own tests 145 s (357 cases, 355 passed and the two listed
+misses), spec 195 s, faults 89 s, CACE 21 s.
+
+Against the read bench's commit (Section 6) the first run grew by 125 s: the
 faults check by 68 s, the own tests by 30 s and the spec check by 23 s. The
 projection for 2 cores stays far below 50 minutes, so no simulated time was
 cut.
