@@ -54,15 +54,7 @@ proc read::names {} {
 # The result as {index rows}, index a dict from name to column. The header
 # must hold every name once, in any order.
 proc read::load {path} {
-    set wanted [names]
-    lassign [gadsel::bench::result read $path [llength $wanted]] header rows
-    set header [lrange $header 0 end]
-    if {[lsort $header] ne [lsort $wanted] || [lindex $header 0] ne "time"} {
-        error "read: $path has the columns '$header', not time and [join [lrange $wanted 1 end] { }]"
-    }
-    set index {}
-    foreach name $header position [lsearch -all $header *] { dict set index $name $position }
-    list $index $rows
+    gadsel::bench::columns read $path [names]
 }
 
 proc read::level {rows index name time} {

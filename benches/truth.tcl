@@ -30,13 +30,7 @@ namespace eval truth {
 # every name once, in any order after time.
 proc truth::load {path {columns {}}} {
     if {$columns eq {}} { set columns $truth::columns }
-    lassign [gadsel::bench::result truth $path [llength $columns]] header rows
-    if {[lsort $header] ne [lsort $columns] || [lindex $header 0] ne "time"} {
-        error "truth: $path has the columns '$header', not [join $columns { }]"
-    }
-    set index {}
-    foreach name $header position [lsearch -all $header *] { dict set index $name $position }
-    list $index $rows
+    gadsel::bench::columns truth $path $columns
 }
 
 proc truth::level {rows index name time} {

@@ -230,6 +230,18 @@ proc gadsel::bench::result {who path count} {
     list $header $rows
 }
 
+# A wrdata file whose header holds every name once, time first and the rest
+# in any order, as {index rows} with index a dict from name to column
+proc gadsel::bench::columns {who path names} {
+    lassign [result $who $path [llength $names]] header rows
+    if {[lsort $header] ne [lsort $names] || [lindex $header 0] ne "time"} {
+        error "$who: $path has the columns '$header', not [join $names { }]"
+    }
+    set index {}
+    foreach name $header position [lsearch -all $header *] { dict set index $name $position }
+    list $index $rows
+}
+
 # Linear interpolation of column index at time
 proc gadsel::bench::at {who rows index time} {
     set first [lindex $rows 0 0]
