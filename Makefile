@@ -5,6 +5,19 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# Kit check
+# Magic without the kit's set-up saves empty views and exits 0, so every
+# target but clean stops here first.
+KIT_FILES   := $(addprefix $(PDK_ROOT)/sky130A/libs.tech/,magic/sky130A.magicrc magic/sky130A.tech xschem/xschemrc)
+KIT_MISSING := $(filter-out $(wildcard $(KIT_FILES)),$(KIT_FILES))
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(KIT_MISSING),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A kit: $(firstword $(KIT_MISSING)) is missing)
+endif
+endif
+
+.DELETE_ON_ERROR:
+
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -59,14 +72,14 @@ cace-tt: views
 # ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
-# Magic can end with status 0 after a script error, so the saved view is
+# Magic can end with status 0 after a script error, so the saved views are
 # checked as well.
 
-build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/draw.tcl lib/sizes.tcl
+build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/arguments.tcl layout/draw.tcl layout/saved.tcl lib/sizes.tcl
 	@mkdir -p build/log
 	@rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
-	GADSEL_CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
-	@test -s $@ || { cat build/log/$*.log; exit 1; }
+	GADSEL_CELL=$* GADSEL_OUT=build $(MAGIC) layout/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+	@tclsh layout/saved.tcl build $* || { cat build/log/$*.log; exit 1; }
 
 build/mag/gadsel_pair.mag: layout/pair.tcl
 build/mag/gadsel_bit8t.mag: layout/bit8t.tcl
@@ -80,7 +93,7 @@ build/mag/gadsel_pch.mag: layout/pch.tcl build/mag/gadsel_bit8t.mag
 # lvs_netlist keeps the .subckt lines and leaves out the kit's diffusion area
 # expressions. Runs that start together need undo_type memory.
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc lib/sizes.tcl
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc lib/sizes.tcl layout/rules.tcl layout/arguments.tcl
 	@mkdir -p build/netlist $$HOME/.xschem
 	@rm -f $@
 	$(XSCHEM) -o build/netlist -N $*.spice xschem/$*.sch
@@ -102,8 +115,8 @@ build/deck/%_tb.spice: xschem/%_tb.sch xschem/xschemrc lib/modes.tcl lib/timing.
 
 build/deck/gadsel_read_tb.spice: xschem/gadsel_read_column.sch xschem/gadsel_read_column.sym \
                                  xschem/gadsel_bit8t.sym xschem/gadsel_pch.sym xschem/gadsel_bit8t.sch \
-                                 xschem/gadsel_pch.sch lib/sizes.tcl
-build/deck/gadsel_wl_low_tb.spice: xschem/gadsel_bit8t.sym xschem/gadsel_bit8t.sch lib/sizes.tcl
+                                 xschem/gadsel_pch.sch lib/sizes.tcl layout/arguments.tcl
+build/deck/gadsel_wl_low_tb.spice: xschem/gadsel_bit8t.sym xschem/gadsel_bit8t.sch lib/sizes.tcl layout/arguments.tcl
 build/deck/gadsel_truth_tb.spice build/deck/gadsel_we_hold_tb.spice: \
         xschem/gadsel_bit8t.sym xschem/gadsel_wdrv.sym xschem/gadsel_pch.sym \
-        xschem/gadsel_bit8t.sch xschem/gadsel_wdrv.sch xschem/gadsel_pch.sch lib/sizes.tcl lib/truth.tcl
+        xschem/gadsel_bit8t.sch xschem/gadsel_wdrv.sch xschem/gadsel_pch.sch lib/sizes.tcl layout/arguments.tcl lib/truth.tcl

@@ -28,7 +28,7 @@ mkdir -p "$out/netlist" "$out/log"
 magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 for cell in gadsel_bit8t gadsel_tap gadsel_pair; do
     GADSEL_CELL=$cell GADSEL_OUT=$out GADSEL_SIZES=$out/sizes.tcl $magic layout/build.tcl \
-        > "$out/log/$cell.magic" 2>&1 && [ -s "$out/mag/$cell.mag" ] ||
+        > "$out/log/$cell.magic" 2>&1 && tclsh layout/saved.tcl "$out" $cell ||
         { echo "cell_study: build of $cell failed" >&2; tail -3 "$out/log/$cell.magic" >&2; exit 1; }
     GADSEL_SIZES=$out/sizes.tcl xschem -n -s -q -x -r --rcfile xschem/xschemrc \
         --tcl 'set lvs_netlist 1; set undo_type memory' -o "$out/netlist" -N $cell.spice xschem/$cell.sch \

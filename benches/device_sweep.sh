@@ -26,7 +26,7 @@ grep -q "$device {w $w l $l fingers 1}" "$out/sizes.tcl" || { echo "device_sweep
 
 magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 GADSEL_CELL=gadsel_bit8t GADSEL_OUT=$out GADSEL_SIZES=$out/sizes.tcl $magic layout/build.tcl \
-    > "$out/log/gadsel_bit8t.magic" 2>&1 && [ -s "$out/mag/gadsel_bit8t.mag" ] ||
+    > "$out/log/gadsel_bit8t.magic" 2>&1 && tclsh layout/saved.tcl "$out" gadsel_bit8t ||
     { echo "device_sweep: build of the leaf failed" >&2; tail -3 "$out/log/gadsel_bit8t.magic" >&2; exit 1; }
 GADSEL_SIZES=$out/sizes.tcl xschem -n -s -q -x -r --rcfile xschem/xschemrc \
     --tcl 'set lvs_netlist 1; set undo_type memory' -o "$out/netlist" -N gadsel_bit8t.spice xschem/gadsel_bit8t.sch \

@@ -276,7 +276,7 @@ if [ "$mode" != corners ]; then
         cp build/layout/row.tcl "$views/layout/row.tcl"
         { cat lib/sizes.tcl; echo "set gadsel::sizes::pch {MP {w $w l $length fingers $fingers}}"; } > "$views/sizes.tcl"
         GADSEL_CELL=gadsel_pch GADSEL_OUT=$views GADSEL_SIZES=$views/sizes.tcl $magic layout/build.tcl \
-            > "$views/log/gadsel_pch.magic" 2>&1 && [ -s "$views/mag/gadsel_pch.mag" ] ||
+            > "$views/log/gadsel_pch.magic" 2>&1 && tclsh layout/saved.tcl "$views" gadsel_pch ||
             { echo "pch_study: build of $name failed" >&2; tail -3 "$views/log/gadsel_pch.magic" >&2; exit 1; }
         GADSEL_SIZES=$views/sizes.tcl xschem -n -s -q -x -r --rcfile xschem/xschemrc \
             --tcl 'set lvs_netlist 1; set undo_type memory' -o "$views/netlist" -N gadsel_pch.spice xschem/gadsel_pch.sch \

@@ -48,7 +48,7 @@ if [ -n "$sizes" ]; then
     magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
     for cell in gadsel_bit8t gadsel_wdrv; do
         GADSEL_CELL=$cell GADSEL_OUT=$views GADSEL_SIZES=$views/sizes.tcl $magic layout/build.tcl \
-            > "$views/log/$cell.magic" 2>&1 && [ -s "$views/mag/$cell.mag" ] ||
+            > "$views/log/$cell.magic" 2>&1 && tclsh layout/saved.tcl "$views" $cell ||
             { echo "wdrv_study: build of $cell failed" >&2; tail -3 "$views/log/$cell.magic" >&2; exit 1; }
         GADSEL_SIZES=$views/sizes.tcl xschem -n -s -q -x -r --rcfile xschem/xschemrc \
             --tcl 'set lvs_netlist 1; set undo_type memory' -o "$views/netlist" -N $cell.spice xschem/$cell.sch \

@@ -3,13 +3,8 @@
 # ----------------------------------------------------------------------------
 
 proc gadsel_bit8t {args} {
-    set devices {M1 M2 M3 M4 M5 M6 M7 M8}
-    set a [gadsel::device_arguments gadsel_bit8t $args $devices {}]
-    foreach device $devices {
-        if {$device ne "M7" && [dict get $a $device fingers] > 1} {
-            gadsel::fail "gadsel_bit8t $device" "argument fingers [dict get $a $device fingers]: only M7 is drawn in fingers, the other devices take one finger and a wider W"
-        }
-    }
+    set devices [dict get $gadsel::cells::devices gadsel_bit8t]
+    set a [gadsel::device_arguments gadsel_bit8t $args {}]
     set f7 [dict get $a M7 fingers]
     set name [dict get $a name]
     foreach device $devices {

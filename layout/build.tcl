@@ -5,11 +5,29 @@
 # GADSEL_OUT and GADSEL_SIZES elsewhere. A generator error ends Magic with
 # exit status 1 and the generator's message.
 
-namespace eval gadsel {}
+namespace eval gadsel {
+    # Cells with a generator, in the order that they must be built
+    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch}
+}
 
 proc gadsel::build {cell out sizes} {
+    variable generators
+    if {$cell ni $generators} {
+        error "no generator for $cell; the cells are [join $generators {, }]"
+    }
+
+    # Without the kit's set-up Magic falls back to its minimum technology
+    # and would save empty views.
+    if {[magic::tech name] ne "sky130A"} {
+        set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "unset"}]
+        error "Magic runs the [magic::tech name] technology, not sky130A: start it with -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc, and PDK_ROOT ($root) must hold the kit"
+    }
+    if {![file readable $sizes]} {
+        error "no sizes file at $sizes"
+    }
+
     foreach folder {mag gds lef layout} { file mkdir [file join $out $folder] }
-    foreach file [list layout/rules.tcl layout/draw.tcl $sizes] { uplevel #0 [list source $file] }
+    foreach file [list layout/rules.tcl layout/arguments.tcl layout/draw.tcl $sizes] { uplevel #0 [list source $file] }
 
     switch -- $cell {
         gadsel_pair {
@@ -39,7 +57,6 @@ proc gadsel::build {cell out sizes} {
             $cell name $cell {*}[set gadsel::sizes::$generator] \
                 pitch [dict get $gadsel::row width] wbl [dict get $gadsel::row wbl] rbl [dict get $gadsel::row rbl]
         }
-        default { error "build.tcl: no generator for $cell" }
     }
 
     magic::select top cell
@@ -69,7 +86,12 @@ proc gadsel::site {path height} {
 
 set out   [expr {[info exists env(GADSEL_OUT)] ? $env(GADSEL_OUT) : "build"}]
 set sizes [expr {[info exists env(GADSEL_SIZES)] ? $env(GADSEL_SIZES) : "lib/sizes.tcl"}]
-if {[catch {gadsel::build $env(GADSEL_CELL) $out $sizes} message]} {
+set cell  [expr {[info exists env(GADSEL_CELL)] ? $env(GADSEL_CELL) : ""}]
+if {$cell eq {}} {
+    puts stderr "BUILD ERROR: GADSEL_CELL is not set; it names the cell to draw, one of [join $gadsel::generators {, }]"
+    exit 1
+}
+if {[catch {gadsel::build $cell $out $sizes} message]} {
     puts stderr "BUILD ERROR: $message"
     exit 1
 }

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 proc gadsel_pair {args} {
-    set a [gadsel::arguments gadsel_pair $args {name name wn width wp width l length fingers fingers}]
+    set a [gadsel::arguments gadsel_pair $args [dict merge {name name} [dict get $gadsel::cells::plain gadsel_pair]]]
     dict with a {}
     gadsel::start $name
 

@@ -4,7 +4,7 @@
 
 proc gadsel_pch {args} {
     set cell gadsel_pch
-    set a [gadsel::device_arguments $cell $args MP {pitch position wbl position rbl position}]
+    set a [gadsel::device_arguments $cell $args {pitch position wbl position rbl position}]
     set name    [dict get $a name]
     set pitch   [dict get $a pitch]
     set x_wbl   [dict get $a wbl]

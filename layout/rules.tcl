@@ -62,6 +62,7 @@ namespace eval gadsel::rule {
     }
 
     # rule names, for messages and for readers of the values above
+    variable name
     array set name {
         diff.gate_width     diff/tap.2
         diff.width          diff/tap.1
@@ -115,6 +116,7 @@ namespace eval gadsel::rule {
 # project's own site, gadsel_site.
 
 namespace eval gadsel::rule {
+    variable value
     array set value {
         rail.width          0.24
         site.step           0.04

@@ -5,7 +5,7 @@
 # wells continue across the row.
 
 proc gadsel_tap {args} {
-    set a [gadsel::arguments gadsel_tap $args {name name w tapwidth height height well height}]
+    set a [gadsel::arguments gadsel_tap $args [dict merge {name name} [dict get $gadsel::cells::plain gadsel_tap] {height height well height}]]
     dict with a {}
     if {$well >= $height} {
         gadsel::fail gadsel_tap "argument well $well um is not below height $height um"

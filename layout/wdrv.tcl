@@ -3,17 +3,9 @@
 # ----------------------------------------------------------------------------
 
 proc gadsel_wdrv {args} {
-    set devices {MND MNE MPD MPE MNO MPO}
-    set a [gadsel::device_arguments gadsel_wdrv $args $devices {pitch position wbl position rbl position}]
-    foreach device {MND MNE MPD MPE} {
-        if {[dict get $a $device fingers] > 1} {
-            gadsel::fail "gadsel_wdrv $device" "argument fingers [dict get $a $device fingers]: only MNO and MPO are drawn in fingers, the NAND devices take one finger and a wider W"
-        }
-    }
+    set devices [dict get $gadsel::cells::devices gadsel_wdrv]
+    set a [gadsel::device_arguments gadsel_wdrv $args {pitch position wbl position rbl position}]
     set fingers [dict get $a MNO fingers]
-    if {[dict get $a MPO fingers] != $fingers} {
-        gadsel::fail "gadsel_wdrv MPO" "argument fingers [dict get $a MPO fingers]: MPO shares its gates with MNO and takes the same finger count ($fingers)"
-    }
     dict with a {}
     foreach device $devices {
         set w($device) [dict get $a $device w]

@@ -14,6 +14,7 @@ namespace eval gadsel::bench {
 }
 
 source [file join $gadsel::bench::root lib modes.tcl]
+source [file join $gadsel::bench::root lib extract.tcl]
 
 # ----------------------------------------------------------------------------
 # Run environment
@@ -58,13 +59,13 @@ proc gadsel::bench::slurp {path} {
 }
 
 # The subcircuit of cell as a copy named name, with the inner nets of nets
-# added to its ports. Devices and parasitics are copied unchanged.
+# added to its ports. Every line of the cell must be one that the reader of
+# lib/extract.tcl takes whole, and is then copied unchanged.
 proc gadsel::bench::probe {netlist cell name nets} {
-    set text [string map [list "\n+" " "] [slurp $netlist]]
     set copy {}
     set inside 0
     set used {}
-    foreach line [split $text \n] {
+    foreach {number line} [gadsel::extract::lines [slurp $netlist]] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
             if {[llength $copy]} { error "bench: $netlist holds $cell twice" }
             foreach net $nets {
@@ -82,8 +83,9 @@ proc gadsel::bench::probe {netlist cell name nets} {
             set inside 0
             continue
         }
-        if {[regexp {^[^*]} $line]} {
-            foreach word [lrange $line 1 end] { dict set used [string tolower $word] 1 }
+        set entry [gadsel::extract::parse $netlist $number $line]
+        if {[dict exists $entry nets]} {
+            foreach net [dict get $entry nets] { dict set used [string tolower $net] 1 }
         }
         lappend copy $line
     }

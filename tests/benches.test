@@ -345,4 +345,115 @@ test ngspice-bad-include {a deck whose models are missing fails at load} -body {
     set status
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+set extracted [gadsel::test::extract [file join $gadsel::test::root build] gadsel_bit8t 1]
+
+# A copy of the extracted leaf with one line changed, whose number is left
+# in changed
+proc extracted_with {pattern replacement} {
+    set lines [split [gadsel::bench::slurp $::extracted] \n]
+    set at [lsearch -regexp $lines $pattern]
+    if {$at < 0} {
+        error "no line of $::extracted matches $pattern"
+    }
+    set ::changed [expr {$at + 1}]
+    lset lines $at [regsub $pattern [lindex $lines $at] $replacement]
+    gadsel::bench::write [file join [gadsel::test::scratch] cells.spice] [join $lines \n]
+}
+
+proc run_write {netlist} {
+    set ::env(SIGNOFF_VDDH) 1.8
+    set result [run_bench write.tcl $netlist]
+    unset ::env(SIGNOFF_VDDH)
+    return $result
+}
+
+# ngspice processes of this test process, zombies included
+proc ngspice_children {} {
+    lsearch -all -inline [split [exec ps -o comm= --ppid [pid]] \n] ngspice*
+}
+
+# A session on the hold deck in a scratch folder; returns {status message}
+proc ngspice_session {text} {
+    set dir [gadsel::test::scratch]
+    set deck [hold::deck $dir $::header $::leaf 1]
+    set here [pwd]
+    cd $dir
+    gadsel::ngspice::start $deck [file join $dir ngspice.log]
+    set status [catch {gadsel::ngspice::command $text} message]
+    gadsel::ngspice::stop
+    cd $here
+    list $status $message
+}
+
+test probe-extracted {the extracted leaf with its parasitics is read whole} -body {
+    set copy [gadsel::bench::probe $extracted gadsel_bit8t gadsel_bit8t_hold {q qb}]
+    list [llength [gadsel::bench::devices $copy x1]] [llength [lsearch -all -regexp [split $copy \n] {^C\d+ }]]
+} -result {8 67}
+
+test input-abc-leak {a device with w=abc fails the leak bench, naming abc} -body {
+    lassign [run_bench leak.tcl [extracted_with {^(X2 .* )w=0\.42 } {\1w=abc }]] status figures output
+    list $status [string match "*line $::changed of * has w=abc, whose value is not a number: X2 Q WWL*" $output] [dict size $figures]
+} -result {1 1 0}
+
+test input-abc-hold {a device with w=abc fails the hold bench, naming abc} -body {
+    lassign [run_bench hold.tcl [extracted_with {^(X2 .* )w=0\.42 } {\1w=abc }]] status figures output
+    list $status [string match "*line $::changed of * has w=abc, whose value is not a number*" $output] [dict size $figures]
+} -result {1 1 0}
+
+test input-stray-leak {a stray word after a device's parameters fails the leak bench} -body {
+    lassign [run_bench leak.tcl [extracted_with {^(X2 .* l=0\.15)$} {\1 stray}]] status figures output
+    list $status [string match "*line $::changed of * has 'stray' after its model*" $output] [dict size $figures]
+} -result {1 1 0}
+
+test input-stray-write {a stray word after a device's parameters fails the write bench} -body {
+    lassign [run_write [extracted_with {^(X2 .* l=0\.15)$} {\1 stray}]] status figures output
+    list $status [string match "*line $::changed of * has 'stray' after its model*" $output] [dict size $figures]
+} -result {1 1 0}
+
+test input-stray-capacitor {a stray word after a capacitor's value fails the copy} -body {
+    set copy [extracted_with {^(C0 .*)$} {\1 stray}]
+    list [catch {gadsel::bench::probe $copy gadsel_bit8t gadsel_bit8t_hold {q qb}} message] \
+        [string match "extract: line $::changed of * has 'stray' after its value: C0 * stray" $message]
+} -result {1 1}
+
+test input-stray-capacitor-leak {a stray word after a capacitor's value fails the leak bench} -body {
+    lassign [run_bench leak.tcl [extracted_with {^(C0 .*)$} {\1 stray}]] status figures output
+    list $status [string match "*line $::changed of * has 'stray' after its value*" $output] [dict size $figures]
+} -result {1 1 0}
+
+# The reader refuses w=abc before ngspice sees it, so this deck is ngspice's
+# own and asks its y/n question at load
+test ngspice-undefined-parameter {an undefined parameter fails the load with the ngspice message and leaves no process} -body {
+    set dir [gadsel::test::scratch]
+    set here [pwd]
+    cd $dir
+    set status [catch {gadsel::ngspice::start [file join $gadsel::test::root tests cases undefined_parameter.spice] \
+        [file join $dir ngspice.log]} message]
+    cd $here
+    list $status [string match {ngspice: loading * failed: Undefined parameter \[abc\], and ngspice asked on stdin: *y/n*} $message] \
+        $gadsel::ngspice::channel [ngspice_children]
+} -result {1 1 {} {}}
+
+test ngspice-ends-in-answer {a process that ends before the marker fails the command and is gone} -body {
+    lassign [ngspice_session quit] status message
+    list $status [string match {ngspice: the process ended during 'quit' after:*} $message] \
+        $gadsel::ngspice::channel [ngspice_children]
+} -result {1 1 {} {}}
+
+# shell puts lines on ngspice's output as a command of its own would
+test ngspice-question {a question in the middle of an answer ends the process} -body {
+    lassign [ngspice_session {shell echo 'Overwrite the file? y/n'}] status message
+    list $status $message $gadsel::ngspice::channel [ngspice_children]
+} -result {1 {ngspice: 'shell echo 'Overwrite the file? y/n'' stopped at a question on stdin: Overwrite the file? y/n} {} {}}
+
+test ngspice-answer-limit {an answer of more lines than the limit ends the process} -body {
+    lassign [ngspice_session "shell yes | head -n [expr {3 * $gadsel::ngspice::limit}]"] status message
+    list $status [string match {* printed more than * lines without its marker} $message] \
+        $gadsel::ngspice::channel [ngspice_children]
+} -result {1 1 {} {}}
+
 cleanupTests

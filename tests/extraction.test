@@ -192,7 +192,7 @@ test read-garbled {a line that is not a device fails} -setup {
     close $handle
 } -body {
     gadsel::extract::devices $file
-} -returnCodes error -match glob -result {extract: line 2 * is not a device I can read*}
+} -returnCodes error -match glob -result {extract: line 2 * is not a device of four nets and an nfet_01v8 or pfet_01v8 model: X0 A B *}
 
 test read-no-size {a device without numeric sizes fails} -setup {
     set file [file join [gadsel::test::scratch] nosize.spice]
@@ -201,7 +201,7 @@ test read-no-size {a device without numeric sizes fails} -setup {
     close $handle
 } -body {
     gadsel::extract::devices $file
-} -returnCodes error -match glob -result {extract: line 2 * has no numeric w and l*}
+} -returnCodes error -match glob -result {extract: line 2 * has w=wide, whose value is not a number: X0 A B C D *}
 
 test read-empty {a netlist with no device fails} -setup {
     set file [file join [gadsel::test::scratch] empty.spice]
@@ -211,5 +211,60 @@ test read-empty {a netlist with no device fails} -setup {
 } -body {
     gadsel::extract::devices $file
 } -returnCodes error -match glob -result {extract: no device in*}
+
+# A copy of a case file with one line changed
+proc case_with {name pattern replacement} {
+    set handle [open [file join $gadsel::test::root tests cases $name]]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "no line of $name matches $pattern"
+    }
+    set path [file join [gadsel::test::scratch] $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test read-numbers {a device whose six parameters are numbers of every form is read} -body {
+    gadsel::extract::devices [file join $gadsel::test::root tests cases read_numbers.spice]
+} -result {{X0 nfet_01v8 A B C D 0.42 1.5E-1}}
+
+test read-extracted {every device of the extracted leaf is read} -body {
+    llength [gadsel::extract::devices [gadsel::test::extract [file join $gadsel::test::root build] gadsel_bit8t 1]]
+} -result 8
+
+test read-stray-device {a word after a device's parameters that is no key=value pair fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice {^(X0 .*)$} {\1 stray}]
+} -returnCodes error -match glob -result {extract: line 5 * has 'stray' after its model, where only key=value pairs may stand: X0 A B C D *l=1.5E-1 stray}
+
+test read-stray-capacitor {a word after a capacitor's value fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice {^(C0 .*)$} {\1 stray}]
+} -returnCodes error -match glob -result {extract: line 6 * has 'stray' after its value: C0 A D 1.2e-17 stray}
+
+test read-capacitor-value {a capacitor value that is not a number fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice {^C0 A D .*$} {C0 A D large}]
+} -returnCodes error -match glob -result {extract: line 6 * has the value large, which is not a number: C0 A D large}
+
+test read-five-nets {a device of five nets fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice {^X0 A B C D } {X0 A B C D E }]
+} -returnCodes error -match glob -result {extract: line 5 * is not a device of four nets and an nfet_01v8 or pfet_01v8 model: X0 A B C D E *}
+
+test read-no-length {a device without l fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice { l=1.5E-1$} {}]
+} -returnCodes error -match glob -result {extract: line 5 * has no w and l: X0 *w=0.42}
+
+test read-other-line {a line of any other kind fails} -body {
+    gadsel::extract::devices [case_with read_numbers.spice {^R0 .*$} {.param size=1}]
+} -returnCodes error -match glob -result {extract: line 7 * is not a device, a capacitor, a resistor or a comment: .param size=1}
+
+# The number of a line is that of its first line, past any continuation
+test read-continued {a continued device is read whole and a later fault keeps its own line number} -body {
+    set path [case_with read_numbers.spice {^(X0 .*) w=0\.42 l=1\.5E-1$} "\\1\n+ w=0.42 l=1.5E-1"]
+    set devices [gadsel::extract::devices $path]
+    set path [case_with read_numbers.spice {^(X0 .*) w=0\.42 l=1\.5E-1\nC0 A D 1\.2e-17$} "\\1\n+ w=0.42 l=1.5E-1\nC0 A D 1.2e-17 stray"]
+    list $devices [catch {gadsel::extract::devices $path} message] [string match {extract: line 7 *} $message]
+} -result {{{X0 nfet_01v8 A B C D 0.42 1.5E-1}} 1 1}
 
 cleanupTests

@@ -123,23 +123,40 @@ proc gadsel::test::row {folder cells} {
     return [file join $dir row.spice]
 }
 
-# Flat extraction of one built cell.
-proc gadsel::test::extract {folder cell} {
+# Flat extraction of one built cell. With parasitics the cell comes out
+# as a subcircuit with its wiring capacitance, as the benches are given it.
+proc gadsel::test::extract {folder cell {parasitics 0}} {
     set dir [scratch]
     set script [file join $dir extract.tcl]
+    set options [expr {$parasitics ? "ext2spice subcircuit top on\n        ext2spice cthresh 0" : "ext2spice lvs"}]
     set handle [open $script w]
-    puts $handle [string map [list @DIR@ $dir @MAG@ [file join $folder mag] @CELL@ $cell] {
+    puts $handle [string map [list @DIR@ $dir @MAG@ [file join $folder mag] @CELL@ $cell @OPTIONS@ $options] {
         addpath @MAG@
         load @CELL@ -silent
         cd @DIR@
         extract all
-        ext2spice lvs
+        @OPTIONS@
         ext2spice -o @CELL@.spice
         quit -noprompt
     }]
     close $handle
     magic $script
-    return [file join $dir $cell.spice]
+    set path [file join $dir $cell.spice]
+    if {!$parasitics} { return $path }
+    if {![file exists $path]} {
+        error "extract: Magic wrote no netlist of $cell from $folder"
+    }
+
+    # ngspice refuses the **FLOATING mark that Magic puts after a capacitor
+    # to the substrate, and the netlists that signoff gives the benches do
+    # not carry it, so it is dropped.
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -all -line {\s+\*\*FLOATING$} $text {}]
+    close $handle
+    return $path
 }
 
 # Magic's full rule deck on built cells laid side by side.

@@ -56,7 +56,7 @@ proc wdrv_direct {arguments} {
     set handle [open $script w]
     puts $handle [string map [list @ROOT@ $gadsel::test::root @ARGS@ $arguments] {
         cd @ROOT@
-        foreach file {layout/rules.tcl layout/draw.tcl lib/sizes.tcl layout/wdrv.tcl} { source $file }
+        foreach file {layout/rules.tcl layout/arguments.tcl layout/draw.tcl lib/sizes.tcl layout/wdrv.tcl} { source $file }
         if {[catch {gadsel_wdrv name direct {*}$gadsel::sizes::wdrv @ARGS@} message]} {
             puts "REFUSED $message"
         } else {

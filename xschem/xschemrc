@@ -8,7 +8,12 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
 }
 set env(PDK) sky130A
 set gadsel_xschem_dir [file dirname [file normalize [info script]]]
-source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+set gadsel_kit_rc $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+if {![file readable $gadsel_kit_rc]} {
+  puts stderr "gadsel: PDK_ROOT is $env(PDK_ROOT), which holds no sky130A kit ($gadsel_kit_rc is missing)"
+  exit 1
+}
+source $gadsel_kit_rc
 
 # The kit rc makes every run listen on a TCP port for a waveform viewer.
 # Leave it closed so that parallel batch runs do not compete for ports.
@@ -19,15 +24,30 @@ append XSCHEM_LIBRARY_PATH :$gadsel_xschem_dir
 
 # Size lookup
 namespace eval gadsel {
+  variable checked {}
+
+  # xschem turns a failed tcleval() into "?" in the netlist and still exits
+  # 0, so a batch run stops here instead.
+  proc refuse {message} {
+    if {![info exists ::has_x]} {
+      puts stderr "gadsel: $message"
+      exit 1
+    }
+    error $message
+  }
+
+  # A cell's sizes pass the generator's rules (layout/arguments.tcl) before
+  # the first of them is netlisted.
   proc size {cell args} {
-    if {[catch {dict get [set sizes::$cell] {*}$args} value]} {
-      # xschem turns a failed tcleval() into "?" in the netlist and still
-      # exits 0, so a batch run stops here instead.
-      if {![info exists ::has_x]} {
-        puts stderr "gadsel: no size for $cell $args: $value"
-        exit 1
+    variable checked
+    if {$cell ni $checked} {
+      if {[catch {size_rules gadsel_$cell [set sizes::$cell]} message]} {
+        refuse $message
       }
-      error $value
+      lappend checked $cell
+    }
+    if {[catch {dict get [set sizes::$cell] {*}$args} value]} {
+      refuse "no size for $cell $args: $value"
     }
     return $value
   }
@@ -36,11 +56,7 @@ namespace eval gadsel {
   # through the modes given
   proc level {modes line} {
     if {[catch {modes::spice $modes $line} value]} {
-      if {![info exists ::has_x]} {
-        puts stderr "gadsel: no level of $line in $modes: $value"
-        exit 1
-      }
-      error $value
+      refuse "no level of $line in $modes: $value"
     }
     return $value
   }
@@ -52,11 +68,7 @@ namespace eval gadsel {
     foreach line $lines {
       foreach mode $modes {
         if {[catch {modes::level $mode $line} value]} {
-          if {![info exists ::has_x]} {
-            puts stderr "gadsel: no level of $line in $mode: $value"
-            exit 1
-          }
-          error $value
+          refuse "no level of $line in $mode: $value"
         }
         lappend pairs [string tolower $line]_$mode=$value
       }
@@ -68,11 +80,7 @@ namespace eval gadsel {
   # name=level pairs, pchb_read=1 pchb_before_read=0 and so on
   proc controls {mode} {
     if {[catch {modes::controls $mode} found]} {
-      if {![info exists ::has_x]} {
-        puts stderr "gadsel: no controls in $mode: $found"
-        exit 1
-      }
-      error $found
+      refuse "no controls in $mode: $found"
     }
     set pairs {}
     dict for {name level} $found {
@@ -84,11 +92,7 @@ namespace eval gadsel {
   # Times of lib/timing.tcl as .param lines chosen by vdd
   proc timing {} {
     if {[catch {timing::spice} found]} {
-      if {![info exists ::has_x]} {
-        puts stderr "gadsel: no timing: $found"
-        exit 1
-      }
-      error $found
+      refuse "no timing: $found"
     }
     return $found
   }
@@ -96,11 +100,7 @@ namespace eval gadsel {
   # Sources and times of the truth testbench from lib/truth.tcl
   proc truth {what args} {
     if {[catch {truth::$what {*}$args} found]} {
-      if {![info exists ::has_x]} {
-        puts stderr "gadsel: no truth $what $args: $found"
-        exit 1
-      }
-      error $found
+      refuse "no truth $what $args: $found"
     }
     return $found
   }
@@ -120,6 +120,10 @@ namespace eval gadsel {
     expr {round($width * 1000) / 1000.0}
   }
 }
+
+# Size rules of the generators
+source [file join $gadsel_xschem_dir .. layout rules.tcl]
+source [file join $gadsel_xschem_dir .. layout arguments.tcl]
 
 # Device sizes
 # GADSEL_SIZES overrides the file, relative to the working folder as in the

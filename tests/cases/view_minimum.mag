@@ -1,0 +1,4 @@
+magic
+tech minimum
+timestamp 1798223835
+<< end >>

@@ -12,6 +12,23 @@ generators from a small primitive library, with device sizes kept in one file
 that the schematics read as well. The first macro will be an 8x8 array with
 dummies, taps and a guard ring.
 
+## Leaf ports
+
+The leaf gadsel_bit8t has the nine ports below, in the order of its
+subcircuit. A 1 is VDD, and VDDH on WWL (doc/modes.rst).
+
+| Port | Direction | Function | Hold level |
+|------|-----------|----------|------------|
+| WL   | input  | loop gate of the left inverter, low during every access | 1 |
+| WWL  | input  | write wordline on M4 | 0 |
+| RWL  | input  | read wordline on M8 | 0 |
+| WBL  | inout  | write bitline, driven by gadsel_wdrv | 0 |
+| RBL  | inout  | read bitline, precharged high by gadsel_pch and pulled low through M8 and M7 | 1 |
+| VDD  | supply | cell supply | VDD |
+| VSS  | supply | ground | 0 |
+| VPB  | body   | n-well of the pfets, tied to VDD by gadsel_tap | VDD |
+| VNB  | body   | substrate of the nfets, tied to VSS by gadsel_tap | 0 |
+
 ## Set-up and run
 
 On a machine with the tools below, two commands do everything:
@@ -19,24 +36,74 @@ On a machine with the tools below, two commands do everything:
     make          # builds every layout and netlist into build/ and runs signoff
     make test     # runs the project's own tcltest files
 
-The CACE datasheet of the leaf (doc/cace.rst) runs with `make cace`, or at
-the typical corner only with `make cace-tt`, from a virtual environment
-holding cace 2.13.0 (`CACE_VENV`, default build/cace-venv), which `.ci/run`
-sets up.
-
 The project needs `signoff`, the sign-off command of this workplace, which
 judges DRC, LVS, extraction, LEF, the specification rows and the planted
-faults. Only a run whose last line reads `SIGNOFF PASS` is signed off; a
-last line of `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending. Besides signoff the build uses Magic, Netgen, KLayout,
-xschem, ngspice, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under
-`PDK_ROOT` (default /opt/pdk). CI runs `.ci/run`.
+faults. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+Besides signoff the build uses Magic, Netgen, KLayout, xschem, ngspice,
+Tcl 8.6 with tcltest, GNU make and the sky130A PDK under `PDK_ROOT`
+(default /opt/pdk). `make` stops at once, naming PDK_ROOT, when the kit is
+not there. CI runs `.ci/run`, which installs the Debian packages and CACE
+and then runs `make test`, `make` and `make cace-tt`.
+
+A good run today looks as follows.
+
+| Command | Ends with |
+|---------|-----------|
+| `make`      | `SIGNOFF OPEN gadsel (not signed off)`, exit 0: every open item has a row in signoff/pending, which CI prints |
+| `make test` | `N passed, M failed`, exit 0: each failure is a listed miss of tests/misses, printed as `listed miss: NAME (reason)` |
+
+Any other last line of `make`, or a failure of `make test` that is not a
+listed miss, is a fault.
+
+The figures of a run are in build/signoff/gadsel/: spec/table.md holds
+every row with its value and limit, spec/values.csv every figure of every
+run, and report.json the whole verdict. One bench at one corner runs with
+`signoff sim`, which prints every figure and writes the same files to
+build/signoff/gadsel.sim.BENCH/:
+
+    signoff sim signoff/gadsel.toml leak --corner tt
+    signoff sim signoff/gadsel.toml hold --corner sf --samples 40 -j 2
+    signoff sim signoff/gadsel.toml write --corner ss --at vdd=0.7
+
+## Other sizes
+
+Every device size is in lib/sizes.tcl, which the generators and the
+schematics both read, and both apply the same size rules
+(layout/arguments.tcl). A copy with other sizes is named by GADSEL_SIZES.
+`make` takes it for the netlists and layouts in build/, with `-B` because
+make does not follow the copy, and a build of its own goes to the folder
+named by GADSEL_OUT:
+
+    GADSEL_SIZES=mine.tcl make -B build/netlist/gadsel_bit8t.spice build/mag/gadsel_bit8t.mag
+    GADSEL_CELL=gadsel_bit8t GADSEL_SIZES=mine.tcl GADSEL_OUT=build/mine \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
+
+Build gadsel_bit8t first in a folder of its own, because the tap, driver
+and precharge take their pitch and height from it. `benches/cell_study.sh
+NAME SIZES` builds a candidate leaf in build/study/NAME, and signoff
+judges it there with `-D views=build/study/NAME`. A size that the layout
+refuses stops the netlist with the same message. The finger counts of the
+driver and precharge are bounded by the leaf's pitch, which only their
+generators check.
+
+## CACE
+
+The CACE datasheets (doc/cace.rst) run with `make cace`, or at the typical
+corner only with `make cace-tt`. Both take cace 2.13.0 from a virtual
+environment named by `CACE_VENV` (default build/cace-venv). CACE imports
+matplotlib's Tk backend, so the Python that makes the environment must
+import tkinter (Debian's python3-tk). `.ci/run` makes the environment, or
+by hand:
+
+    python3 -c 'import tkinter' || sudo apt-get install python3-tk
+    python3 -m venv build/cace-venv
+    build/cace-venv/bin/pip install cace==2.13.0
 
 ## Layout
 
 | Folder    | Contents |
 |-----------|----------|
-| layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, draw.tcl with shared drawing, build.tcl as the Magic driver |
+| layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
 | lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches |
 | xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
 | benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches, the cell study and write pulse study scripts and candidates, measurement scripts |
