@@ -22,6 +22,15 @@ tested Tcl. Supplies and line levels are stepped with alter on sources and
 resistors only, because alterparam with reset draws new mismatch on this
 ngspice (review case C2).
 
+Every line of the copied leaf must read whole as a device of four nets
+with numeric W and L and other parameters that are numbers or quoted
+expressions, a capacitor or resistor of two nets and a value, or a
+comment. Any other line, a stray word included, ends the run with its
+line number. The run also ends when ngspice reports an error, asks a
+question on its input, exits before it answers or prints an answer of
+more than 10000 lines. Its input is then closed, which ends the process,
+so a bench does not wait on it.
+
 The line levels are the hold column of the mode map (GADSEL mode map,
 Section 1) and follow the supply. The forcing elements of the testbench are listed below.
 

@@ -5,10 +5,16 @@
 namespace eval gadsel::extract {
     variable models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
 
-    # Device parameters are plain numbers, so that callers can do arithmetic
-    # on w and l. A capacitor or a resistor may carry a SPICE scale (30Meg).
+    # w and l are plain numbers, so that callers can do arithmetic on them.
+    # The other parameters of a schematic netlist may be the kit's quoted
+    # area expressions. A capacitor or a resistor may carry a SPICE scale
+    # (30Meg).
     variable plain  {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+    variable quoted {^(?:'[^']*'|\{[^\}]*\})$}
     variable scaled {(?i)^[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|mil|[tgkmunpf])?$}
+
+    # Words of a line, a quoted expression with its spaces counting as one
+    variable word {(?:[^\s'\{]+|'[^']*'|\{[^\}]*\})+}
 }
 
 # ----------------------------------------------------------------------------
@@ -38,13 +44,15 @@ proc gadsel::extract::lines {text} {
 proc gadsel::extract::parse {path number line} {
     variable models
     variable plain
+    variable quoted
     variable scaled
+    variable word
     set where "extract: line $number of $path"
     set text [string trim $line]
     if {$text eq "" || [string match {\**} $text]} {
         return {kind comment}
     }
-    set words [regexp -all -inline {\S+} $text]
+    set words [regexp -all -inline $word $text]
     set name [lindex $words 0]
 
     # Transistors
@@ -56,14 +64,15 @@ proc gadsel::extract::parse {path number line} {
             error "$where is not a device of four nets and an nfet_01v8 or pfet_01v8 model: $line"
         }
         set parameters {}
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=(.*)$} $word -> key value]} {
-                error "$where has '$word' after its model, where only key=value pairs may stand: $line"
+        foreach pair [lrange $words 6 end] {
+            if {![regexp {^(\w+)=(.*)$} $pair -> key value]} {
+                error "$where has '$pair' after its model, where only key=value pairs may stand: $line"
             }
-            if {![regexp $plain $value]} {
-                error "$where has $word, whose value is not a number: $line"
+            set key [string tolower $key]
+            if {![regexp $plain $value] && ($key in {w l} || ![regexp $quoted $value])} {
+                error "$where has $pair, whose value is not a number: $line"
             }
-            dict set parameters [string tolower $key] $value
+            dict set parameters $key $value
         }
         if {![dict exists $parameters w] || ![dict exists $parameters l]} {
             error "$where has no w and l: $line"

@@ -235,6 +235,22 @@ test read-extracted {every device of the extracted leaf is read} -body {
     llength [gadsel::extract::devices [gadsel::test::extract [file join $gadsel::test::root build] gadsel_bit8t 1]]
 } -result 8
 
+test read-expressions {a schematic device with the kit's quoted area expressions is read} -body {
+    gadsel::extract::devices [file join $gadsel::test::root tests cases read_expressions.spice]
+} -result {{XM1 pfet_01v8 Q QB VDD VPB 0.42 0.3}}
+
+test read-quoted-width {a width given as an expression fails, since w and l must be numbers} -body {
+    gadsel::extract::devices [case_with read_expressions.spice { W=0\.42 } { W='0.42' }]
+} -returnCodes error -match glob -result {extract: line 5 * has W='0.42', whose value is not a number: *}
+
+test read-bare-expression {an expression without its quotes fails} -body {
+    gadsel::extract::devices [case_with read_expressions.spice { nrd='0\.29 / W' } { nrd=0.29/W }]
+} -returnCodes error -match glob -result {extract: line 5 * has nrd=0.29/W, whose value is not a number: *}
+
+test read-open-quote {a quote that is never closed fails} -body {
+    gadsel::extract::devices [case_with read_expressions.spice { nrs='0\.29 / W' } { nrs='0.29 / W }]
+} -returnCodes error -match glob -result {extract: line 5 *}
+
 test read-stray-device {a word after a device's parameters that is no key=value pair fails} -body {
     gadsel::extract::devices [case_with read_numbers.spice {^(X0 .*)$} {\1 stray}]
 } -returnCodes error -match glob -result {extract: line 5 * has 'stray' after its model, where only key=value pairs may stand: X0 A B C D *l=1.5E-1 stray}
