@@ -373,3 +373,40 @@ faults check by 68 s, the own tests by 30 s and the spec check by 23 s. The
 projection for 2 cores stays far below 50 minutes, so no simulated time was
 cut.
 
+
+8. Cost of the input checks
+===========================
+
+The checks of the kit, the saved views, the sizes and the netlist lines
+added no simulation run. The clean-clone run of the commit that brought
+them, with an empty HOME and Debian's default PATH (``env -i``), took the
+times below on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 0, 11
+     - Debian packages present, python3 imports tkinter, cace 2.13.0 into
+       its environment
+   * - own tests
+     - 147
+     - 410 cases, 406 passed and the four listed misses; tests/inputs.test
+       builds and netlists the leaf at refused sizes on both sides
+   * - signoff
+     - 287
+     - spec 196 s, faults 90 s for 23 faults, the drawn checks in seconds
+   * - CACE at tt
+     - 22
+     - the leaf's four tt parameters and read_tt and read_0v7_tt
+   * - whole .ci/run
+     - 467
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+A first run of the same checks took 432 s and failed at its CACE step.
+The stricter netlist reader refused the kit's quoted area expressions of
+the schematic netlist on which CACE runs, and the reader now takes them
+for every parameter but W and L.
