@@ -92,11 +92,12 @@ The CACE datasheets (doc/cace.rst) run with `make cace`, or at the typical
 corner only with `make cace-tt`. Both take cace 2.13.0 from a virtual
 environment named by `CACE_VENV` (default build/cace-venv). CACE imports
 matplotlib's Tk backend, so the Python that makes the environment must
-import tkinter (Debian's python3-tk). `.ci/run` makes the environment, or
-by hand:
+import tkinter (Debian's python3-tk). A python3 built apart from Debian,
+such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
+/usr/bin/python3. It makes the environment, or by hand:
 
-    python3 -c 'import tkinter' || sudo apt-get install python3-tk
-    python3 -m venv build/cace-venv
+    /usr/bin/python3 -c 'import tkinter' || sudo apt-get install python3-tk
+    /usr/bin/python3 -m venv build/cace-venv
     build/cace-venv/bin/pip install cace==2.13.0
 
 ## Layout
