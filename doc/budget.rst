@@ -410,3 +410,12 @@ A first run of the same checks took 432 s and failed at its CACE step.
 The stricter netlist reader refused the kit's quoted area expressions of
 the schematic netlist on which CACE runs, and the reader now takes them
 for every parameter but W and L.
+
+The project's own CI machine puts a pyenv build of Python 3.11 first on
+PATH, with HOME at /root, and that interpreter has no tkinter. There the
+CACE install step failed after 3 s, because python3-tk serves only
+Debian's /usr/bin/python3. .ci/run now makes the CACE environment from
+the first of the two interpreters that imports tkinter. A clean clone of
+commit 9b84baa run with that PATH and HOME took 498 s on 2 cores (CACE
+install 13 s, own tests 169 s, signoff 294 s, CACE 22 s), and the same
+commit under ``env -i`` with an empty HOME took 496 s.
