@@ -99,6 +99,7 @@ proc gadsel::describe {kind} {
         height  { return "height in um, a number" }
         tapwidth { return "tap width, at least [gadsel::tap_least] um by rule $gadsel::rule::name(licon.tap_encl_dir)" }
         position { return "position in um, a number of at least 0" }
+        tracks  { return "row lines, each a name and its bottom and top in um" }
         name    { return "cell name" }
         device  { return "device sizes w, l and fingers" }
     }
@@ -137,6 +138,17 @@ proc gadsel::check {cell key value kind} {
             }
             if {abs(round($value / [gadsel::rule grid]) * [gadsel::rule grid] - $value) > 1e-9} {
                 gadsel::fail $cell "argument $key $value um is off the [gadsel::rule grid] um grid"
+            }
+        }
+        tracks {
+            if {[llength $value] % 2} {
+                gadsel::fail $cell "argument $key '$value' is not a list of row lines ([gadsel::describe tracks])"
+            }
+            foreach {line span} $value {
+                lassign $span low high
+                if {[llength $span] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+                    gadsel::fail $cell "argument $key: row line $line '$span' is not a bottom and a top in um"
+                }
             }
         }
         fingers {

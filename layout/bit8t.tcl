@@ -22,6 +22,7 @@ proc gadsel_bit8t {args} {
     set rail  [gadsel::rule rail.width]
     set margin [expr {[gadsel::rule diff.space] / 2.0}]
     set pcpad [expr {$half + $over}]
+    set base  [expr {$rail / 2.0}]
 
     # ------------------------------------------------------------------------
     # Rows
@@ -29,7 +30,7 @@ proc gadsel_bit8t {args} {
     # WL runs below the n strip, WWL and RWL in the gap between the strips.
     set wn [tcl::mathfunc::max $w(M2) $w(M3) $w(M4) $w(M5) $w(M7) $w(M8)]
     set wp [tcl::mathfunc::max $w(M1) $w(M6)]
-    set wl_y  [expr {$rail + [gadsel::rule m1.space] + [gadsel::rule m1.mcon_encl]}]
+    set wl_y  [expr {$base + [gadsel::rule m1.space] + [gadsel::rule m1.mcon_encl]}]
     set bar_top [expr {$wl_y + $size + [gadsel::rule licon.poly_encl]}]
     set yn1   [expr {$bar_top + [gadsel::rule poly.space] + [gadsel::rule poly.endcap] + $wn}]
     set yn0   [expr {$yn1 - $wn}]
@@ -190,10 +191,11 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     # Rails and bitlines
     # ------------------------------------------------------------------------
+    # VSS contacts sit on the cell edge, where a mirrored row puts its own.
     foreach term $t_vsss {
         set x [lindex $term 2]
-        gadsel::paint locali [expr {$x - $half}] [expr {$rail / 2.0 - $half}] [expr {$x + $half}] [lindex $term 6]
-        gadsel::mcon $x [expr {$rail / 2.0}] x
+        gadsel::paint locali [expr {$x - $half}] [expr {-$half}] [expr {$x + $half}] [lindex $term 6]
+        gadsel::mcon $x 0 x
     }
     gadsel::mcon $x_vdd [lindex $t_vdd 6] y
     gadsel::paint metal1 [expr {$x_vdd - $half - [gadsel::rule m1.mcon_encl]}] [lindex $t_vdd 6] \
@@ -210,20 +212,20 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     gadsel::paint nwell 0 $well $width $top
     gadsel::paint pwell 0 0 $width [expr {$well - [gadsel::rule nwell.ptap_space]}]
-    gadsel::paint metal1 0 [expr {$wl_y - [gadsel::rule m1.mcon_encl]}] $width [expr {$wl_y + $size + [gadsel::rule m1.mcon_encl]}]
-    gadsel::paint metal1 0 [expr {$y1 - [gadsel::rule m1.mcon_encl]}] $width [expr {$y1 + $size + [gadsel::rule m1.mcon_encl]}]
-    gadsel::paint metal1 0 [expr {$y2 - [gadsel::rule m1.mcon_encl]}] $width [expr {$y2 + $size + [gadsel::rule m1.mcon_encl]}]
 
-    set m2h [expr {[gadsel::rule m2.width] / 2.0}]
-    set e [gadsel::rule m1.mcon_encl]
-    gadsel::pin WL  metal1 0 [expr {$wl_y - $e}] $width [expr {$wl_y + $size + $e}] 1
-    gadsel::pin WWL metal1 0 [expr {$y1 - $e}] $width [expr {$y1 + $size + $e}] 2
-    gadsel::pin RWL metal1 0 [expr {$y2 - $e}] $width [expr {$y2 + $size + $e}] 3
-    gadsel::pin WBL metal2 [expr {$x_wbl - $m2h}] 0 [expr {$x_wbl + $m2h}] $top 4
-    gadsel::pin RBL metal2 [expr {$x_rbl - $m2h}] 0 [expr {$x_rbl + $m2h}] $top 5
-    gadsel::rails $width $top 6
-    gadsel::pin VPB nwell 0 [expr {$top - $rail}] $width $top 8 power
-    gadsel::pin VNB pwell 0 0 $width $rail 9 ground
+    set m1e [gadsel::rule m1.mcon_encl]
+    set tracks [dict create \
+        WL  [list [expr {$wl_y - $m1e}] [expr {$wl_y + $size + $m1e}]] \
+        WWL [list [expr {$y1 - $m1e}] [expr {$y1 + $size + $m1e}]] \
+        RWL [list [expr {$y2 - $m1e}] [expr {$y2 + $size + $m1e}]]]
+    gadsel::tracks $width $tracks 1
+
+    set m2w [expr {[gadsel::rule m2.width] / 2.0}]
+    gadsel::pin WBL metal2 [expr {$x_wbl - $m2w}] 0 [expr {$x_wbl + $m2w}] $top 4
+    gadsel::pin RBL metal2 [expr {$x_rbl - $m2w}] 0 [expr {$x_rbl + $m2w}] $top 5
+    gadsel::row_rails $width $top 6
+    gadsel::pin VPB nwell 0 [expr {$top - $base}] $width $top 8 power
+    gadsel::pin VNB pwell 0 0 $width $base 9 ground
 
     # Plain labels, so that Q and QB keep their names in an extraction that
     # LVS has not matched, as under a layout fault. They come after the pins
@@ -234,5 +236,9 @@ proc gadsel_bit8t {args} {
     magic::label QB center locali
 
     gadsel::row_cell $width $top
-    return [dict create width $width height $top well [gadsel::snap $well] wbl [gadsel::snap $x_wbl] rbl [gadsel::snap $x_rbl]]
+    dict for {line span} $tracks {
+        dict set tracks $line [lmap y $span { gadsel::snap $y }]
+    }
+    return [dict create width $width height $top well [gadsel::snap $well] \
+        wbl [gadsel::snap $x_wbl] rbl [gadsel::snap $x_rbl] tracks $tracks]
 }

@@ -47,7 +47,8 @@ proc gadsel::build {cell out sizes} {
             uplevel #0 {source layout/tap.tcl}
             uplevel #0 [list source [file join $out layout row.tcl]]
             gadsel_tap name $cell {*}$gadsel::sizes::tap \
-                height [dict get $gadsel::row height] well [dict get $gadsel::row well]
+                height [dict get $gadsel::row height] well [dict get $gadsel::row well] \
+                tracks [dict get $gadsel::row tracks]
         }
         gadsel_wdrv - gadsel_pch {
             # column cells take the leaf's pitch and its bitline tracks

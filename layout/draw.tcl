@@ -110,6 +110,27 @@ proc gadsel::rails {width height index} {
     gadsel::pin VSS metal1 0 0 $width $rail [expr {$index + 1}] ground
 }
 
+# Rails of a row cell, centred on its bottom and top edges so that
+# mirrored rows share them.
+proc gadsel::row_rails {width height index} {
+    set half [expr {[gadsel::rule rail.width] / 2.0}]
+    gadsel::paint metal1 0 [expr {-$half}] $width $half
+    gadsel::paint metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    gadsel::pin VDD metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] $index power
+    gadsel::pin VSS metal1 0 [expr {-$half}] $width $half [expr {$index + 1}] ground
+}
+
+# Row lines on metal1 across the whole width, as ports from index on.
+# tracks maps each line to its {bottom top}.
+proc gadsel::tracks {width tracks index} {
+    dict for {line span} $tracks {
+        lassign $span low high
+        gadsel::paint metal1 0 $low $width $high
+        gadsel::pin $line metal1 0 $low $width $high $index
+        incr index
+    }
+}
+
 # Outline and LEF properties of a cell placed in rows on gadsel_site.
 proc gadsel::row_cell {width height} {
     gadsel::outline 0 0 $width $height

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # tap.tcl  Well tie strip for rows of leaves
 # ----------------------------------------------------------------------------
-# The n-well edge (well) and the height come from the leaf, so that rails and
-# wells continue across the row.
+# The n-well edge (well), the height and the row lines (tracks) come from the
+# leaf, so that rails, wells and lines continue across the row.
 
 proc gadsel_tap {args} {
-    set a [gadsel::arguments gadsel_tap $args [dict merge {name name} [dict get $gadsel::cells::plain gadsel_tap] {height height well height}]]
+    set a [gadsel::arguments gadsel_tap $args [dict merge {name name} [dict get $gadsel::cells::plain gadsel_tap] {height height well height tracks tracks}]]
     dict with a {}
     if {$well >= $height} {
         gadsel::fail gadsel_tap "argument well $well um is not below height $height um"
@@ -16,7 +16,6 @@ proc gadsel_tap {args} {
     set half   [expr {$size / 2.0}]
     set tapenc [gadsel::rule licon.tap_encl_dir]
     set over   [gadsel::rule li.encl_dir]
-    set rail   [gadsel::rule rail.width]
     set margin [expr {[gadsel::rule diff.space] / 2.0}]
     set side   [expr {max($margin, [gadsel::rule nwell.ntap_encl])}]
     set width  [gadsel::sites [expr {$w + 2 * $side}]]
@@ -28,20 +27,21 @@ proc gadsel_tap {args} {
     set p1 [expr {$well - [gadsel::rule nwell.ptap_space]}]
     gadsel::paint psd $x0 $p0 [expr {$x0 + $w}] $p1
     gadsel::paint psc [expr {$xc - $half}] [expr {$p0 + $tapenc}] [expr {$xc + $half}] [expr {$p1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {$rail / 2.0 - $half}] [expr {$xc + $half}] [expr {$p1 - $tapenc + $over}]
-    gadsel::mcon $xc [expr {$rail / 2.0}] x
+    gadsel::paint locali [expr {$xc - $half}] [expr {-$half}] [expr {$xc + $half}] [expr {$p1 - $tapenc + $over}]
+    gadsel::mcon $xc 0 x
 
     # n-well tie to VDD
     set n0 [expr {$well + [gadsel::rule nwell.ntap_encl]}]
     set n1 [expr {$height - [gadsel::rule nwell.ntap_encl]}]
     gadsel::paint nsd $x0 $n0 [expr {$x0 + $w}] $n1
     gadsel::paint nsc [expr {$xc - $half}] [expr {$n0 + $tapenc}] [expr {$xc + $half}] [expr {$n1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {$n0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height - $rail / 2.0 + $half}]
-    gadsel::mcon $xc [expr {$height - $rail / 2.0}] x
+    gadsel::paint locali [expr {$xc - $half}] [expr {$n0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height + $half}]
+    gadsel::mcon $xc $height x
 
-    # well, rails and ports
+    # well, rails, row lines and ports
     gadsel::paint nwell 0 $well $width $height
-    gadsel::rails $width $height 1
+    gadsel::tracks $width $tracks 1
+    gadsel::row_rails $width $height [expr {[dict size $tracks] + 1}]
     gadsel::row_cell $width $height
     return [dict create width $width height $height]
 }

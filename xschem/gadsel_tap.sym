@@ -15,10 +15,19 @@ L 4 -40 -30 40 -30 {}
 L 4 40 -30 40 30 {}
 L 4 -40 30 40 30 {}
 L 4 -40 -30 -40 30 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
 L 4 40 -10 60 -10 {}
 L 4 40 10 60 10 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=WL dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=WWL dir=inout}
+B 5 -62.5 17.5 -57.5 22.5 {name=RWL dir=inout}
 B 5 57.5 -12.5 62.5 -7.5 {name=VDD dir=inout}
 B 5 57.5 7.5 62.5 12.5 {name=VSS dir=inout}
+T {WL} -35 -26 0 0 0.2 0.2 {}
+T {WWL} -35 -6 0 0 0.2 0.2 {}
+T {RWL} -35 14 0 0 0.2 0.2 {}
 T {VDD} 35 -16 0 1 0.2 0.2 {}
 T {VSS} 35 4 0 1 0.2 0.2 {}
 T {@symname} -40 35 0 0 0.25 0.25 {}
