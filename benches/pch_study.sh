@@ -18,7 +18,7 @@ models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 leaf=$PWD/build/extracted/gadsel_bit8t.spice
 pch=$PWD/build/extracted/gadsel_pch.spice
 out=$PWD/build/study/pch
-for file in "$leaf" "$pch" build/layout/row.tcl; do
+for file in "$leaf" "$pch" build/layout/gadsel_bit8t.tcl; do
     [ -s "$file" ] || { echo "pch_study: $file is missing (make views, then signoff extract)" >&2; exit 1; }
 done
 mkdir -p "$out"
@@ -273,7 +273,7 @@ if [ "$mode" != corners ]; then
         views=$out/$name
         rm -rf "$views"
         mkdir -p "$views/layout" "$views/netlist" "$views/log"
-        cp build/layout/row.tcl "$views/layout/row.tcl"
+        cp build/layout/gadsel_bit8t.tcl "$views/layout/gadsel_bit8t.tcl"
         { cat lib/sizes.tcl; echo "set gadsel::sizes::pch {MP {w $w l $length fingers $fingers}}"; } > "$views/sizes.tcl"
         GADSEL_CELL=gadsel_pch GADSEL_OUT=$views GADSEL_SIZES=$views/sizes.tcl $magic layout/build.tcl \
             > "$views/log/gadsel_pch.magic" 2>&1 && tclsh layout/saved.tcl "$views" gadsel_pch ||

@@ -12,8 +12,9 @@ GADSEL leaf cell study
 gadsel_bit8t is drawn at the sizes below (``lib/sizes.tcl``, candidate H
 of Section 3). The invL stack (M3, M2, M5) and the invR pull-down M7 are
 twice the minimum width, and both pull-ups have a gate twice the minimum
-length. Every device is one finger. The leaf measures 3.08 um by 3.755 um,
-11.565 um2, against the budget of 12 um2 and the limit of 14 um2.
+length. Every device is one finger. The leaf measures 3.08 um by 3.635 um
+between the centres of its rails, 11.196 um2, against the budget of 12 um2
+and the limit of 14 um2 (Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +466,97 @@ stays listed as plan:solver:drv_ss.
 into Q. Case C1 stays open until the read
 bench states the maximum WL-low time over corners and mismatch.
 
-6. Weaknesses
+6. Row template
+===============
+
+The leaf of Sections 1 to 5 drew its rails inside its outline. For tiling
+(GADSEL tiling cells, Section 1) the rails are now centred on the lower and
+upper edges, and the VSS contacts on the lower edge, so rows that share a
+rail overlap by half a rail. Every device and wire inside the leaf kept its
+place relative to the VDD edge, and the leaf is 0.12 um lower. The rows of
+the specification were run again on the new extracted leaf in one
+``signoff run signoff/gadsel.toml`` of commit d2c10e6 with the tile's
+files in the work tree (4 cores), against the clean-clone CI run of commit
+9b84baa before the change. The worst corner or sample of each row is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (worst, where)
+     - After (worst, where)
+   * - hold_snm (mV)
+     - 205.5, sf
+     - 205.5, sf
+   * - hold_snm_mc (mV)
+     - 176.8, sf sample 28
+     - 182.6, sf sample 1
+   * - drv (mV)
+     - 277, sf
+     - 277, sf
+   * - drv_mc (mV)
+     - 372, sf sample 2
+     - 380, sf sample 28
+   * - hold_snm_0v5 (mV)
+     - 112.3, sf
+     - 112.3, sf
+   * - leak (nA)
+     - 7.924e-05, tt
+     - 7.924e-05, tt
+   * - write0_margin, write1_margin (mV)
+     - 117 sf, 281 ss
+     - 117 sf, 281 ss
+   * - write0_margin_1v8, write1_margin_1v8 (mV)
+     - 392 ss, 1015 fs
+     - 392 ss, 1015 fs
+   * - write_energy (fJ)
+     - 5.708, tt
+     - 5.704, tt
+   * - read_swing at 1.8 V (mV)
+     - 1814, sf
+     - 1814, sf
+   * - read_swing_0v7 (mV, stretch)
+     - 15.32, ss
+     - 15.73, ss
+   * - read_time_1v8 (ns)
+     - 0.04138, fs
+     - 0.04073, fs
+   * - read_time_0v7 (ns)
+     - 105.5, ss
+     - 102.8, ss
+   * - read_time_mc_0v7 (ns)
+     - 3403, ss sample 11
+     - 8246, ss sample 1
+   * - read_bits_1v8, read_bits_0v7
+     - 0, 0
+     - 0, 0
+   * - wl_low_1v8, wl_low_0v7 (us)
+     - 156.1 fs, 116.2 fs
+     - 155.3 fs, 116.2 fs
+   * - wl_low_mc_1v8, wl_low_mc_0v7 (us)
+     - 85.39 fs sample 32, 63.72 fs sample 32
+     - 99.45 fs sample 18, 71.25 fs sample 33
+   * - truth_table, we_hold_1v8
+     - 0, 1
+     - 0, 1
+   * - cell_area (um2)
+     - 11.565
+     - 11.935
+
+The rows without mismatch moved by 2.6% at most. The mismatch rows moved
+more, because Magic now lists the leaf's devices in another order, so
+each sample gives each device other draws. The worst read time over
+mismatch at ss, 0.7 V is 8246 ns against the 10 us read time, where the
+earlier order gave 3403 ns, so this row has only 18% of margin in this set
+of samples.
+
+signoff's cell_area is the bounding box of the leaf's layout, which now
+holds the half rails beyond both edges, so it reads 11.935 um2 (3.08 um by
+3.875 um). The pitch of the leaf in a row, between the rail centres, is
+11.196 um2, 0.369 um2 less than before.
+
+7. Weaknesses
 =============
 
 * At -40 C and supplies below about 200 mV ngspice can give sweeps that are

@@ -112,10 +112,13 @@ signoff/pending until then.
      - Open.
    * - R11
      - The area target ignores the sizes that the study needs.
-     - The chosen leaf measures 11.565 um2 in signoff (3.08 um by
+     - The chosen leaf measured 11.565 um2 in signoff (3.08 um by
        3.755 um), with the stack and M7 at 0.84 um in one finger each;
        candidate A, the pre-study's sizes, measured 14.34 um2 (GADSEL leaf
-       cell study, Section 3).
+       cell study, Section 3). With its rails centred on its edges the
+       leaf's pitch is 11.196 um2, and signoff's bounding box, which holds
+       the half rails outside, 11.935 um2 (GADSEL leaf cell study,
+       Section 6).
      - Closed. The leaf is inside the 12 um2 budget.
 
 2. Cases of the second review
@@ -402,3 +405,50 @@ The truth bench and its faults raised the items below.
        bench (D3).
      - Stated. Read data is judged as the drop from the level at the end of
        the precharge, before PCHB rises (GADSEL truth bench, Section 5).
+
+8. Findings of the tiling review
+================================
+
+The review of the tiling plan raised the findings below. The first three
+are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Fault
+     - Closed by
+     - State
+   * - T1
+     - A tap rule held to the kit's 15 um latch-up distance cannot catch a
+       missing tap, since the mirrored row keeps its own tap about 1 um away
+       in the shared n-well.
+     - The tap and guard-ring rule ``rules/taps.tcl``, held to the tiler's
+       own tap plan, with its faults tap_missing and guard_segment_missing
+       (work order step 8).
+     - Open. signoff/pending holds plan:own:taps_rule,
+       plan:fault:tap_missing and plan:fault:guard_segment_missing.
+   * - T2
+     - The precharge and driver rows break over every tap strip, which
+       opens an n-well gap (nwell.2a) and cuts PCHB, WE and the outer rail.
+     - gadsel_pch_tap and gadsel_wdrv_tap, and signoff's drc, lvs and pex
+       of gadsel_tile, whose periphery rows cross the tap strip on them
+       (GADSEL tiling cells, Sections 2 and 3).
+     - Closed. drc, lvs and pex of gadsel_tile pass in ``make``.
+   * - T3
+     - A two-row tiling test proves only one of the two shared rails, and
+       has no periphery row.
+     - gadsel_tile, four rows (MX, R0, MX, R0) of leaf, leaf, tap strip and
+       leaf between a precharge row and a driver row, judged by signoff as
+       a cell of its library. The own tests that ran Magic's rule deck on
+       abutted cells were removed.
+     - Closed. drc, lvs and pex of gadsel_tile pass in ``make``.
+   * - T4
+     - An odd row count puts a VSS edge against the precharge or driver
+       row.
+     - The tile generator refuses an odd row count (``tests/tile.test``,
+       tile-rows-odd). The rule lies in ``layout/arguments.tcl``, where the
+       array tiler of work order step 9 will take it.
+     - Closed for the tile. The array tiler is not built yet
+       (plan:cell:gadsel_array8x8).

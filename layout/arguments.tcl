@@ -100,6 +100,12 @@ proc gadsel::describe {kind} {
         tapwidth { return "tap width, at least [gadsel::tap_least] um by rule $gadsel::rule::name(licon.tap_encl_dir)" }
         position { return "position in um, a number of at least 0" }
         tracks  { return "row lines, each a name and its bottom and top in um" }
+        line    { return "a line name and its bottom and top in um" }
+        span    { return "a bottom and a top in um" }
+        rows    { return "row count, an even whole number of at least 2" }
+        columns { return "list of columns, each bit or tap, with at least one bit" }
+        folder  { return "folder of the built views" }
+        cells   { return "what the generators of the cells returned" }
         name    { return "cell name" }
         device  { return "device sizes w, l and fingers" }
     }
@@ -149,6 +155,37 @@ proc gadsel::check {cell key value kind} {
                 if {[llength $span] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
                     gadsel::fail $cell "argument $key: row line $line '$span' is not a bottom and a top in um"
                 }
+            }
+        }
+        line - span {
+            if {$kind eq "line"} {
+                if {[llength $value] != 2} {
+                    gadsel::fail $cell "argument $key '$value' is not a line name and a span ([gadsel::describe line])"
+                }
+                set value [lindex $value 1]
+            }
+            lassign $value low high
+            if {[llength $value] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+                gadsel::fail $cell "argument $key '$value' is not a bottom and a top in um"
+            }
+        }
+        rows {
+            if {![string is integer -strict $value] || $value < 2} {
+                gadsel::fail $cell "argument $key '$value' is not a whole number of at least 2"
+            }
+            # an odd count would put a VSS edge against the precharge or driver row
+            if {$value % 2} {
+                gadsel::fail $cell "argument $key $value is odd: the outer rows must meet the precharge and driver rows on VDD, so the row count must be even"
+            }
+        }
+        columns {
+            if {[llength $value] == 0 || "bit" ni $value || [llength [lsearch -all -inline -not -regexp $value {^(bit|tap)$}]]} {
+                gadsel::fail $cell "argument $key '$value' is not a list of bit and tap columns with at least one bit"
+            }
+        }
+        folder {
+            if {![file isdirectory $value]} {
+                gadsel::fail $cell "argument $key: no folder $value"
             }
         }
         fingers {

@@ -7,7 +7,7 @@
 
 namespace eval gadsel {
     # Cells with a generator, in the order that they must be built
-    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch}
+    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile}
 }
 
 proc gadsel::build {cell out sizes} {
@@ -32,33 +32,50 @@ proc gadsel::build {cell out sizes} {
     switch -- $cell {
         gadsel_pair {
             uplevel #0 {source layout/pair.tcl}
-            gadsel_pair name $cell {*}$gadsel::sizes::pair
+            set drawn [gadsel_pair name $cell {*}$gadsel::sizes::pair]
         }
         gadsel_bit8t {
             uplevel #0 {source layout/bit8t.tcl}
-            set row [gadsel_bit8t name $cell {*}$gadsel::sizes::bit8t]
-            set file [open [file join $out layout row.tcl] w]
-            puts $file "# written by layout/build.tcl from the leaf"
-            puts $file [list set gadsel::row $row]
-            close $file
-            gadsel::site [file join $out lef gadsel_site.lef] [dict get $row height]
+            set drawn [gadsel_bit8t name $cell {*}$gadsel::sizes::bit8t]
+            gadsel::site [file join $out lef gadsel_site.lef] [dict get $drawn height]
         }
         gadsel_tap {
             uplevel #0 {source layout/tap.tcl}
-            uplevel #0 [list source [file join $out layout row.tcl]]
-            gadsel_tap name $cell {*}$gadsel::sizes::tap \
-                height [dict get $gadsel::row height] well [dict get $gadsel::row well] \
-                tracks [dict get $gadsel::row tracks]
+            set row [gadsel::built $out gadsel_bit8t]
+            set drawn [gadsel_tap name $cell {*}$gadsel::sizes::tap \
+                height [dict get $row height] well [dict get $row well] tracks [dict get $row tracks]]
         }
         gadsel_wdrv - gadsel_pch {
             # column cells take the leaf's pitch and its bitline tracks
             set generator [string range $cell 7 end]
             uplevel #0 [list source layout/$generator.tcl]
-            uplevel #0 [list source [file join $out layout row.tcl]]
-            $cell name $cell {*}[set gadsel::sizes::$generator] \
-                pitch [dict get $gadsel::row width] wbl [dict get $gadsel::row wbl] rbl [dict get $gadsel::row rbl]
+            set row [gadsel::built $out gadsel_bit8t]
+            set drawn [$cell name $cell {*}[set gadsel::sizes::$generator] \
+                pitch [dict get $row width] wbl [dict get $row wbl] rbl [dict get $row rbl]]
+        }
+        gadsel_wdrv_tap - gadsel_pch_tap {
+            # fillers continue their periphery row over the tap strip
+            uplevel #0 {source layout/filler.tcl}
+            set row [gadsel::built $out [string range $cell 0 end-4]]
+            set drawn [gadsel_filler name $cell width [dict get [gadsel::built $out gadsel_tap] width] \
+                {*}[dict filter $row key height well line ptap ntap]]
+        }
+        gadsel_tile {
+            uplevel #0 {source layout/tile.tcl}
+            set cells {}
+            foreach part {gadsel_bit8t gadsel_tap gadsel_pch gadsel_wdrv gadsel_pch_tap gadsel_wdrv_tap} {
+                dict set cells $part [gadsel::built $out $part]
+            }
+            set drawn [gadsel_tile name $cell cells $cells views [file normalize [file join $out mag]] \
+                rows 4 columns {bit bit tap bit}]
         }
     }
+
+    # what the cells drawn later need of this one
+    set file [open [file join $out layout $cell.tcl] w]
+    puts $file "# written by layout/build.tcl"
+    puts $file [list set gadsel::drawn($cell) $drawn]
+    close $file
 
     magic::select top cell
     # Saving under a path renames the cell, so the named views come first.
@@ -66,6 +83,16 @@ proc gadsel::build {cell out sizes} {
     magic::gds write [file join $out gds $cell.gds]
     magic::lef write [file join $out lef $cell.lef]
     magic::save [file join $out mag $cell]
+}
+
+# What the generator of an earlier cell returned
+proc gadsel::built {out cell} {
+    set file [file join $out layout $cell.tcl]
+    if {![file readable $file]} {
+        error "$cell is not built in $out: build it first"
+    }
+    uplevel #0 [list source $file]
+    return $gadsel::drawn($cell)
 }
 
 # Site of the leaf rows; every row cell is a whole number of steps wide.

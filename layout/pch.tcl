@@ -148,5 +148,7 @@ proc gadsel_pch {args} {
 
     gadsel::outline 0 0 $pitch $top
     magic::property LEFclass BLOCK
-    return [dict create width $pitch height $top]
+    return [dict create width $pitch height $top well $well \
+        line [list PCHB [list [expr {$gate_y - $track}] [expr {$gate_y + $track}]]] \
+        ptap [list $tap_p0 $tap_p1] ntap [list $tap_n0 $tap_n1]]
 }

@@ -35,6 +35,7 @@ proc gadsel::saved::check {out cell} {
     foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> section]} continue
         if {$section ni $bare && [regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]} { incr drawn }
+        if {[regexp {^use \S+ } $line]} { incr drawn }
     }
     if {!$drawn} {
         error "$mag holds no geometry"

@@ -289,5 +289,6 @@ proc gadsel_wdrv {args} {
 
     gadsel::outline 0 0 $pitch $top
     magic::property LEFclass BLOCK
-    return [dict create width $pitch height $top]
+    return [dict create width $pitch height $top well [expr {$yp0 - [gadsel::rule nwell.pdiff_encl]}] \
+        line [list WE [list $we_low $we_high]] ptap [list $ptap0 $ptap1] ntap [list $ntap0 $ntap1] d $d_box]
 }

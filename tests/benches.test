@@ -395,22 +395,22 @@ test probe-extracted {the extracted leaf with its parasitics is read whole} -bod
 } -result {8 67}
 
 test input-abc-leak {a device with w=abc fails the leak bench, naming abc} -body {
-    lassign [run_bench leak.tcl [extracted_with {^(X2 .* )w=0\.42 } {\1w=abc }]] status figures output
-    list $status [string match "*line $::changed of * has w=abc, whose value is not a number: X2 Q WWL*" $output] [dict size $figures]
+    lassign [run_bench leak.tcl [extracted_with {^(X\d+ .* )w=0\.42 } {\1w=abc }]] status figures output
+    list $status [string match "*line $::changed of * has w=abc, whose value is not a number: X*" $output] [dict size $figures]
 } -result {1 1 0}
 
 test input-abc-hold {a device with w=abc fails the hold bench, naming abc} -body {
-    lassign [run_bench hold.tcl [extracted_with {^(X2 .* )w=0\.42 } {\1w=abc }]] status figures output
+    lassign [run_bench hold.tcl [extracted_with {^(X\d+ .* )w=0\.42 } {\1w=abc }]] status figures output
     list $status [string match "*line $::changed of * has w=abc, whose value is not a number*" $output] [dict size $figures]
 } -result {1 1 0}
 
 test input-stray-leak {a stray word after a device's parameters fails the leak bench} -body {
-    lassign [run_bench leak.tcl [extracted_with {^(X2 .* l=0\.15)$} {\1 stray}]] status figures output
+    lassign [run_bench leak.tcl [extracted_with {^(X\d+ .* l=0\.15)$} {\1 stray}]] status figures output
     list $status [string match "*line $::changed of * has 'stray' after its model*" $output] [dict size $figures]
 } -result {1 1 0}
 
 test input-stray-write {a stray word after a device's parameters fails the write bench} -body {
-    lassign [run_write [extracted_with {^(X2 .* l=0\.15)$} {\1 stray}]] status figures output
+    lassign [run_write [extracted_with {^(X\d+ .* l=0\.15)$} {\1 stray}]] status figures output
     list $status [string match "*line $::changed of * has 'stray' after its model*" $output] [dict size $figures]
 } -result {1 1 0}
 

@@ -39,17 +39,14 @@ test pair-shared-gate {every finger of both devices is on port G, bodies on VNB 
 # ----------------------------------------------------------------------------
 # gadsel_bit8t at sizes other than the start
 # ----------------------------------------------------------------------------
-# Each case draws the leaf and a tap at the new height, lays tap, leaf, tap,
-# and asks for no error in Magic's full rules and the asked sizes back.
+# Each case draws the leaf and asks for the sizes back from its extraction.
+# Its rules and its rows are judged by signoff, on the chosen sizes and on
+# candidates.
 
 proc leaf_case {changes} {
     set out [gadsel::test::scratch]
-    set sizes [gadsel::test::leaf $changes]
-    gadsel::test::build gadsel_bit8t $sizes $out
-    gadsel::test::build gadsel_tap $sizes $out
-    lassign [gadsel::test::drc $out {gadsel_tap gadsel_bit8t gadsel_tap}] count rules
-    set devices [gadsel::extract::devices [gadsel::test::extract $out gadsel_bit8t]]
-    list $count [sizes_of $devices]
+    gadsel::test::build gadsel_bit8t [gadsel::test::leaf $changes] $out
+    sizes_of [gadsel::extract::devices [gadsel::test::extract $out gadsel_bit8t]]
 }
 
 # Devices at the sizes of lib/sizes.tcl with the changes, one a finger
@@ -63,7 +60,7 @@ proc leaf_expected {changes} {
             lappend expected [list [expr {$device in {M1 M6} ? "pfet_01v8" : "nfet_01v8"}] [dict get $size w] [dict get $size l]]
         }
     }
-    list 0 [lsort $expected]
+    lsort $expected
 }
 
 foreach {name changes} {
@@ -75,7 +72,7 @@ foreach {name changes} {
     long-pulldowns {M1 {w 0.42 l 0.15 fingers 1} M2 {w 0.84 l 0.3 fingers 1} M6 {w 0.42 l 0.15 fingers 1} M7 {w 0.84 l 0.3 fingers 1}}
     access-wide  {M4 {w 0.6 l 0.3 fingers 1} M8 {w 0.5 l 0.15 fingers 1} M1 {w 0.84 l 0.15 fingers 1}}
 } {
-    test leaf-$name "leaf with $name is clean beside taps and extracts at its sizes" -body {
+    test leaf-$name "leaf with $name extracts at its sizes" -body {
         leaf_case $changes
     } -result [leaf_expected $changes]
 }
@@ -99,57 +96,6 @@ test leaf-m7-fingers-parallel {three M7 fingers lie in parallel between QB and V
         [expr {[lindex $shapes 0 0] in $m6_gates && $qb in $m6_gates && $qb ne [lindex $shapes 0 0]}]
 } -result {3 1 1 VNB 1}
 
-# Rows of the array that share a VSS rail put a row of tap, leaf and tap
-# on the same row turned upside down. Returns the DRC count and the rules
-# that fail.
-proc stacked_rows {folder} {
-    set dir [gadsel::test::scratch]
-    set script [file join $dir stacked.tcl]
-    set handle [open $script w]
-    puts $handle [string map [list @MAG@ [file join $folder mag]] {
-        addpath @MAG@
-        load stacked -silent
-        units internal
-        snap internal
-        foreach flip {1 0} {
-            set x 0
-            foreach cell {gadsel_tap gadsel_bit8t gadsel_tap} {
-                box values $x 0 $x 0
-                getcell $cell
-                set placed [box values]
-                set width [expr {[lindex $placed 2] - [lindex $placed 0]}]
-                set height [expr {[lindex $placed 3] - [lindex $placed 1]}]
-                if {$flip} {
-                    upsidedown
-                    set placed [box values]
-                    move s [expr {[lindex $placed 3]}]
-                } else {
-                    move n [expr {-[lindex $placed 1]}]
-                }
-                set x [expr {$x + $width}]
-            }
-        }
-        select top cell
-        drc style drc(full)
-        drc check
-        drc catchup
-        puts "DRC COUNT [drc list count total]"
-        foreach {why boxes} [drc listall why] { puts "DRC WHY $why" }
-        quit -noprompt
-    }]
-    close $handle
-    lassign [gadsel::test::magic $script] status output
-    if {![regexp {DRC COUNT (\d+)} $output -> count]} { error "stacked: Magic printed no count:\n$output" }
-    list $count [lsort [regexp -all -inline -line {^DRC WHY .*$} $output]]
-}
-
-test leaf-stacked-vss {a row of tap, leaf and tap on the same row turned upside down, sharing VSS, is clean} -body {
-    set out [gadsel::test::scratch]
-    gadsel::test::build gadsel_bit8t [gadsel::test::leaf {}] $out
-    gadsel::test::build gadsel_tap [gadsel::test::leaf {}] $out
-    stacked_rows $out
-} -result {0 {}}
-
 # Q and QB carry plain labels, which name the storage nodes in an extraction
 # that LVS has not matched. Each name must sit on the devices of its node,
 # and neither may become a port. LVS of the labelled leaf is judged by
@@ -172,10 +118,6 @@ test leaf-storage-labels {Q and QB come out of extraction on their devices, and 
     close $handle
     list [lsort -stride 2 -index 0 $found] $ports
 } -result {{M4 {Q WBL} M8 {QB RBL} pfet_01v8-Q QB pfet_01v8-QB Q} {WL WWL RWL WBL RBL VDD VSS VPB VNB}}
-
-test leaf-drc-missing {a rule check on a row whose leaf was never built fails} -body {
-    gadsel::test::drc [gadsel::test::scratch] {gadsel_tap gadsel_bit8t gadsel_tap}
-} -returnCodes error -match glob -result {drc: gadsel_tap was not built in*}
 
 # ----------------------------------------------------------------------------
 # The reader itself

@@ -159,32 +159,6 @@ proc gadsel::test::extract {folder cell {parasitics 0}} {
     return $path
 }
 
-# Magic's full rule deck on built cells laid side by side.
-proc gadsel::test::drc {folder cells} {
-    set dir [scratch]
-    set script [file join $dir drc.tcl]
-    set handle [open $script w]
-    puts $handle [string map [list @PLACE@ [placing $folder $cells]] {
-        @PLACE@
-        drc style drc(full)
-        select top cell
-        drc check
-        drc catchup
-        puts "DRC COUNT [drc list count total]"
-        foreach {why boxes} [drc listall why] { puts "DRC WHY $why ([llength $boxes])" }
-        quit -noprompt
-    }]
-    close $handle
-    lassign [magic $script] status output
-    if {[regexp {MISSING (\S+)} $output -> cell]} {
-        error "drc: $cell was not built in $folder"
-    }
-    if {![regexp {DRC COUNT (\d+)} $output -> count]} {
-        error "drc: Magic printed no count:\n$output"
-    }
-    return [list $count [regexp -all -inline -line {^DRC WHY .*$} $output]]
-}
-
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pch.test  Argument limits, abutment and extraction of gadsel_pch
+# pch.test  Argument limits and extraction of gadsel_pch
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -14,10 +14,10 @@ gadsel::test::build gadsel_bit8t [gadsel::test::leaf {}] $leaf_out
 
 proc pch_build {mp} {
     set out [gadsel::test::scratch]
-    set row [file join $::leaf_out layout row.tcl]
+    set row [file join $::leaf_out layout gadsel_bit8t.tcl]
     if {[file exists $row]} {
         file mkdir [file join $out layout]
-        file copy $row [file join $out layout row.tcl]
+        file copy $row [file join $out layout gadsel_bit8t.tcl]
     }
     set sizes [gadsel::test::sizes pch $mp]
     lassign [gadsel::test::build gadsel_pch $sizes $out] status output
@@ -96,20 +96,10 @@ test pch-no-row {a precharge built without the leaf's row is refused} -body {
 } -result {1 0}
 
 # ----------------------------------------------------------------------------
-# Abutment and extraction at the chosen size
+# Extraction at the chosen size
 # ----------------------------------------------------------------------------
 
 lassign [pch_build [list MP $chosen]] status output chosen_out
-
-test pch-abut-drc {two precharges side by side are clean in Magic's full rules} -body {
-    gadsel::test::drc $chosen_out {gadsel_pch gadsel_pch}
-} -result {0 {}}
-
-# An even finger count puts VDD at both ends of the strip.
-test pch-abut-drc-even {two precharges of two fingers side by side are clean} -body {
-    lassign [pch_build {MP {w 0.42 l 0.15 fingers 2}}] status output out
-    gadsel::test::drc $out {gadsel_pch gadsel_pch}
-} -result {0 {}}
 
 set netlist [gadsel::test::extract $chosen_out gadsel_pch]
 

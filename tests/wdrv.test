@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wdrv.test  Arguments, abutment and logic of gadsel_wdrv
+# wdrv.test  Arguments, extraction and logic of gadsel_wdrv
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -29,9 +29,9 @@ proc wdrv_sizes {changes} {
 proc wdrv_build {changes} {
     set out [gadsel::test::scratch]
     file mkdir [file join $out layout]
-    set row [file join $::wdrv_leaf layout row.tcl]
+    set row [file join $::wdrv_leaf layout gadsel_bit8t.tcl]
     if {![file exists $row]} { error "the leaf was not built: no $row" }
-    file copy $row [file join $out layout row.tcl]
+    file copy $row [file join $out layout gadsel_bit8t.tcl]
     gadsel::test::build gadsel_wdrv [wdrv_sizes $changes] $out
 }
 
@@ -145,72 +145,6 @@ test wdrv-no-row {a driver built without the leaf's row is refused} -body {
 # ----------------------------------------------------------------------------
 
 lassign [wdrv_build {}] status output wdrv_built
-
-test wdrv-drc-abutted {two drivers side by side are clean in Magic's full rules} -body {
-    gadsel::test::drc $wdrv_built {gadsel_wdrv gadsel_wdrv}
-} -result {0 {}}
-
-test wdrv-drc-even {two drivers with two output fingers side by side are clean} -body {
-    lassign [wdrv_build {MNO {w 0.84 l 0.15 fingers 2} MPO {w 1.26 l 0.15 fingers 2}}] status output out
-    gadsel::test::drc $out {gadsel_wdrv gadsel_wdrv}
-} -result {0 {}}
-
-test wdrv-drc-lengths {gates of unequal length on a shared column are clean} -body {
-    lassign [wdrv_build {MND {w 0.84 l 0.3 fingers 1} MPE {w 0.84 l 0.25 fingers 1}
-        MNO {w 0.56 l 0.2 fingers 1} MPO {w 0.84 l 0.15 fingers 1}}] status output out
-    gadsel::test::drc $out {gadsel_wdrv gadsel_wdrv}
-} -result {0 {}}
-
-# The driver upright with the end leaf of its column flipped above it, so
-# that the VDD rails meet. Returns the DRC count and, from a flat extraction,
-# whether the leaf's WWL access device reaches the driver's WBL, its RWL
-# access device the driver's RBL, and its pfets the driver's VDD.
-proc wdrv_column {folder} {
-    set dir [gadsel::test::scratch]
-    set script [file join $dir column.tcl]
-    set handle [open $script w]
-    puts $handle [string map [list @DIR@ $dir @LEAF@ [file join $::wdrv_leaf mag] @DRIVER@ [file join $folder mag]] {
-        addpath @LEAF@
-        addpath @DRIVER@
-        load column -silent
-        units internal
-        snap internal
-        box values 0 0 0 0
-        getcell gadsel_wdrv
-        set top [lindex [box values] 3]
-        box values 0 $top 0 $top
-        getcell gadsel_bit8t
-        upsidedown
-        select top cell
-        drc style drc(full)
-        drc check
-        drc catchup
-        puts "DRC COUNT [drc list count total]"
-        cd @DIR@
-        extract all
-        ext2spice hierarchy off
-        ext2spice -o column.spice
-        quit -noprompt
-    }]
-    close $handle
-    lassign [gadsel::test::magic $script] status output
-    if {![regexp {DRC COUNT (\d+)} $output -> count]} { error "column: Magic printed no count:\n$output" }
-    set found {wbl 0 rbl 0 vdd 0}
-    foreach device [gadsel::extract::devices [file join $dir column.spice]] {
-        lassign $device name model drain gate source
-        set ends [list $drain $source]
-        if {$gate eq "gadsel_bit8t_0/WWL" && "gadsel_wdrv_0/WBL" in $ends} { dict set found wbl 1 }
-        if {$gate eq "gadsel_bit8t_0/RWL" && "gadsel_wdrv_0/RBL" in $ends} { dict set found rbl 1 }
-        if {[string match gadsel_bit8t_0/Q* $gate] && $model eq "pfet_01v8" && "gadsel_wdrv_0/VDD" in $ends} {
-            dict set found vdd 1
-        }
-    }
-    list $count $found
-}
-
-test wdrv-under-leaf {a flipped leaf above the driver is clean and continues WBL, RBL and VDD} -body {
-    wdrv_column $wdrv_built
-} -result {0 {wbl 1 rbl 1 vdd 1}}
 
 test wdrv-ties {every pfet body is on VDD and every nfet body on VSS} -body {
     set devices [gadsel::extract::devices [gadsel::test::extract $wdrv_built gadsel_wdrv]]

@@ -104,14 +104,14 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 
 | Folder    | Contents |
 |-----------|----------|
-| layout/   | Magic Tcl generators, one cell a file, rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
+| layout/   | Magic Tcl generators, one cell a file (filler.tcl draws both periphery fillers, tile.tcl the tiling proof), rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
 | lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches |
 | xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
 | benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches, the cell study and write pulse study scripts and candidates, measurement scripts |
 | studies/  | Studies that run outside CI: deck_solver.sh, the figures of the deck benches with a tighter solver |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches and truth_modes.tcl, which writes the twenty truth patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench |
+| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling cells |
 
 ## Figures
 
@@ -121,32 +121,41 @@ The figures below were printed by `signoff run signoff/gadsel.toml`, run by
 | Figure                               | Value         | Limit          |
 |--------------------------------------|---------------|----------------|
 | hold.snm_mv, worst corner (sf)       | 205.5 mV      | at least 80 mV |
-| hold.snm_mv, worst sample (sf 28)    | 176.8 mV      | at least 80 mV |
+| hold.snm_mv, worst sample (sf 1)     | 182.6 mV      | at least 80 mV |
 | hold.drv_mv, worst corner (sf)       | 277 mV        | at most 450 mV |
-| hold.drv_mv, worst sample (sf 2)     | 372 mV        | at most 450 mV |
+| hold.drv_mv, worst sample (sf 28)    | 380 mV        | at most 450 mV |
 | hold.snm_mv at 0.5 V, worst (sf)     | 112.3 mV      | at least 80 mV |
 | leak.hold_na (tt)                    | 7.924e-05 nA  | at most 0.5 nA |
 | write.margin0_mv, worst corner (sf)  | 117 mV        | at least 100 mV |
 | write.margin1_mv, worst corner (ss)  | 281 mV        | at least 100 mV |
 | write.margin0_mv at 1.8 V (ss)       | 392 mV        | at least 100 mV |
 | write.margin1_mv at 1.8 V (fs)       | 1015 mV       | at least 100 mV |
-| write.energy_fj, largest (fs)        | 7.737 fJ      |                |
+| write.energy_fj, largest (fs)        | 7.733 fJ      |                |
 | read.swing_mv at 1.8 V, worst (sf)   | 1814 mV       | at least 150 mV |
-| read.swing_mv at 0.7 V, worst (ss)   | 15.32 mV      | stretch, 150 mV, unmet |
-| read.t150_ns at 1.8 V, worst (fs)    | 0.04138 ns    | read time 1 ns |
-| read.t150_ns at 0.7 V, worst sample (ss 11) | 3403 ns | read time 10 us |
-| wl_low.survive_us at 0.7 V, worst sample (fs 32) | 63.72 us | limit 30 us |
-| wl_low.survive_us at 1.8 V, worst sample (fs 32) | 85.39 us | limit 40 us |
+| read.swing_mv at 0.7 V, worst (ss)   | 15.73 mV      | stretch, 150 mV, unmet |
+| read.t150_ns at 1.8 V, worst (fs)    | 0.04073 ns    | read time 1 ns |
+| read.t150_ns at 0.7 V, worst sample (ss 1) | 8246 ns | read time 10 us |
+| wl_low.survive_us at 0.7 V, worst sample (fs 33) | 71.25 us | limit 30 us |
+| wl_low.survive_us at 1.8 V, worst sample (fs 18) | 99.45 us | limit 40 us |
 | truth.errors, every corner at 0.7 V and 1.8 V | 0 | 0 |
 | we_hold.lost at 1.8 V, every corner | 1 | stretch, rule of use |
-| gadsel_bit8t.area_um2                | 11.565 um2    | at most 14 um2 |
-| gadsel_tap.area_um2                  | 3.004 um2     |                |
+| spec.cell_area, bounding box of the leaf | 11.935 um2 | at most 14 um2 |
+| gadsel_bit8t.area_um2                | 11.196 um2    |                |
+| gadsel_tap.area_um2                  | 2.908 um2     |                |
 | gadsel_pair.area_um2                 | 6.5342 um2    |                |
 | gadsel_wdrv.area_um2                 | 14.26 um2     |                |
 | gadsel_pch.area_um2                  | 8.8858 um2    |                |
+| gadsel_wdrv_tap.area_um2             | 3.99 um2      |                |
+| gadsel_pch_tap.area_um2              | 2.5242 um2    |                |
+| gadsel_tile.area_um2                 | 221.43 um2    |                |
 
-The leaf is 3.08 um by 3.755 um at the sizes of the cell study
-(doc/cell_study.rst), and the tap is 0.80 um by 3.755 um. doc/hold.rst
+The leaf is 3.08 um by 3.635 um between its rail centres at the sizes of
+the cell study (doc/cell_study.rst), and the tap is 0.80 um by 3.635 um.
+Their rails lie half outside, so that mirrored rows share them, and
+signoff's cell_area, the bounding box, holds those halves. doc/tile.rst
+gives the row template, the fillers of the periphery rows and gadsel_tile,
+four rows of leaves and a tap strip between a precharge and a driver row,
+which signoff judges as a cell. doc/hold.rst
 gives the hold and retention figures at every corner with their solver
 settings. At ss, -40 C the retention figures are upper bounds, because
 ngspice cannot decide every step of the search there. doc/write.rst gives
