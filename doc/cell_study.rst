@@ -475,9 +475,8 @@ upper edges, and the VSS contacts on the lower edge, so rows that share a
 rail overlap by half a rail. Every device and wire inside the leaf kept its
 place relative to the VDD edge, and the leaf is 0.12 um lower. The rows of
 the specification were run again on the new extracted leaf in one
-``signoff run signoff/gadsel.toml`` of commit d2c10e6 with the tile's
-files in the work tree (4 cores), against the clean-clone CI run of commit
-9b84baa before the change. The worst corner or sample of each row is given
+``signoff run signoff/gadsel.toml`` of commit 39d4140 (4 cores), against
+the clean-clone CI run of commit 9b84baa before the change. The worst corner or sample of each row is given
 below.
 
 .. list-table::

@@ -51,6 +51,22 @@ proc gadsel::diff_contact {type xc y1 y2} {
     gadsel::paint locali [expr {$xc - $half}] [expr {$y1 - $over}] [expr {$xc + $half}] [expr {$y2 + $over}]
 }
 
+# Well or substrate tie (type n or p): tap diffusion, a contact column at
+# xc, and its li on to an mcon at (xc, yc) below or above it.
+proc gadsel::tie {type x1 x2 y1 y2 xc yc} {
+    set half   [expr {[gadsel::rule licon.size] / 2.0}]
+    set tapenc [gadsel::rule licon.tap_encl_dir]
+    set over   [gadsel::rule li.encl_dir]
+    gadsel::paint [dict get {n nsd p psd} $type] $x1 $y1 $x2 $y2
+    gadsel::paint [dict get {n nsc p psc} $type] [expr {$xc - $half}] [expr {$y1 + $tapenc}] [expr {$xc + $half}] [expr {$y2 - $tapenc}]
+    if {$yc < $y1} {
+        gadsel::paint locali [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$y2 - $tapenc + $over}]
+    } else {
+        gadsel::paint locali [expr {$xc - $half}] [expr {$y1 + $tapenc - $over}] [expr {$xc + $half}] [expr {$yc + $half}]
+    }
+    gadsel::mcon $xc $yc x
+}
+
 # Poly contact centred on (xc, yc); the poly pad grows along dir (x or y).
 proc gadsel::poly_contact {xc yc {poly_dir y} {li_dir x}} {
     set half [expr {[gadsel::rule licon.size] / 2.0}]

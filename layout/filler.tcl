@@ -20,26 +20,14 @@ proc gadsel_filler {args} {
     }
     gadsel::start $name
 
-    set size   [gadsel::rule licon.size]
-    set half   [expr {$size / 2.0}]
-    set tapenc [gadsel::rule licon.tap_encl_dir]
-    set over   [gadsel::rule li.encl_dir]
     set margin [expr {[gadsel::rule diff.space] / 2.0}]
     set side   [gadsel::rule nwell.ntap_encl]
     set xc     [gadsel::snap [expr {$width / 2.0}]]
     set rail   [gadsel::rule rail.width]
 
-    # substrate tie to VSS
-    gadsel::paint psd $margin $ptap0 [expr {$width - $margin}] $ptap1
-    gadsel::paint psc [expr {$xc - $half}] [expr {$ptap0 + $tapenc}] [expr {$xc + $half}] [expr {$ptap1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {$rail / 2.0 - $half}] [expr {$xc + $half}] [expr {$ptap1 - $tapenc + $over}]
-    gadsel::mcon $xc [expr {$rail / 2.0}] x
-
-    # n-well tie to VDD
-    gadsel::paint nsd $side $ntap0 [expr {$width - $side}] $ntap1
-    gadsel::paint nsc [expr {$xc - $half}] [expr {$ntap0 + $tapenc}] [expr {$xc + $half}] [expr {$ntap1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {$ntap0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height + $half}]
-    gadsel::mcon $xc $height x
+    # ties
+    gadsel::tie p $margin [expr {$width - $margin}] $ptap0 $ptap1 $xc [expr {$rail / 2.0}]
+    gadsel::tie n $side [expr {$width - $side}] $ntap0 $ntap1 $xc $height
 
     # well, line, rails and ports
     set overhang [expr {max(0.0, ([gadsel::rule nwell.width] - $width) / 2.0)}]

@@ -12,31 +12,18 @@ proc gadsel_tap {args} {
     }
     gadsel::start $name
 
-    set size   [gadsel::rule licon.size]
-    set half   [expr {$size / 2.0}]
-    set tapenc [gadsel::rule licon.tap_encl_dir]
-    set over   [gadsel::rule li.encl_dir]
     set margin [expr {[gadsel::rule diff.space] / 2.0}]
     set side   [expr {max($margin, [gadsel::rule nwell.ntap_encl])}]
     set width  [gadsel::sites [expr {$w + 2 * $side}]]
     set x0     [expr {($width - $w) / 2.0}]
     set xc     [expr {$width / 2.0}]
 
-    # substrate tie to VSS
-    set p0 $margin
+    # substrate tie to VSS, n-well tie to VDD
     set p1 [expr {$well - [gadsel::rule nwell.ptap_space]}]
-    gadsel::paint psd $x0 $p0 [expr {$x0 + $w}] $p1
-    gadsel::paint psc [expr {$xc - $half}] [expr {$p0 + $tapenc}] [expr {$xc + $half}] [expr {$p1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {-$half}] [expr {$xc + $half}] [expr {$p1 - $tapenc + $over}]
-    gadsel::mcon $xc 0 x
-
-    # n-well tie to VDD
+    gadsel::tie p $x0 [expr {$x0 + $w}] $margin $p1 $xc 0
     set n0 [expr {$well + [gadsel::rule nwell.ntap_encl]}]
     set n1 [expr {$height - [gadsel::rule nwell.ntap_encl]}]
-    gadsel::paint nsd $x0 $n0 [expr {$x0 + $w}] $n1
-    gadsel::paint nsc [expr {$xc - $half}] [expr {$n0 + $tapenc}] [expr {$xc + $half}] [expr {$n1 - $tapenc}]
-    gadsel::paint locali [expr {$xc - $half}] [expr {$n0 + $tapenc - $over}] [expr {$xc + $half}] [expr {$height + $half}]
-    gadsel::mcon $xc $height x
+    gadsel::tie n $x0 [expr {$x0 + $w}] $n0 $n1 $xc $height
 
     # well, rails, row lines and ports
     gadsel::paint nwell 0 $well $width $height

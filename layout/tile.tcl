@@ -11,7 +11,6 @@ proc gadsel_tile {args} {
     gadsel::start $name
     magic::addpath $views
 
-    set grid   [gadsel::rule grid]
     set rail   [expr {[gadsel::rule rail.width] / 2.0}]
     set m2w    [expr {[gadsel::rule m2.width] / 2.0}]
     set leaf   [dict get $cells gadsel_bit8t]
