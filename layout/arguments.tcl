@@ -70,13 +70,6 @@ proc gadsel::device_arguments {cell given others} {
 # match because the devices share their gates
 proc gadsel::finger_rules {cell values} {
     switch -- $cell {
-        gadsel_bit8t {
-            foreach device {M1 M2 M3 M4 M5 M6 M8} {
-                if {[dict get $values $device fingers] > 1} {
-                    gadsel::fail "$cell $device" "argument fingers [dict get $values $device fingers]: only M7 is drawn in fingers, the other devices take one finger and a wider W"
-                }
-            }
-        }
         gadsel_wdrv {
             foreach device {MND MNE MPD MPE} {
                 if {[dict get $values $device fingers] > 1} {

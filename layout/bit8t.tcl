@@ -2,14 +2,119 @@
 # bit8t.tcl  Single-ended 8T leaf with a WL-gated loop
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Finger order
+# ----------------------------------------------------------------------------
+
+# Terminals and gates of the n strip from left to right, as islands of
+# diffusion. Each device keeps its fingers together and alternates its two
+# nets. A device in an even count ends on the net it began with, so the
+# device after it starts a new island. M4 and M8 in an even count put their
+# bitline at both ends, which keeps the WWL and RWL contacts clear of the Q
+# and QB risers between their fingers.
+proc gadsel::bit8t_islands {fingers} {
+    set islands {}
+    set island {}
+    set end {}
+    foreach {device a b} {M4 WBL Q  M3 Q n1  M2 n1 n2  M5 n2 VSS  M7 VSS QB  M8 QB RBL} {
+        set count [dict get $fingers $device]
+        set even [expr {$count % 2 == 0}]
+        if {$device eq "M4" || ($end eq $a && !($device eq "M8" && $even))} {
+            set net $a
+        } else {
+            lappend islands $island
+            set island {}
+            set net [expr {$even ? $b : $a}]
+        }
+        if {![llength $island]} { lappend island [list term $net] }
+        for {set finger 0} {$finger < $count} {incr finger} {
+            set net [expr {$net eq $a ? $b : $a}]
+            lappend island [list gate $device] [list term $net]
+        }
+        set end $net
+    }
+    lappend islands $island
+    return $islands
+}
+
+# Terminals and gates of the p strip. M1 ends on VDD in any count, which M6
+# shares.
+proc gadsel::bit8t_p_order {f1 f6} {
+    set net [expr {$f1 % 2 ? "Q" : "VDD"}]
+    set order [list [list term $net]]
+    for {set finger 0} {$finger < $f1} {incr finger} {
+        set net [expr {$net eq "Q" ? "VDD" : "Q"}]
+        lappend order [list gate M1] [list term $net]
+    }
+    for {set finger 0} {$finger < $f6} {incr finger} {
+        set net [expr {$net eq "VDD" ? "QB" : "VDD"}]
+        lappend order [list gate M6] [list term $net]
+    }
+    return $order
+}
+
+# Strip items of an order. A terminal takes a contact unless it is the only
+# piece of n1 or n2, and lengths maps {island item} to a least length.
+proc gadsel::bit8t_items {order sizes pieces lengths island} {
+    set items {}
+    set index 0
+    foreach element $order {
+        lassign $element kind name
+        if {$kind eq "gate"} {
+            lappend items [dict get $sizes $name]
+        } else {
+            set item [dict create net $name contact [expr {$name ni {n1 n2} || [dict get $pieces $name] > 1}]]
+            if {[dict exists $lengths [list $island $index]]} {
+                set item [dict merge $item [dict get $lengths [list $island $index]]]
+            }
+            lappend items $item
+        }
+        incr index
+    }
+    return $items
+}
+
+# Gates by device and terminals by net of planned or drawn strips.
+proc gadsel::bit8t_sort {orders strips} {
+    set gates [dict create]
+    set terms [dict create]
+    foreach order $orders strip $strips {
+        set gate_list [dict get $strip gates]
+        set term_list [dict get $strip terms]
+        foreach element $order {
+            lassign $element kind name
+            if {$kind eq "gate"} {
+                dict lappend gates $name [lindex $gate_list 0]
+                set gate_list [lrange $gate_list 1 end]
+            } else {
+                dict lappend terms $name [lindex $term_list 0]
+                set term_list [lrange $term_list 1 end]
+            }
+        }
+    }
+    return [list $gates $terms]
+}
+
+proc gadsel::bit8t_centre {gate} {
+    return [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Leaf
+# ----------------------------------------------------------------------------
+
 proc gadsel_bit8t {args} {
     set devices [dict get $gadsel::cells::devices gadsel_bit8t]
     set a [gadsel::device_arguments gadsel_bit8t $args {}]
-    set f7 [dict get $a M7 fingers]
     set name [dict get $a name]
+    set sizes [dict create]
+    set fingers [dict create]
     foreach device $devices {
         set w($device) [dict get $a $device w]
         set l($device) [dict get $a $device l]
+        set f($device) [dict get $a $device fingers]
+        dict set sizes $device [dict create w $w($device) l $l($device)]
+        dict set fingers $device $f($device)
     }
     gadsel::start $name
 
@@ -17,12 +122,18 @@ proc gadsel_bit8t {args} {
     set half  [expr {$size / 2.0}]
     set over  [gadsel::rule li.encl_dir]
     set lispc [gadsel::rule li.space]
-    set m1pad [expr {$size + 2 * [gadsel::rule m1.mcon_encl]}]
+    set m1e   [gadsel::rule m1.mcon_encl]
+    set m1pad [expr {$size + 2 * $m1e}]
     set track [expr {$m1pad + [gadsel::rule m1.space]}]
     set rail  [gadsel::rule rail.width]
     set margin [expr {[gadsel::rule diff.space] / 2.0}]
     set pcpad [expr {$half + $over}]
     set base  [expr {$rail / 2.0}]
+    set pspc  [gadsel::rule poly.space]
+    set pad   [expr {$half + [gadsel::rule licon.poly_encl]}]
+    set far   [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
+    # centre distance from an li column to a poly contact's li pad
+    set beside [expr {$half + $lispc + $pcpad}]
 
     # ------------------------------------------------------------------------
     # Rows
@@ -30,87 +141,158 @@ proc gadsel_bit8t {args} {
     # WL runs below the n strip, WWL and RWL in the gap between the strips.
     set wn [tcl::mathfunc::max $w(M2) $w(M3) $w(M4) $w(M5) $w(M7) $w(M8)]
     set wp [tcl::mathfunc::max $w(M1) $w(M6)]
-    set wl_y  [expr {$base + [gadsel::rule m1.space] + [gadsel::rule m1.mcon_encl]}]
+    set wl_y  [expr {$base + [gadsel::rule m1.space] + $m1e}]
     set bar_top [expr {$wl_y + $size + [gadsel::rule licon.poly_encl]}]
-    set yn1   [expr {$bar_top + [gadsel::rule poly.space] + [gadsel::rule poly.endcap] + $wn}]
+    set yn1   [expr {$bar_top + $pspc + [gadsel::rule poly.endcap] + $wn}]
     set yn0   [expr {$yn1 - $wn}]
     set y1    [expr {$yn1 + [gadsel::rule licon.pc_ndiff]}]
     set y2    [expr {$y1 + $track}]
     set yp0   [expr {$y2 + $size + [gadsel::rule licon.pc_pdiff]}]
     set yp1   [expr {$yp0 + $wp}]
     set yt    [expr {$yp1 + [gadsel::rule licon.pc_pdiff]}]
-    set top   [expr {max($yt + $size + [gadsel::rule licon.poly_encl] + [gadsel::rule poly.space] / 2.0,
+    set top   [expr {max($yt + $size + [gadsel::rule licon.poly_encl] + $pspc / 2.0,
                          $yp1 + $margin)}]
     set top   [gadsel::snap $top]
     set well  [expr {$yp0 - [gadsel::rule nwell.pdiff_encl]}]
 
     # ------------------------------------------------------------------------
-    # n strip: WBL M4 Q M3 n1 M2 n2 M5 VSS M7 QB M8 RBL
+    # Strip plan
     # ------------------------------------------------------------------------
-    # M7 fingers alternate QB and VSS. An even count ends on VSS, so M8 then
-    # starts a second strip on its own QB contact.
-    set n_items [list \
-        {net WBL contact 1} [dict create w $w(M4) l $l(M4)] \
-        {net Q contact 1}   [dict create w $w(M3) l $l(M3)] \
-        {net n1 contact 0}  [dict create w $w(M2) l $l(M2)] \
-        {net n2 contact 0}  [dict create w $w(M5) l $l(M5)] \
-        {net VSS contact 1}]
-    # The QB contact before M8 keeps the RWL contact beside it clear of the
-    # QB riser from the p strip, which a long M6 moves to the right
-    set qb_length [expr {$pcpad + $lispc + $half + ($l(M6) - $l(M7)) / 2.0 - $l(M8)}]
-    for {set finger 1} {$finger <= $f7} {incr finger} {
-        set terminal [dict create net [expr {$finger % 2 ? "QB" : "VSS"}] contact 1]
-        if {$finger == $f7 && $f7 % 2} { dict set terminal length $qb_length }
-        lappend n_items [dict create w $w(M7) l $l(M7)] $terminal
+    # n strip: WBL M4 Q M3 n1 M2 n2 M5 VSS M7 QB M8 RBL, each device in its
+    # own fingers. p strip: Q M1 VDD M6 QB, its first M1 finger over the
+    # first M2 finger and its first M6 finger over the first M7 finger,
+    # where the two share a gate across the gap.
+    set islands [gadsel::bit8t_islands $fingers]
+    set pieces [dict create]
+    foreach island $islands {
+        foreach element $island {
+            if {[lindex $element 0] eq "term"} { dict incr pieces [lindex $element 1] }
+        }
     }
-    set tail [list [dict create w $w(M8) l $l(M8)] {net RBL contact 1}]
-    if {$f7 % 2} {
-        set n [gadsel::strip n $margin $yn1 -1 [concat $n_items $tail]]
-        set gates [dict get $n gates]
-        set terms [dict get $n terms]
-    } else {
-        set n [gadsel::strip n $margin $yn1 -1 $n_items]
-        set start [expr {[lindex [dict get $n terms] end 1] + [gadsel::rule diff.space]}]
-        set m [gadsel::strip n $start $yn1 -1 [concat {{net QB contact 1}} $tail]]
-        set gates [concat [dict get $n gates] [dict get $m gates]]
-        set terms [concat [dict get $n terms] [dict get $m terms]]
+    foreach device {M7 M8} {
+        set index 0
+        foreach island $islands {
+            set at [lsearch -exact $island [list gate $device]]
+            if {$at >= 0} { set before($device) [list $index [expr {$at - 1}]]; break }
+            incr index
+        }
     }
-    lassign $gates g4 g3 g2 g5
-    set g7s [lrange $gates 4 end-1]
-    set g7 [lindex $g7s 0]
-    set g8 [lindex $gates end]
-    lassign $terms t_wbl t_q t_n1 t_n2
-    set t_rbl [lindex $terms end]
-    set t_vsss [lsearch -all -inline -index 3 $terms VSS]
-    set t_qbs  [lsearch -all -inline -index 3 $terms QB]
-    foreach device {M4 M3 M2 M5 M7 M8} gate [list $g4 $g3 $g2 $g5 $g7 $g8] {
-        set cx($device) [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
-    }
-    set x_wbl [lindex $t_wbl 2]
-    set x_rbl [lindex $t_rbl 2]
-    set x_nq  [lindex $t_q 2]
-    set x_nqb [lindex $t_qbs 0 2]
-
-    # ------------------------------------------------------------------------
-    # p strip: Q M1 VDD M6 QB, gates over M2 and M7
-    # ------------------------------------------------------------------------
-    # The Q contact sits at the far end so that its riser clears the QB gate
-    # contact in the gap.
+    set p_order [gadsel::bit8t_p_order $f(M1) $f(M6)]
+    set p_shared [expr {2 * $f(M1)}]
     set reach [expr {$pcpad + $lispc + $size + [gadsel::rule licon.diff_encl]}]
-    set p_x0  [expr {$cx(M2) - $reach}]
-    set p_items [list \
-        [dict create net Q contact 1 place outer length [expr {$cx(M2) - $l(M1) / 2.0 - $p_x0}]] \
-        [dict create w $w(M1) l $l(M1)] \
-        [dict create net VDD contact 1 length [expr {($cx(M7) - $l(M6) / 2.0) - ($cx(M2) + $l(M1) / 2.0)}]] \
-        [dict create w $w(M6) l $l(M6)] \
-        {net QB contact 1}]
-    set p [gadsel::strip p $p_x0 $yp0 1 $p_items]
-    lassign [dict get $p terms] t_pq t_vdd t_pqb
-    set x_pq  [lindex $t_pq 2]
-    set x_vdd [lindex $t_vdd 2]
-    set x_pqb [lindex $t_pqb 2]
+    set lengths [dict create]
 
-    set right [expr {max([lindex $t_rbl 1] + $margin, $x_rbl + $pcpad + $lispc / 2.0)}]
+    # The terminal before M7 grows until M6 fits over it beside M1, and the
+    # terminal before M8 until the RWL bar clears M6 and the QB risers.
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set n_items {}
+        set n_plans {}
+        set x $margin
+        set index 0
+        foreach island $islands {
+            set items [gadsel::bit8t_items $island $sizes $pieces $lengths $index]
+            set plan [gadsel::strip_plan $x $items]
+            lappend n_items $items
+            lappend n_plans $plan
+            set x [expr {[dict get $plan end] + [gadsel::rule diff.space]}]
+            incr index
+        }
+        lassign [gadsel::bit8t_sort $islands $n_plans] gates terms
+        set cx2 [gadsel::bit8t_centre [lindex [dict get $gates M2] 0]]
+        set cx7 [gadsel::bit8t_centre [lindex [dict get $gates M7] 0]]
+        set x_rbl [lindex [dict get $terms RBL] end 2]
+
+        set p_lengths [dict create [list 0 $p_shared] {length 0}]
+        if {$f(M1) % 2} {
+            dict set p_lengths {0 0} [dict create place outer length [expr {$reach - $l(M1) / 2.0}]]
+        }
+        set p_items [gadsel::bit8t_items $p_order $sizes $pieces $p_lengths 0]
+        set plan [gadsel::strip_plan 0 $p_items]
+        set p_x0 [expr {$cx2 - [gadsel::bit8t_centre [lindex [dict get $plan gates] 0]]}]
+        set least [expr {[lindex [dict get $plan terms] $f(M1) 1] - [lindex [dict get $plan terms] $f(M1) 0]}]
+        set m1_right [expr {$p_x0 + [lindex [dict get $plan gates] $f(M1)-1 1]}]
+        set vdd_length [expr {$cx7 - $l(M6) / 2.0 - $m1_right}]
+        dict set p_lengths [list 0 $p_shared] length $vdd_length
+        set p_items [gadsel::bit8t_items $p_order $sizes $pieces $p_lengths 0]
+        set p_plan [gadsel::strip_plan $p_x0 $p_items]
+        lassign [gadsel::bit8t_sort [list $p_order] [list $p_plan]] p_gates p_terms
+
+        # QB gate contact, right of the Q riser
+        set x_pq [lindex [dict get $p_terms Q] 0 2]
+        if {$f(M1) == 1 && $f(M2) == 1} {
+            set x_qbg $cx2
+        } else {
+            set x_qbg [gadsel::snap_up [expr {max([gadsel::bit8t_centre [lindex [dict get $p_gates M1] end]],
+                [gadsel::bit8t_centre [lindex [dict get $gates M2] end]], $x_pq + $beside)}]]
+        }
+        set qb_bar_left [expr {$x_qbg - $pad}]
+        set qb_bar_right [expr {$x_qbg + $pad}]
+        foreach gate [concat [dict get $p_gates M1] [dict get $gates M2]] {
+            set qb_bar_left [expr {min($qb_bar_left, [lindex $gate 0])}]
+            set qb_bar_right [expr {max($qb_bar_right, [lindex $gate 1])}]
+        }
+
+        set q_xs [concat $x_pq [lmap term [dict get $terms Q] { lindex $term 2 }]]
+        set qb_xs [lmap term [dict get $terms QB] { lindex $term 2 }]
+        set pqb_xs [lmap term [dict get $p_terms QB] { lindex $term 2 }]
+        set link_left [expr {$cx7 - max($l(M6), $l(M7)) / 2.0}]
+        set short7 [tcl::mathfunc::max 0 [expr {$least - $vdd_length}] \
+            [expr {$qb_bar_right + $pspc - $link_left}] \
+            [expr {[tcl::mathfunc::max {*}$q_xs] + 2 * $half + $lispc - [tcl::mathfunc::min {*}$qb_xs]}]]
+        set short8 [tcl::mathfunc::max 0 \
+            [expr {[lindex [dict get $p_gates M6] end 1] + $pspc - [lindex [dict get $gates M8] 0 0]}] \
+            [expr {[tcl::mathfunc::max {*}$qb_xs {*}$pqb_xs] + $beside - $x_rbl}]]
+        if {$short7 > 1e-6} {
+            set device M7
+            set short $short7
+        } elseif {$short8 > 1e-6} {
+            set device M8
+            set short $short8
+        } else {
+            break
+        }
+        lassign $before($device) i j
+        set term [lindex [dict get [lindex $n_plans $i] terms] [expr {$j / 2}]]
+        dict set lengths $before($device) length [gadsel::snap_up [expr {[lindex $term 1] - [lindex $term 0] + $short}]]
+    }
+    if {$pass >= 50} {
+        gadsel::fail $name "the strips found no fit for fingers [join [lmap device $devices { list $device $f($device) }] {, }]"
+    }
+
+    # The Q row and the QB gate bar must stay clear of the WWL contact and bar
+    set x_wbl [lindex [dict get $terms WBL] 0 2]
+    if {[tcl::mathfunc::min {*}$q_xs] - $x_wbl < $beside - 1e-6} {
+        gadsel::fail "$name M1" "fingers $f(M1): the Q riser of the p strip reaches the WWL contact"
+    }
+    if {$qb_bar_left - [lindex [dict get $gates M4] end 1] < $pspc - 1e-6} {
+        gadsel::fail "$name M1" "fingers $f(M1): the gate bar of M1 and M2 reaches the WWL bar"
+    }
+
+    # ------------------------------------------------------------------------
+    # Strips
+    # ------------------------------------------------------------------------
+    set n_strips {}
+    foreach items $n_items plan $n_plans {
+        lappend n_strips [gadsel::strip n [lindex [dict get $plan terms] 0 0] $yn1 -1 $items]
+    }
+    lassign [gadsel::bit8t_sort $islands $n_strips] gates terms
+    set p_strip [gadsel::strip p $p_x0 $yp0 1 $p_items]
+    lassign [gadsel::bit8t_sort [list $p_order] [list $p_strip]] p_gates p_terms
+
+    foreach device {M4 M3 M2 M5 M7 M8} {
+        set g($device) [dict get $gates $device]
+    }
+    foreach device {M1 M6} {
+        set g($device) [dict get $p_gates $device]
+    }
+    set x_wbl [lindex [dict get $terms WBL] 0 2]
+    set x_rbl [lindex [dict get $terms RBL] end 2]
+    set x_nq  [lindex [dict get $terms Q] 0 2]
+    set x_pq  [lindex [dict get $p_terms Q] 0 2]
+
+    set right [expr {max([lindex [dict get [lindex $n_strips end] terms] end 1] + $margin,
+                         $x_rbl + $pcpad + $lispc / 2.0,
+                         [lindex [dict get $p_strip terms] end 1] + $margin)}]
     set width [gadsel::sites $right]
 
     # ------------------------------------------------------------------------
@@ -118,20 +300,42 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
 
     # M7 fingers joined by a poly bar level with the WL bar
-    if {$f7 > 1} {
-        set bar_low [expr {$wl_y - [gadsel::rule licon.poly_encl]}]
-        foreach gate $g7s {
+    set bar_low [expr {$wl_y - [gadsel::rule licon.poly_encl]}]
+    if {$f(M7) > 1} {
+        foreach gate $g(M7) {
             gadsel::paint poly [lindex $gate 0] $bar_low [lindex $gate 1] [expr {$yn1 - $w(M7)}]
         }
-        gadsel::paint poly [lindex $g7s 0 0] $bar_low [lindex $g7s end 1] [expr {$bar_low + $size + 2 * [gadsel::rule licon.poly_encl]}]
+        gadsel::paint poly [lindex $g(M7) 0 0] $bar_low [lindex $g(M7) end 1] [expr {$bar_low + $size + 2 * [gadsel::rule licon.poly_encl]}]
     }
+
+    # M6 fingers joined above the p strip, at the contact from Q
+    foreach gate $g(M6) {
+        gadsel::paint poly [lindex $gate 0] [expr {$yp0 + $w(M6)}] [lindex $gate 1] [expr {$yt + $half}]
+    }
+    if {$f(M6) > 1} {
+        gadsel::paint poly [lindex $g(M6) 0 0] [expr {$yt - [gadsel::rule licon.poly_encl]}] \
+            [lindex $g(M6) end 1] [expr {$yt + $size + [gadsel::rule licon.poly_encl]}]
+    }
+
     # M1 over M2 and M6 over M7 share a gate across the gap. Where the two
     # lengths differ, the shorter gate crosses the whole gap and the longer
     # one narrows to it outside its own strip, clear of the neighbouring
     # gate ends of the other strip.
-    lassign [dict get $p gates] g1 g6
-    set clear [expr {[gadsel::rule poly.endcap] + [gadsel::rule poly.space]}]
-    foreach {upper lower} [list $g1 $g2 $g6 $g7] pair {{M1 M2} {M6 M7}} {
+    set clear [expr {[gadsel::rule poly.endcap] + $pspc}]
+    set pairs [list [lindex $g(M6) 0] [lindex $g(M7) 0] {M6 M7}]
+    if {$f(M1) == 1 && $f(M2) == 1} {
+        lappend pairs [lindex $g(M1) 0] [lindex $g(M2) 0] {M1 M2}
+    } else {
+        # M1 and M2 fingers meet on a poly bar at the QB contact
+        foreach gate $g(M2) {
+            gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y2 + $half - $far}]
+        }
+        foreach gate $g(M1) {
+            gadsel::paint poly [lindex $gate 0] [expr {$y2 + $half + $far}] [lindex $gate 1] $yp0
+        }
+        gadsel::paint poly $qb_bar_left [expr {$y2 + $half - $far}] $qb_bar_right [expr {$y2 + $half + $far}]
+    }
+    foreach {upper lower pair} $pairs {
         lassign $pair p n
         set narrow [expr {$l($p) < $l($n) ? $upper : $lower}]
         gadsel::paint poly [lindex $narrow 0] $yn1 [lindex $narrow 1] $yp0
@@ -145,63 +349,131 @@ proc gadsel_bit8t {args} {
     # ------------------------------------------------------------------------
     # Wordlines
     # ------------------------------------------------------------------------
-    # WL: M3 and M5 joined by a poly bar below the end of M2
+    # WL: M3 and M5 fingers joined by a poly bar below the ends of M2
     set bar_bot [expr {$wl_y - [gadsel::rule licon.poly_encl]}]
-    gadsel::paint poly [lindex $g3 0] $bar_bot [lindex $g3 1] [expr {$yn1 - $w(M3)}]
-    gadsel::paint poly [lindex $g5 0] $bar_bot [lindex $g5 1] [expr {$yn1 - $w(M5)}]
-    gadsel::paint poly [lindex $g3 0] $bar_bot [lindex $g5 1] $bar_top
-    gadsel::poly_contact $cx(M2) [expr {$wl_y + $half}] x x
-    gadsel::mcon $cx(M2) [expr {$wl_y + $half}] x
+    foreach device {M3 M5} {
+        foreach gate $g($device) {
+            gadsel::paint poly [lindex $gate 0] $bar_bot [lindex $gate 1] [expr {$yn1 - $w($device)}]
+        }
+    }
+    gadsel::paint poly [lindex $g(M3) 0 0] $bar_bot [lindex $g(M5) end 1] $bar_top
+    gadsel::poly_contact $cx2 [expr {$wl_y + $half}] x x
+    gadsel::mcon $cx2 [expr {$wl_y + $half}] x
 
-    # WWL: M4 gate turned left over the WBL contact
-    set pad [expr {$half + [gadsel::rule licon.poly_encl]}]
-    set far [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
-    gadsel::paint poly [lindex $g4 0] $yn1 [lindex $g4 1] [expr {$y1 + $half + $far}]
-    gadsel::paint poly [expr {$x_wbl - $pad}] [expr {$y1 + $half - $far}] [lindex $g4 1] [expr {$y1 + $half + $far}]
+    # WWL: M4 fingers turned left over the first WBL contact
+    foreach gate $g(M4) {
+        gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y1 + $half + $far}]
+    }
+    gadsel::paint poly [expr {$x_wbl - $pad}] [expr {$y1 + $half - $far}] [lindex $g(M4) end 1] [expr {$y1 + $half + $far}]
     gadsel::poly_contact $x_wbl [expr {$y1 + $half}] y x
     gadsel::mcon $x_wbl [expr {$y1 + $half}] x
 
-    # RWL: M8 gate turned right over the RBL contact
-    gadsel::paint poly [lindex $g8 0] $yn1 [lindex $g8 1] [expr {$y2 + $half + $far}]
-    gadsel::paint poly [lindex $g8 0] [expr {$y2 + $half - $far}] [expr {$x_rbl + $pad}] [expr {$y2 + $half + $far}]
+    # RWL: M8 fingers turned right over the last RBL contact
+    foreach gate $g(M8) {
+        gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y2 + $half + $far}]
+    }
+    gadsel::paint poly [lindex $g(M8) 0 0] [expr {$y2 + $half - $far}] [expr {$x_rbl + $pad}] [expr {$y2 + $half + $far}]
     gadsel::poly_contact $x_rbl [expr {$y2 + $half}] y x
     gadsel::mcon $x_rbl [expr {$y2 + $half}] x
 
     # ------------------------------------------------------------------------
     # Storage nodes
     # ------------------------------------------------------------------------
-    # Q: n and p contacts joined in the gap, then over the p strip to the
-    # M6 and M7 gate. QB: straight riser in the gap and on to the M1 and M2 gate.
-    gadsel::paint locali [expr {$x_nq - $half}] $yn1 [expr {$x_nq + $half}] [expr {$y1 + $size}]
-    gadsel::paint locali [expr {$x_nq - $half}] $y1 [expr {$x_pq + $half}] [expr {$y1 + $size}]
-    gadsel::paint locali [expr {$x_pq - $half}] $y1 [expr {$x_pq + $half}] [expr {$yt + $size}]
-    gadsel::paint locali [expr {$x_pq - $half}] $yt [expr {$cx(M7) + $half}] [expr {$yt + $size}]
-    gadsel::paint poly [lindex $g6 0] [expr {$yp0 + $w(M6)}] [lindex $g6 1] [expr {$yt + $half}]
-    gadsel::poly_contact $cx(M7) [expr {$yt + $half}] x x
-
-    set x_qb_last [lindex $t_qbs end 2]
-    foreach term $t_qbs {
+    # Q: n contacts rise to a row in the gap, which the first p contact
+    # takes over the p strip to the M6 gate. The other p contacts of Q join
+    # it above the strip.
+    set q_xs [concat $x_pq [lmap term [dict get $terms Q] { lindex $term 2 }]]
+    foreach term [dict get $terms Q] {
         set x [lindex $term 2]
+        gadsel::paint locali [expr {$x - $half}] $yn1 [expr {$x + $half}] [expr {$y1 + $size}]
+    }
+    gadsel::paint locali [expr {[tcl::mathfunc::min {*}$q_xs] - $half}] $y1 \
+        [expr {[tcl::mathfunc::max {*}$q_xs] + $half}] [expr {$y1 + $size}]
+    gadsel::paint locali [expr {$x_pq - $half}] $y1 [expr {$x_pq + $half}] [expr {$yt + $size}]
+    foreach term [lrange [dict get $p_terms Q] 1 end] {
+        set x [lindex $term 2]
+        gadsel::paint locali [expr {$x - $half}] [lindex $term 6] [expr {$x + $half}] [expr {$yt + $size}]
+    }
+    gadsel::paint locali [expr {$x_pq - $half}] $yt [expr {$cx7 + $half}] [expr {$yt + $size}]
+    gadsel::poly_contact $cx7 [expr {$yt + $half}] x x
+
+    # QB: straight risers in the gap from both strips to the row of the M1
+    # and M2 gate contact
+    set qb_xs {}
+    foreach term [dict get $terms QB] {
+        set x [lindex $term 2]
+        lappend qb_xs $x
         gadsel::paint locali [expr {$x - $half}] $yn1 [expr {$x + $half}] [expr {$y2 + $size}]
     }
-    gadsel::paint locali [expr {$x_pqb - $half}] $y2 [expr {$x_pqb + $half}] $yp0
-    gadsel::paint locali [expr {$cx(M2) - $half}] $y2 [expr {max($x_qb_last, $x_pqb) + $half}] [expr {$y2 + $size}]
-    gadsel::poly_contact $cx(M2) [expr {$y2 + $half}] y x
+    foreach term [dict get $p_terms QB] {
+        set x [lindex $term 2]
+        lappend qb_xs $x
+        gadsel::paint locali [expr {$x - $half}] $y2 [expr {$x + $half}] $yp0
+    }
+    gadsel::paint locali [expr {$x_qbg - $half}] $y2 [expr {[tcl::mathfunc::max {*}$qb_xs] + $half}] [expr {$y2 + $size}]
+    gadsel::poly_contact $x_qbg [expr {$y2 + $half}] y x
+
+    # ------------------------------------------------------------------------
+    # Inner nodes and bitlines
+    # ------------------------------------------------------------------------
+    # A net in more than one piece gets a metal1 strap over the n strip.
+    # Straps whose spans meet take separate levels, from the level nearest
+    # the strip down; the bitline vias sit on their strap.
+    set strap_height [gadsel::rule via1.size]
+    set strap_low [expr {$wl_y + $size + $m1e + [gadsel::rule m1.space]}]
+    set strap_high [expr {$y1 - $m1e - [gadsel::rule m1.space]}]
+    set reach_x [expr {($strap_height + 2 * [gadsel::rule via1.m1_encl_dir]) / 2.0}]
+    set levels {}
+    for {set bottom [expr {$strap_high - $strap_height}]} {$bottom >= $strap_low - 1e-6} \
+        {set bottom [expr {$bottom - $strap_height - [gadsel::rule m1.space]}]} {
+        lappend levels [gadsel::snap $bottom]
+    }
+    set placed {}
+    set via_y [dict create WBL [lindex [dict get $terms WBL] 0 6] RBL [lindex [dict get $terms RBL] end 6]]
+    foreach net {WBL n1 n2 RBL} {
+        if {[dict get $pieces $net] < 2} continue
+        set xs [lmap term [dict get $terms $net] { lindex $term 2 }]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $reach_x}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $reach_x}]
+        set level {}
+        foreach bottom $levels {
+            set free 1
+            foreach {other_bottom other_x1 other_x2} $placed {
+                if {$other_bottom == $bottom && $x1 < $other_x2 + [gadsel::rule m1.space] && $other_x1 < $x2 + [gadsel::rule m1.space]} {
+                    set free 0
+                }
+            }
+            if {$free} { set level $bottom; break }
+        }
+        if {$level eq {}} {
+            gadsel::fail $name "no metal1 level left for the strap of $net over the n strip"
+        }
+        lappend placed $level $x1 $x2
+        set yc [expr {$level + $strap_height / 2.0}]
+        foreach x $xs {
+            gadsel::paint locali [expr {$x - $half}] [expr {$yc - $half}] [expr {$x + $half}] [expr {$yc + $half}]
+            gadsel::mcon $x $yc x
+        }
+        gadsel::paint metal1 $x1 $level $x2 [expr {$level + $strap_height}]
+        if {[dict exists $via_y $net]} { dict set via_y $net $yc }
+    }
 
     # ------------------------------------------------------------------------
     # Rails and bitlines
     # ------------------------------------------------------------------------
     # VSS contacts sit on the cell edge, where a mirrored row puts its own.
-    foreach term $t_vsss {
+    foreach term [dict get $terms VSS] {
         set x [lindex $term 2]
         gadsel::paint locali [expr {$x - $half}] [expr {-$half}] [expr {$x + $half}] [lindex $term 6]
         gadsel::mcon $x 0 x
     }
-    gadsel::mcon $x_vdd [lindex $t_vdd 6] y
-    gadsel::paint metal1 [expr {$x_vdd - $half - [gadsel::rule m1.mcon_encl]}] [lindex $t_vdd 6] \
-        [expr {$x_vdd + $half + [gadsel::rule m1.mcon_encl]}] $top
+    foreach term [dict get $p_terms VDD] {
+        set x [lindex $term 2]
+        gadsel::mcon $x [lindex $term 6] y
+        gadsel::paint metal1 [expr {$x - $half - $m1e}] [lindex $term 6] [expr {$x + $half + $m1e}] $top
+    }
 
-    foreach x [list $x_wbl $x_rbl] yc [list [lindex $t_wbl 6] [lindex $t_rbl 6]] {
+    foreach x [list $x_wbl $x_rbl] yc [list [dict get $via_y WBL] [dict get $via_y RBL]] {
         gadsel::mcon $x $yc x
         gadsel::via1 $x $yc x y
         gadsel::paint metal2 [expr {$x - [gadsel::rule m2.width] / 2.0}] 0 [expr {$x + [gadsel::rule m2.width] / 2.0}] $top
@@ -213,7 +485,6 @@ proc gadsel_bit8t {args} {
     gadsel::paint nwell 0 $well $width $top
     gadsel::paint pwell 0 0 $width [expr {$well - [gadsel::rule nwell.ptap_space]}]
 
-    set m1e [gadsel::rule m1.mcon_encl]
     set tracks [dict create \
         WL  [list [expr {$wl_y - $m1e}] [expr {$wl_y + $size + $m1e}]] \
         WWL [list [expr {$y1 - $m1e}] [expr {$y1 + $size + $m1e}]] \
@@ -232,7 +503,7 @@ proc gadsel_bit8t {args} {
     # because a pin takes every label in its box as its port.
     gadsel::box $x_nq $y1 [expr {$x_nq + $size}] [expr {$y1 + $size}]
     magic::label Q center locali
-    gadsel::box $cx(M2) $y2 [expr {$cx(M2) + $size}] [expr {$y2 + $size}]
+    gadsel::box $x_qbg $y2 [expr {$x_qbg + $size}] [expr {$y2 + $size}]
     magic::label QB center locali
 
     gadsel::row_cell $width $top
