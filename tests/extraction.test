@@ -99,6 +99,53 @@ test leaf-m7-fingers-parallel {three M7 fingers lie in parallel between QB and V
         [expr {[lindex $shapes 0 0] in $m6_gates && $qb in $m6_gates && $qb ne [lindex $shapes 0 0]}]
 } -result {3 1 1 VNB 1}
 
+# Devices of a leaf grouped by model, gate, the two diffusion nets and the
+# body, each group with its finger count. The inner nodes of the invL stack
+# are named n1 and n2 after the WL devices that reach Q and VSS, so that a
+# finger on a stray piece of either node shows as a group of its own.
+proc finger_groups {changes} {
+    set out [gadsel::test::scratch]
+    gadsel::test::build gadsel_bit8t [gadsel::test::leaf $changes] $out
+    set devices [gadsel::extract::devices [gadsel::test::extract $out gadsel_bit8t]]
+    set inner {}
+    foreach device $devices {
+        lassign $device name model drain gate source
+        if {$gate ne "WL"} continue
+        if {"Q" in [list $drain $source]} { dict set inner [lsearch -inline -not -exact [list $drain $source] Q] n1 }
+        if {"VSS" in [list $drain $source]} { dict set inner [lsearch -inline -not -exact [list $drain $source] VSS] n2 }
+    }
+    set groups [dict create]
+    foreach device $devices {
+        lassign $device name model drain gate source body
+        set ends [lsort [string map $inner [list $drain $source]]]
+        dict incr groups [list $model $gate $ends $body]
+    }
+    lsort [lmap {group count} $groups { list {*}$group $count }]
+}
+
+# Sorted groups of the eight devices, each in the given finger count
+proc finger_expected {counts} {
+    set groups {
+        M1 {pfet_01v8 QB {Q VDD} VPB}   M2 {nfet_01v8 QB {n1 n2} VNB}
+        M3 {nfet_01v8 WL {Q n1} VNB}    M4 {nfet_01v8 WWL {Q WBL} VNB}
+        M5 {nfet_01v8 WL {VSS n2} VNB}  M6 {pfet_01v8 Q {QB VDD} VPB}
+        M7 {nfet_01v8 Q {QB VSS} VNB}   M8 {nfet_01v8 RWL {QB RBL} VNB}
+    }
+    lsort [lmap {device group} $groups { list {*}$group [dict get $counts $device] }]
+}
+
+test leaf-all-fingers-parallel {with two fingers on every device, each device's fingers share their gate and both diffusion nets} -body {
+    finger_groups {
+        M1 {w 0.42 l 0.3 fingers 2} M2 {w 0.84 l 0.15 fingers 2} M3 {w 0.84 l 0.15 fingers 2}
+        M4 {w 0.42 l 0.15 fingers 2} M5 {w 0.84 l 0.15 fingers 2} M6 {w 0.42 l 0.3 fingers 2}
+        M7 {w 0.84 l 0.15 fingers 2} M8 {w 0.42 l 0.15 fingers 2}
+    }
+} -result [finger_expected {M1 2 M2 2 M3 2 M4 2 M5 2 M6 2 M7 2 M8 2}]
+
+test leaf-m2-fingers-parallel {two M2 fingers lie in parallel between n1 and n2 with the M1 gate} -body {
+    finger_groups {M2 {w 0.42 l 0.15 fingers 2}}
+} -result [finger_expected {M1 1 M2 2 M3 1 M4 1 M5 1 M6 1 M7 1 M8 1}]
+
 # Rows of the array that share a VSS rail put a row of tap, leaf and tap
 # on the same row turned upside down. Returns the DRC count and the rules
 # that fail.

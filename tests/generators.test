@@ -115,12 +115,28 @@ test leaf-fingers-m7-three {M7 with three fingers is drawn} -body {
     accepted gadsel_bit8t [gadsel::test::leaf {M7 {w 0.42 l 0.15 fingers 3}}]
 } -result $accepted
 
-test leaf-fingers-m4 {M4 with two fingers is refused, naming M4} -body {
-    refused gadsel_bit8t [gadsel::test::leaf {M4 {w 0.42 l 0.15 fingers 2}}] {M4 {argument fingers 2} {only M7}}
-} -result $refused
+test leaf-fingers-m4 {M4 with two fingers is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {M4 {w 0.42 l 0.15 fingers 2}}]
+} -result $accepted
 
 test leaf-fingers-two {M2 with two fingers is drawn} -body {
     accepted gadsel_bit8t [gadsel::test::leaf {M2 {w 0.42 l 0.15 fingers 2}}]
+} -result $accepted
+
+test leaf-fingers-all-two {every device with two fingers is drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {
+        M1 {w 0.42 l 0.3 fingers 2} M2 {w 0.84 l 0.15 fingers 2} M3 {w 0.84 l 0.15 fingers 2}
+        M4 {w 0.42 l 0.15 fingers 2} M5 {w 0.84 l 0.15 fingers 2} M6 {w 0.42 l 0.3 fingers 2}
+        M7 {w 0.84 l 0.15 fingers 2} M8 {w 0.42 l 0.15 fingers 2}
+    }]
+} -result $accepted
+
+test leaf-fingers-mixed {devices in one, two, three and four fingers are drawn} -body {
+    accepted gadsel_bit8t [gadsel::test::leaf {
+        M1 {w 0.42 l 0.3 fingers 3} M2 {w 0.84 l 0.15 fingers 4} M3 {w 0.84 l 0.15 fingers 3}
+        M4 {w 0.42 l 0.15 fingers 1} M5 {w 0.84 l 0.15 fingers 2} M6 {w 0.42 l 0.3 fingers 2}
+        M8 {w 0.42 l 0.15 fingers 3}
+    }]
 } -result $accepted
 
 # ----------------------------------------------------------------------------
