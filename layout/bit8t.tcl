@@ -182,8 +182,9 @@ proc gadsel_bit8t {args} {
     set reach [expr {$pcpad + $lispc + $size + [gadsel::rule licon.diff_encl]}]
     set lengths [dict create]
 
-    # The terminal before M7 grows until M6 fits over it beside M1, and the
-    # terminal before M8 until the RWL bar clears M6 and the QB risers.
+    # The terminal before M7 grows until M6 and its Q contact fit over it
+    # beside M1, and the terminal before M8 until the RWL bar clears M6 and
+    # the QB risers.
     for {set pass 0} {$pass < 50} {incr pass} {
         set n_items {}
         set n_plans {}
@@ -238,6 +239,7 @@ proc gadsel_bit8t {args} {
         set link_left [expr {$cx7 - max($l(M6), $l(M7)) / 2.0}]
         set short7 [tcl::mathfunc::max 0 [expr {$least - $vdd_length}] \
             [expr {$qb_bar_right + $pspc - $link_left}] \
+            [expr {$m1_right + $pspc - ($cx7 - $far)}] \
             [expr {[tcl::mathfunc::max {*}$q_xs] + 2 * $half + $lispc - [tcl::mathfunc::min {*}$qb_xs]}]]
         set short8 [tcl::mathfunc::max 0 \
             [expr {[lindex [dict get $p_gates M6] end 1] + $pspc - [lindex [dict get $gates M8] 0 0]}] \
