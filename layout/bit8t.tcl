@@ -75,7 +75,7 @@ proc gadsel::bit8t_items {order sizes pieces lengths island} {
 }
 
 # Gates by device and terminals by net of planned or drawn strips.
-proc gadsel::bit8t_sort {orders strips} {
+proc gadsel::bit8t_group {orders strips} {
     set gates [dict create]
     set terms [dict create]
     foreach order $orders strip $strips {
@@ -198,7 +198,7 @@ proc gadsel_bit8t {args} {
             set x [expr {[dict get $plan end] + [gadsel::rule diff.space]}]
             incr index
         }
-        lassign [gadsel::bit8t_sort $islands $n_plans] gates terms
+        lassign [gadsel::bit8t_group $islands $n_plans] gates terms
         set cx2 [gadsel::bit8t_centre [lindex [dict get $gates M2] 0]]
         set cx7 [gadsel::bit8t_centre [lindex [dict get $gates M7] 0]]
         set x_rbl [lindex [dict get $terms RBL] end 2]
@@ -216,7 +216,7 @@ proc gadsel_bit8t {args} {
         dict set p_lengths [list 0 $p_shared] length $vdd_length
         set p_items [gadsel::bit8t_items $p_order $sizes $pieces $p_lengths 0]
         set p_plan [gadsel::strip_plan $p_x0 $p_items]
-        lassign [gadsel::bit8t_sort [list $p_order] [list $p_plan]] p_gates p_terms
+        lassign [gadsel::bit8t_group [list $p_order] [list $p_plan]] p_gates p_terms
 
         # QB gate contact, right of the Q riser
         set x_pq [lindex [dict get $p_terms Q] 0 2]
@@ -258,7 +258,7 @@ proc gadsel_bit8t {args} {
         dict set lengths $before($device) length [gadsel::snap_up [expr {[lindex $term 1] - [lindex $term 0] + $short}]]
     }
     if {$pass >= 50} {
-        gadsel::fail $name "the strips found no fit for fingers [join [lmap device $devices { list $device $f($device) }] {, }]"
+        gadsel::fail "$name $device" "fingers $f($device): the terminal before $device found no length that fits both strips"
     }
 
     # The Q row and the QB gate bar must stay clear of the WWL contact and bar
@@ -277,9 +277,9 @@ proc gadsel_bit8t {args} {
     foreach items $n_items plan $n_plans {
         lappend n_strips [gadsel::strip n [lindex [dict get $plan terms] 0 0] $yn1 -1 $items]
     }
-    lassign [gadsel::bit8t_sort $islands $n_strips] gates terms
+    lassign [gadsel::bit8t_group $islands $n_strips] gates terms
     set p_strip [gadsel::strip p $p_x0 $yp0 1 $p_items]
-    lassign [gadsel::bit8t_sort [list $p_order] [list $p_strip]] p_gates p_terms
+    lassign [gadsel::bit8t_group [list $p_order] [list $p_strip]] p_gates p_terms
 
     foreach device {M4 M3 M2 M5 M7 M8} {
         set g($device) [dict get $gates $device]
