@@ -184,9 +184,9 @@ test sizes-empty-width {an empty width stops both views} -body {
     refused_both gadsel_bit8t [gadsel::test::leaf {M7 {w {} l 0.15 fingers 1}}] {M7 {not a number}}
 } -result $refused
 
-test sizes-m4-fingers {M4 in two fingers, which the leaf does not draw, stops both views} -body {
-    refused_both gadsel_bit8t [gadsel::test::leaf {M4 {w 0.42 l 0.15 fingers 2}}] {M4 {fingers 2} {only M7}}
-} -result $refused
+test sizes-m4-fingers {M4 in two fingers is taken by both views} -body {
+    lrange [both_sides gadsel_bit8t [gadsel::test::leaf {M4 {w 0.42 l 0.15 fingers 2}}]] 0 5
+} -result {layout 0 netlist 0 views 1}
 
 test sizes-short {a length of 0.145 um stops both views by poly.1a} -body {
     refused_both gadsel_bit8t [gadsel::test::leaf {M8 {w 0.42 l 0.145 fingers 1}}] {M8 {l 0.145} poly.1a}
