@@ -74,16 +74,29 @@ refuses model warnings. Longer pull-ups move the failure to sf, -40 C,
 where the pfet is slow: both at 0.50 um read 484 mV there in a first sweep
 on the schematic (scratch runs, not committed).
 
-Fingers are drawn for M7, which is the only device that the leaf generator
-draws in more than one finger (``layout/bit8t.tcl``). The fingers alternate
-QB and VSS contacts, an even count ends on VSS and starts M8 on a strip of
-its own, and the finger gates are joined by a poly bar level with the WL
-bar. A finger of 0.42 um adds about 0.43 um to the strip, so at the chosen
-widths one finger of 0.84 um is the smaller leaf: candidate H8 (H5 with M7
-as two fingers of 0.84 um) measured 14.87 um2. The stack cannot be drawn in
-fingers, because its inner nodes n1 and n2 carry no contact or strap
-(listed miss leaf-fingers-two, signoff/pending
-plan:cell:gadsel_bit8t_fingers).
+Every device of the leaf can be drawn in fingers (``layout/bit8t.tcl``).
+The fingers of a device alternate its two nets. A device with an even
+count ends on the net it started on, so the next device starts a new piece
+of diffusion, and a net split over pieces (WBL, n1, n2 or RBL) is joined by
+a metal1 strap over the n strip, between the WL and WWL tracks. The M3 and
+M5 fingers share the WL bar, the M4 and M8 fingers the WWL and RWL bars,
+and the M1 and M2 fingers meet on one QB bar in the gap. In one finger a
+device is drawn exactly as before. A finger of 0.42 um adds about 0.43 um
+to the strip and an even count in the middle of the strip a diffusion gap
+as well, so at the chosen widths one finger a device is the smaller leaf:
+candidate H8 (H5 with M7 as two fingers of 0.84 um) measured 14.87 um2.
+
+The same leaf with two fingers on every device (W per finger as chosen) is
+7.24 um by 3.635 um, 26.317 um2. It was built with every other cell at
+those sizes into build/study/f2 and judged by ``signoff run
+signoff/gadsel.toml --only drc,lvs -D views=build/study/f2`` on commit
+ba3fba9: drc passed on all 8 cells and lvs on the leaf, the driver, the
+precharge, the pair and gadsel_tile at the wider pitch, with only the three
+cells without a device refused as in every run. Its extraction gives each
+device as two devices on one gate and one pair of diffusion nets, with n1
+and n2 one net each (``tests/extraction.test``,
+leaf-all-fingers-parallel). No hold, write or read figure was run on a
+leaf in fingers.
 
 2. Method
 =========

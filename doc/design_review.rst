@@ -316,9 +316,10 @@ The write driver, the precharge and the mode map raised the items below.
        its rails wholly inside its outline and the two VSS contact rows land
        0.07 um apart (tests/extraction.test: leaf-stacked-vss, a listed
        miss).
-     - Open for the array (signoff/pending,
-       plan:cell:gadsel_bit8t_vss_edge). The driver and the precharge meet
-       a column on its VDD rail.
+     - Closed. The rails and VSS contacts are centred on the cell edges,
+       and signoff's drc, lvs and pex of gadsel_tile, whose rows share
+       both kinds of rail, pass (GADSEL tiling cells, Sections 1 and 3,
+       and finding T3).
 
 6. Findings of the read bench
 =============================

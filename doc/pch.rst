@@ -27,10 +27,9 @@ rail at the bottom, as the leaf does.
 
 Note that, with the rails in the leaf's order, a precharge placed against
 the end of a leaf column must be mirrored top to bottom, so that its VDD
-rail meets the VDD rail of the leaf next to it. A leaf with a mirrored
-precharge on top of it was clean in Magic's full rules and extracted with
-RBL, WBL and VDD joined across the two cells (a one-off Magic run, not a
-test).
+rail meets the VDD rail of the leaf next to it. The precharge row of
+gadsel_tile is placed that way, and signoff's drc, lvs and pex of the tile
+judge it (GADSEL tiling cells, Section 3).
 
 2. Ports
 ========

@@ -458,14 +458,15 @@ Section 5.4 within 1% at 0.7 V (9.67 ns) and 7% at 1.8 V (0.139 ns).
 6. Checks
 =========
 
+Drivers side by side and a driver under the mirrored end row of its column
+are judged by signoff in gadsel_tile (GADSEL tiling cells, Section 3), at
+the chosen sizes only.
+
 ``signoff run signoff/gadsel.toml --only drc,lvs,pex,lef`` passes every
 item of gadsel_wdrv: no DRC violation, 6 devices and 6 ports matched, 4.81
 fF of wiring, and the LEF size, pins and cover. ``tests/wdrv.test`` holds
 the argument checks of the generator, a pitch too small for the devices,
-two abutted drivers clean in Magic's full rules (with three, two and one
-output fingers and gates of unequal length), the driver under a flipped
-leaf clean with WBL, RBL and VDD continued, the well ties, and the
-operating points of the extracted driver at tt, where WBL lies within a
+the well ties, and the operating points of the extracted driver at tt, where WBL lies within a
 tenth of the supply of its rail for each D and WE at 0.7 V and 1.8 V.
 
 7. Not run
