@@ -184,52 +184,9 @@ proc gadsel::sites {length} {
 proc gadsel::strip {type x0 edge dir items} {
     set diff [dict get {n ndiff p pdiff} $type]
     set cont [dict get {n ndc p pdc} $type]
-    set count [llength $items]
-    if {$count % 2 == 0} { error "strip needs a terminal at each end" }
-
-    set size  [gadsel::rule licon.size]
-    set encl  [gadsel::rule licon.diff_encl]
-    set gap   [gadsel::rule licon.gate_space]
-    set step  [expr {[gadsel::rule diff.gate_overhang] + [gadsel::rule poly.diff_space]}]
-
-    # x positions
-    set x $x0
-    set gates {}
-    set terms {}
-    for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        if {$i % 2} {
-            set l [dict get $item l]
-            lappend gates [list $x [expr {$x + $l}] [dict get $item w]]
-            set x [expr {$x + $l}]
-            continue
-        }
-        set ends [expr {$i == 0 || $i == $count - 1}]
-        set widths {}
-        if {$i > 0}          { lappend widths [dict get [lindex $items [expr {$i - 1}]] w] }
-        if {$i < $count - 1} { lappend widths [dict get [lindex $items [expr {$i + 1}]] w] }
-        if {[dict get $item contact]} {
-            set length [expr {$ends ? $encl + $size + $gap : 2 * $gap + $size}]
-        } else {
-            set length [expr {$ends ? [gadsel::rule diff.gate_overhang] : [gadsel::rule poly.space]}]
-        }
-        if {[llength $widths] == 2 && [lindex $widths 0] != [lindex $widths 1]} {
-            set length [expr {max($length, $step)}]
-        }
-        if {[dict exists $item length]} { set length [expr {max($length, [dict get $item length])}] }
-        set outer [expr {[dict exists $item place] && [dict get $item place] eq "outer"}]
-        if {$i == 0} {
-            set xc [expr {$outer ? $x + $encl + $size / 2.0 : $x + $length - $gap - $size / 2.0}]
-        } elseif {$i == $count - 1} {
-            set xc [expr {$outer ? $x + $length - $encl - $size / 2.0 : $x + $gap + $size / 2.0}]
-        } else {
-            set xc [expr {$x + $length / 2.0}]
-        }
-        # a centre on the half grid would split the contact between two rounding directions
-        set xc [gadsel::snap $xc]
-        lappend terms [list $x [expr {$x + $length}] $xc [dict get $item net] [dict get $item contact] $widths]
-        set x [expr {$x + $length}]
-    }
+    set plan [gadsel::strip_plan $x0 $items]
+    set gates [dict get $plan gates]
+    set terms [dict get $plan terms]
 
     # diffusion, gates and contacts
     foreach gate $gates {
@@ -271,8 +228,8 @@ proc gadsel::span {layer x1 x2 y1 y2} {
     gadsel::paint $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
-# x positions that gadsel::strip gives the same items from x0, without
-# painting, so that a generator can fit its strips before it draws them.
+# x positions of a strip's items from x0, without painting, so that a
+# generator can fit its strips before it draws them.
 # Returns {gates {{x1 x2 w} ...} terms {{x1 x2 xc net contact widths} ...}
 # end x}.
 proc gadsel::strip_plan {x0 items} {
@@ -316,6 +273,7 @@ proc gadsel::strip_plan {x0 items} {
         } else {
             set xc [expr {$x + $length / 2.0}]
         }
+        # a centre on the half grid would split the contact between two rounding directions
         set xc [gadsel::snap $xc]
         lappend terms [list $x [expr {$x + $length}] $xc [dict get $item net] [dict get $item contact] $widths]
         set x [expr {$x + $length}]
