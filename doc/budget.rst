@@ -419,3 +419,41 @@ the first of the two interpreters that imports tkinter. A clean clone of
 commit 9b84baa run with that PATH and HOME took 498 s on 2 cores (CACE
 install 13 s, own tests 169 s, signoff 294 s, CACE 22 s), and the same
 commit under ``env -i`` with an empty HOME took 496 s.
+
+
+9. Cost of the tiling cells
+===========================
+
+The row template, the fillers and gadsel_tile add three cells to the
+drawn checks and one test file, and the leaf drawn in fingers keeps its
+one-finger drawing. The own tests that ran Magic's rule deck on abutted
+cells were removed. The clean-clone run of commit 96be087 under ``env -i``
+with an empty HOME took the times below on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 0, 12
+     - Debian packages present, cace 2.13.0 into its environment
+   * - own tests
+     - 145
+     - 422 cases, 420 passed and the two listed misses; tests/tile.test
+       builds the six parts and the tile once
+   * - signoff
+     - 254
+     - spec 166 s, faults 88 s for 23 faults, the drawn checks of 8 cells
+       in 13 s (drc of gadsel_tile included)
+   * - CACE at tt
+     - 23
+     - the leaf's four tt parameters and read_tt and read_0v7_tt
+   * - whole .ci/run
+     - 434
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+A run of the commit before, 02a5b97, took 432 s and failed at its faults
+check, because the patch of m5_gate_open no longer applied to the leaf
+drawn in fingers. The patch was written again on the new drawing.
