@@ -30,7 +30,7 @@ LAYOUTS   := $(CELLS:%=build/mag/%.mag)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 TESTBENCH := $(BENCHES:%=build/netlist/%.spice) $(DECKS:%=build/deck/%.spice)
 
-.PHONY: all views signoff test cace cace-tt clean
+.PHONY: all views signoff test cace cace-tt datasheet clean
 
 all: signoff
 
@@ -44,6 +44,20 @@ test: views
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Tables and plots come from the last signoff run in build/signoff/gadsel,
+# whose recorded inputs must still match the views. The commit is marked
+# +changes when the tree differs from it outside the datasheet itself.
+
+DATASHEET_DIR ?= doc
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/datasheet.rst' ':!doc/figures' || echo +changes)
+
+datasheet:
+	python3 lib/datasheet.py --run build/signoff/gadsel --config signoff/gadsel.toml --pending signoff/pending \
+	    --commit '$(COMMIT)' --output $(DATASHEET_DIR)/datasheet.rst --figures $(DATASHEET_DIR)/figures
 
 # ----------------------------------------------------------------------------
 # CACE datasheets

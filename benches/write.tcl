@@ -250,8 +250,9 @@ proc write::pwl {source points} {
 
 # One transient of a write of bit with WBL at level. Returns {ok energy}:
 # whether the write succeeded, and the energy in J that VDD, VDDH and WBL
-# delivered from the WL fall of the write to the end of its settling.
-proc write::attempt {bit level vdd vddh entry dir} {
+# delivered from the WL fall of the write to the end of its settling. The
+# lines and the storage nodes are also written to keep, where it is given.
+proc write::attempt {bit level vdd vddh entry dir {keep {}}} {
     variable columns
     variable points
     variable past
@@ -270,6 +271,9 @@ proc write::attempt {bit level vdd vddh entry dir} {
     set path [file join $dir write.txt]
     file delete $path
     gadsel::ngspice::command "wrdata $path v(q) v(qb) p_vdd p_vddh p_wbl"
+    if {$keep ne {}} {
+        gadsel::ngspice::command "wrdata [file join $dir $keep] v(wl) v(wwl) v(wbl) v(q) v(qb)"
+    }
     gadsel::ngspice::command "destroy all"
     set rows [read_result $path $columns]
 
@@ -284,11 +288,13 @@ proc write::attempt {bit level vdd vddh entry dir} {
 # The first write of bit with WBL at its rail. The opposite bit is set with
 # WBL at its rail, or, where that does not hold, half a supply past it, as
 # far as the margin search goes, so that a cell that cannot be written one
-# way still gets a figure the other way.
+# way still gets a figure the other way. Its transient stays in the run
+# folder as write<bit>_rail.txt for the datasheet's plots.
 proc write::first {bit vdd vddh entry dir} {
     variable past
     set past($bit) 0.0
-    if {![catch {attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir} result options]} {
+    set keep write${bit}_rail.txt
+    if {![catch {attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir $keep} result options]} {
         return $result
     }
     if {[lrange [dict get $options -errorcode] 0 1] ne {GADSEL PRESET}} {
@@ -296,7 +302,7 @@ proc write::first {bit vdd vddh entry dir} {
     }
     set past($bit) [expr {$vdd / 2.0}]
     puts [format "setting %d with WBL at its rail did not hold, so it is set with WBL %.4g V past the rail" [expr {!$bit}] $past($bit)]
-    attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir
+    attempt $bit [level $bit $vdd 0.0] $vdd $vddh $entry $dir $keep
 }
 
 # The writes command of the margin search: offset in mV from the rail of bit

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# gadsel.toml  Small configuration for the datasheet tests
+# ----------------------------------------------------------------------------
+
+include = "tests/cases/datasheet/limits.toml"
+name    = "gadsel"
+
+[[bench]]
+name    = "hold"
+cell    = "gadsel_bit8t"
+command = "tclsh benches/hold.tcl"
+
+[[bench]]
+name    = "write"
+cell    = "gadsel_bit8t"
+command = "tclsh benches/write.tcl"
+
+[[bench]]
+name = "truth"
+deck = "build/deck/gadsel_truth_tb.spice"
+post = "tclsh benches/truth.tcl"
+
+[[spec]]
+name   = "write0_margin_1v8"
+figure = "write.margin0_mv"
+min    = 100
+unit   = "mV"
+about  = "write-0 margin at 1.8 V"
+cell   = "gadsel_bit8t"
+at     = {vdd = 1.8}
