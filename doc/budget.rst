@@ -43,8 +43,8 @@ that signoff writes, which includes the kit's parameter and model files
 directly, and a whole hold run with its sweeps and retention search takes
 about 1 s of one core (Section 3).
 
-2. Plan lines against this step
-===============================
+2. Plan lines against the measured cost
+=======================================
 
 The table below takes the lines of the plan's CI budget one by one. Measured
 figures come from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
@@ -116,7 +116,7 @@ A line whose part is not built yet keeps the plan's estimate.
      - 67
      - 266 s to 887 s
      - ``taskset -c 0,1 bash .ci/run``, 2 cores, four runs on clean clones
-       of the cell study step with an empty HOME (266 s on the final commit
+       of the cell study's commits with an empty HOME (266 s on the final commit
        with 160 test cases, 297 s, 338 s, 386 s), 473 s on a clean clone of
        the write bench's commit, and 564 s, 499 s and 887 s on clean clones
        of the column cells' commits (Section 5), each ending SIGNOFF OPEN;
@@ -127,7 +127,7 @@ A line whose part is not built yet keeps the plan's estimate.
 
 The drawn checks of the three cells cost seconds, far below the plan's eight
 minutes for twelve cells. The 8x8 array, whose extraction and rule deck grow
-with its area, is measured when it is built in step 7.
+with its area, is measured when it is built.
 
 3. Runs of the hold and leak rows
 =================================

@@ -139,8 +139,9 @@ pulse writes. The read runs sixteen leaves on one RBL, precharged to VDD by
 .ic, and takes the drop of RBL 10 ns after RWL rises, less the drop with
 every bit inverted. With no RBL wiring and no diffusion capacitance in the
 schematic the 1.8 V read discharges RBL fully, so that figure only shows
-that the leaf reads. The write and read benches come later on the extracted
-leaf.
+that the leaf reads. The extracted leaf is judged by the write bench (GADSEL
+write bench and write pulses, Section 1) and the read bench (GADSEL read
+bench, Section 2).
 
 3. Candidates
 =============
@@ -238,52 +239,11 @@ margin inside the area budget. H3 (a narrower M7) loses 26 mV of drv_mc margin f
 0.15 um2 more, H4 (wider pull-ups) gives the same figures for 0.25 um2
 more, and H5 (a short M6) misses drv_mc at fs.
 
-The chosen leaf gives the per-corner figures below in the same run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - hold_snm (mV)
-     - hold_snm_mc, 40 samples (mV)
-     - drv (mV)
-     - drv_mc, 40 samples (mV)
-     - hold_snm at 0.5 V (mV)
-   * - tt, 27 C
-     - 292.3
-     - 272.7 to 300.8
-     - 77
-     - 64 to 140
-     - 203.1
-   * - ss, -40 C
-     - 295.2
-     - 273.1 to 307.9
-     - 198 (bound)
-     - 135 to 367 (39 of 40 bounds)
-     - 201.0
-   * - ff, 85 C
-     - 282.4
-     - 264.1 to 287.8
-     - 98
-     - 77 to 156
-     - 194.4
-   * - sf, -40 C
-     - 205.5
-     - 176.8 to 221.5
-     - 277
-     - 240 to 372
-     - 112.3
-   * - fs, 85 C
-     - 261.4
-     - 228.5 to 277.8
-     - 245
-     - 182 to 303
-     - 151.4
-
-At ss, -40 C the solver cannot decide every step of the retention search
-near the trip (GADSEL hold and leakage benches, Section 3), so those figures
-are the lowest supply decided to hold, an upper bound of the retention
-voltage. They lie far below the 450 mV limit.
+The signed-off hold figures of the chosen leaf at each corner are given in
+the GADSEL leaf datasheet, Section 3. At ss, -40 C the solver cannot decide
+every step of the retention search near the trip (GADSEL hold and leakage
+benches, Section 3), so a retention figure there can be the lowest supply
+decided to hold, an upper bound of the retention voltage.
 
 4. Write and read on the schematic
 ==================================
@@ -365,8 +325,9 @@ and fs).
 At the worst corner a write at 0.7 V needs 5 us (write of 0 at sf, -40 C)
 and a write at 1.8 V needs 5 ns (write of 1 at ss, -40 C, VDDH at 1.62 V,
 review finding R4). The 0.7 V figure is at the end of the list, so the
-write bench must search longer pulses over mismatch before the datasheet
-pulse is set (signoff/pending plan:case:write_pulse_0v7). Every read of a
+pulse study of the write bench searched longer pulses over mismatch on the
+extracted leaf before the pulse was set (GADSEL write bench and write
+pulses, Section 2). Every read of a
 stored 1 left the read cell holding it (Q after the read within 2 mV of
 VDD). That is the read that disturbs, since M8 lifts a low QB; the stored 0
 of the other case, whose QB is high, was not checked after its read. The
@@ -476,8 +437,8 @@ stays listed as plan:solver:drv_ss.
 ``benches/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
 0 after 113.5 us at fs, 85 C and 0.7 V and after 152.4 us at 1.8 V, against
 0.453 us and 0.521 us on the start leaf, because the long M1 leaks less
-into Q. Case C1 stays open until the read
-bench states the maximum WL-low time over corners and mismatch.
+into Q. The maximum WL-low time that closes case C1 was set later over
+corners and mismatch (GADSEL maximum WL-low time, Section 1).
 
 6. Row template
 ===============
@@ -584,9 +545,10 @@ holds the half rails beyond both edges, so it reads 11.935 um2 (3.08 um by
   fallback sweeps that agree, or that both fall and give one verdict, are
   taken as decided, so a wrong curve of that kind would pass. No such case
   was seen, and none was tested on simulated curves.
-* The ss retention figures are upper bounds (Section 3).
-* The write and read checks ran on the schematic without mismatch, and the
-  read without a precharge device or RBL wiring.
+* Retention figures at ss can be upper bounds (Section 3).
+* The write and read checks of Section 4 ran on the schematic without
+  mismatch, and the read without a precharge device or RBL wiring. The
+  write and read benches judge the extracted leaf.
 * The leak bench, run at 1.8 V with mismatch (not a row), lost the set bit
   in 23 of 40 samples on the schematic of candidate A, because its release
   of Q inside one DC sweep can land on the other state at that supply. The

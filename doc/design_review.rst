@@ -11,9 +11,9 @@ GADSEL review table
 
 The table below lists each finding of the GADSEL design review (R1 to R11)
 and the test or run that closes it. A finding that no test or run closes yet
-names the step of the work order (GADSEL architecture, Section 10) that will
-close it, and the rows of the specification that it touches stay in
-signoff/pending until then.
+names the cell, bench or check that will close it, and the rows of the
+specification that it touches stay in signoff/pending until that part is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +36,8 @@ signoff/pending until then.
      - The cell study (GADSEL leaf cell study, Sections 1 and 3), run by
        ``benches/cell_study.sh`` on the extracted candidates and judged by
        ``make`` on the chosen leaf.
-     - Closed. The chosen leaf reads drv 277 mV at its worst corner (sf,
-       -40 C) and drv_mc 372 mV at its worst sample (sf sample 2), and
-       245 mV and 303 mV at fs, 85 C, against 450 mV.
+     - Closed. drv and drv_mc of the chosen leaf meet their limit of
+       450 mV at every corner (GADSEL leaf datasheet, Section 3).
    * - R3
      - A transient retention bench passes a cell with one stable point.
      - The DC retention search of the hold bench, with every line following
@@ -53,8 +52,9 @@ signoff/pending until then.
        bench and write pulses, Section 2).
      - Closed. The write of 1 at ss with VDDH at 1.62 V needs 2.21 ns
        nominal and 15.0 ns at its worst sample, so the 1.8 V pulse is
-       30 ns. The own rows write0_margin_1v8 and write1_margin_1v8 read
-       392 mV and 1015 mV at their worst corners (ss and fs).
+       30 ns. The own rows write0_margin_1v8 and write1_margin_1v8 hold
+       both writes at 1.8 V to 100 mV at every corner (GADSEL leaf
+       datasheet, Section 5).
    * - R5
      - No short write pulse lets M4 decide the write-1 margin.
      - The m4_shrunk fault (M4 at 0.42/2.5), sized by
@@ -88,8 +88,8 @@ signoff/pending until then.
        Section 6).
    * - R7
      - signoff does not simulate the macro's setup and hold.
-     - Own setup and hold check char/setup_hold.tcl with its fault, work
-       order step 11.
+     - Own setup and hold check char/setup_hold.tcl with its fault, built
+       with the Liberty characteriser.
      - Open.
    * - R8
      - The specification rows cost about twice their budget.
@@ -108,17 +108,16 @@ signoff/pending until then.
        guard_segment_missing and liberty_setup_short.
    * - R10
      - The Liberty check of the 8x8 macro has no real budget.
-     - Macro configuration measured on a 2x2 tiling, work order step 9.
+     - Macro configuration measured on a 2x2 tiling, with the 8x8 array.
      - Open.
    * - R11
      - The area target ignores the sizes that the study needs.
-     - The chosen leaf measured 11.565 um2 in signoff (3.08 um by
-       3.755 um), with the stack and M7 at 0.84 um in one finger each;
-       candidate A, the pre-study's sizes, measured 14.34 um2 (GADSEL leaf
-       cell study, Section 3). With its rails centred on its edges the
-       leaf's pitch is 11.196 um2, and signoff's bounding box, which holds
-       the half rails outside, 11.935 um2 (GADSEL leaf cell study,
-       Section 6).
+     - The chosen leaf has the stack and M7 at 0.84 um in one finger
+       each. Candidate A, the pre-study's sizes, measured 14.34 um2 (GADSEL
+       leaf cell study, Section 3). With its rails centred on its edges the
+       leaf's pitch is 11.196 um2 (GADSEL leaf cell study, Section 6), and
+       signoff's cell_area, the bounding box with the half rails outside,
+       is given in the GADSEL leaf datasheet, Section 10.
      - Closed. The leaf is inside the 12 um2 budget.
 
 2. Cases of the second review
@@ -126,9 +125,9 @@ signoff/pending until then.
 
 A second reading of the plan and the specification raised five cases. Two of
 them were simulated on the extracted start leaf, and three concern benches
-and views that are not built yet. Each case that held is entered below, and
-each stays listed in signoff/pending under plan:case until the part that
-closes it exists.
+and views that were not built when the cases were raised. Each case that
+held is entered below, and each stays listed in signoff/pending under
+plan:case until the part that closes it exists.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +196,8 @@ closes it exists.
        WE case (xschem/gadsel_we_hold_tb.sch, stretch row we_hold_1v8)
        writes 1 with WE falling 1 ns before WWL at 1.8 V and loses the bit
        at all five corners (GADSEL truth bench, Section 7). WE setup and
-       hold in the Liberty and in char/setup_hold.tcl (step 11) are not
-       built (plan:case:we_hold).
+       hold in the Liberty and in char/setup_hold.tcl come with the Liberty
+       characteriser (plan:case:we_hold).
    * - C5
      - A plain sum of the VDD, VDDH, WBL and RBL source currents is the
        current into VSS and cancels leakage that flows from VDD into WBL
@@ -261,12 +260,14 @@ The write bench and its pulse study raised the items below.
    * - W1
      - A pulse of twice the worst rail write at 0.7 V (30 us) leaves a
        write-0 margin of 64 mV at sf. QB rises through the long M6, which
-       is slow at -40 C, and the margin grows by 30 mV to 40 mV for each
-       doubling of the pulse.
-     - Closed for the locked row by a 100 us pulse (117 mV at sf). With 40
-       mismatch samples at sf the margin spreads down to 93 mV, which the
-       datasheet must state. A short M6 would fix it but loses drv_mc at
-       fs (GADSEL write bench and write pulses, Section 7).
+       is slow at -40 C, and the margin at sf grows by 28 mV to 30 mV for
+       each doubling of the pulse from 50 us to 200 us (GADSEL write bench
+       and write pulses, Section 2).
+     - Closed for the locked row by a 100 us pulse (GADSEL leaf datasheet,
+       Section 5). With 40 mismatch samples at sf the margin spreads down
+       to 93 mV, which the datasheet must state
+       (plan:case:write0_margin_mc). A short M6 would fix it but loses
+       drv_mc at fs (GADSEL write bench and write pulses, Section 7).
    * - W2
      - The trapezoidal rule rings in the current of an ideal source that
        drives a capacitance, and counting only delivered power rectified
@@ -343,10 +344,11 @@ The read bench and the WL-low bench raised the items below.
        time, Section 1), and the read bench holds them with no bit lost
        over 40 samples at fs at both supplies and at ss, 1.8 V.
    * - D2
-     - At 0.7 V and -40 C the read stack conducts below threshold, and
-       the read time spreads from 26.33 ns to 3403 ns over 40 samples at
-       ss, against 105.5 ns nominal. The stretch swing at 10 ns is 15.32 mV
-       at ss.
+     - At 0.7 V and -40 C the read stack conducts below threshold. In the
+       run that set the read time, t150 spread from 26.33 ns to 3403 ns
+       over 40 samples at ss, against 105.5 ns nominal (GADSEL read
+       bench, Section 5), and the stretch swing at 10 ns misses 150 mV at
+       ss (GADSEL leaf datasheet, Section 6).
      - The read time at 0.7 V is 10 us, four standard deviations of a fit
        (GADSEL read bench, Section 5), held by read_time_0v7 and
        read_time_mc_0v7. The stretch row read_swing_0v7 stays listed as
@@ -426,8 +428,8 @@ are serious.
        missing tap, since the mirrored row keeps its own tap about 1 um away
        in the shared n-well.
      - The tap and guard-ring rule ``rules/taps.tcl``, held to the tiler's
-       own tap plan, with its faults tap_missing and guard_segment_missing
-       (work order step 8).
+       own tap plan, with its faults tap_missing and guard_segment_missing,
+       built with the guard ring and the dummy cells.
      - Open. signoff/pending holds plan:own:taps_rule,
        plan:fault:tap_missing and plan:fault:guard_segment_missing.
    * - T2
@@ -450,6 +452,6 @@ are serious.
        row.
      - The tile generator refuses an odd row count (``tests/tile.test``,
        tile-rows-odd). The rule lies in ``layout/arguments.tcl``, where the
-       array tiler of work order step 9 will take it.
+       tiler of the 8x8 array will take it.
      - Closed for the tile. The array tiler is not built yet
        (plan:cell:gadsel_array8x8).

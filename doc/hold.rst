@@ -6,8 +6,21 @@
 GADSEL hold and leakage benches
 =================================
 
-1. Method
-=========
+1. Hold, retention and leakage
+==============================
+
+In hold WL is high and WWL, RWL and WBL are low, so M3 and M5 close the loop
+of gadsel_bit8t and its two inverters keep the stored bit (GADSEL mode map,
+Section 1). Three properties of that state are measured on the extracted
+leaf. The static noise margin is the smaller lobe of the butterfly that the
+transfer curves of invL and invR form, and it tells how much noise the
+closed loop rejects. The retention voltage is the lowest supply at which
+both stored values still hold, and it bounds how far the supply of a
+retained array can be lowered. The hold leakage is the current that one leaf
+draws while it holds a bit. The noise margin and the retention voltage are
+taken at 0.7 V at every corner, with and without mismatch, and the noise
+margin again at 0.5 V as a stretch row. The leakage is taken at tt and
+0.7 V.
 
 The hold bench (``benches/hold.tcl``) and the leak bench
 (``benches/leak.tcl``) are command benches of ``signoff/gadsel.toml``. Each
@@ -109,81 +122,13 @@ that of vwwl.
 2. Figures
 ==========
 
-The figures below were printed by ``signoff run signoff/gadsel.toml``, run
-by ``make`` on the extracted chosen leaf of the cell study (GADSEL leaf cell
-study, Section 1) with the solver settings of Section 3. The figures of the
-start leaf and of the other candidates are given in that study. The first
-table gives the runs without mismatch.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - snm_mv
-     - snm0_mv
-     - snm1_mv
-     - drv_mv
-     - snm_mv at 0.5 V
-   * - tt, 27 C
-     - 292.3
-     - 292.3
-     - 300.9
-     - 77
-     - 203.1
-   * - ss, -40 C
-     - 295.2
-     - 295.2
-     - 302.7
-     - 198 (bound, Section 3)
-     - 201.0
-   * - ff, 85 C
-     - 282.4
-     - 282.4
-     - 292.5
-     - 98
-     - 194.4
-   * - sf, -40 C
-     - 205.5
-     - 205.5
-     - 208.5
-     - 277
-     - 112.3
-   * - fs, 85 C
-     - 261.4
-     - 261.4
-     - 263.4
-     - 245
-     - 151.4
-
-The same run gave the mismatch figures below, 40 fixed-seed samples at each
-corner, every run with figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - snm_mv, least to greatest
-     - drv_mv, least to greatest
-   * - tt, 27 C
-     - 272.7 to 300.8
-     - 64 to 140
-   * - ss, -40 C
-     - 273.1 to 307.9
-     - 135 to 367 (39 of 40 bounds)
-   * - ff, 85 C
-     - 264.1 to 287.8
-     - 77 to 156
-   * - sf, -40 C
-     - 176.8 (sample 28) to 221.5
-     - 240 to 372 (sample 2)
-   * - fs, 85 C
-     - 228.5 to 277.8
-     - 182 to 303
-
-The chosen leaf therefore meets hold_snm, hold_snm_mc, drv, drv_mc and
-hold_leakage, and the stretch row at 0.5 V. The leak bench read 7.102e-05 nA
-for a stored 0 and 7.924e-05 nA for a stored 1 at tt, 27 C and 0.7 V, so
-hold_na is 7.924e-05 nA against 0.5 nA.
+The signed-off hold figures of the chosen leaf (GADSEL leaf cell study,
+Section 1) are given in the GADSEL leaf datasheet, Section 3, and its hold
+leakage in Section 4 of that datasheet. They come from ``signoff run
+signoff/gadsel.toml`` with the solver settings of Section 3, and the mismatch
+rows hold_snm_mc and drv_mc take 40 fixed-seed samples at each corner. The
+figures of the start leaf and of the other candidates are given in the cell
+study.
 
 3. Solver settings
 ==================
@@ -234,10 +179,6 @@ below (taskset -c 0, 10 s). Every figure not listed was equal in both runs.
      - Figure
      - Settings
      - Ten times tighter
-   * - hold, tt ff sf fs
-     - snm_mv, snm0_mv, snm1_mv, drv_mv
-     - as Section 2
-     - equal
    * - hold, ss
      - snm_mv, snm0_mv, snm1_mv
      - 261.0, 261.0, 261.7
@@ -264,9 +205,14 @@ fallback was seen to return points tens of millivolts away from the sweep
 continued from the other side, and at -40 C and a few tens of millivolts it
 returns curves that rise with their input and cross the other curve dozens
 of times, so the rules of Section 1 decide which steps count. In the run of
-Section 2, 301 sweeps in the 211 runs needed the transient operating point,
-and 41 runs at ss ended with an upper bound (``drv_undecided_mv`` printed),
-every one far below 450 mV.
+``make`` on the chosen leaf before its rails were centred on its edges
+(GADSEL leaf cell study, Section 6), 301 sweeps in the 211 runs needed the
+transient operating point, and 41 runs at ss ended with an upper bound
+(``drv_undecided_mv`` printed), every one far below 450 mV. In ``signoff
+run signoff/gadsel.toml`` on the views of commit 6ab3afc, the logs of the
+210 hold runs count 51 solves that needed the transient operating point, and
+four runs printed ``drv_undecided_mv`` (ss samples 11, 30 and 32, and sf
+sample 9).
 
 The chosen leaf was run ten times tighter as well (GADSEL leaf cell study,
 Section 5). drv at ss read 198 mV and 250 mV, both upper bounds, and every
@@ -317,9 +263,9 @@ hand calculation or a second simulation, as listed below. Each case runs in
        than 1%
      - tests/benches.test, repeat-*
 
-The device-current sum was also run once by hand on the extracted leaf of
-the run of Section 2, and gave 0.004284 nA and 0.004302 nA, equal to the
-bench's figures to four digits.
+The device-current sum was also run once by hand on the extracted start
+leaf, and gave 0.004284 nA and 0.004302 nA, equal to the bench's figures for
+that leaf to four digits.
 
 5. Not run
 ==========

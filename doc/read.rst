@@ -204,9 +204,13 @@ project's own rows in ``signoff/gadsel.toml``.
 4. Results
 ==========
 
-The figures below come from ``signoff sim signoff/gadsel.toml read wl_low``
-on the chosen leaf (220 runs, 85 s on two cores). Every bit of the 32 leaves
-held after both reads at every corner (flips 0 of 64 checks).
+The signed-off read figures of the chosen leaf at each corner (swing, read
+time and lost bits) are given in the GADSEL leaf datasheet, Section 6. The
+parts of the swing and the swing at the read time, which are no rows, are
+given below from ``signoff sim signoff/gadsel.toml read wl_low`` on the
+chosen leaf (220 runs, 85 s on two cores), a run made before the rails of
+the leaf were centred on its edges (GADSEL leaf cell study, Section 6). In
+that run every bit of the 32 leaves held after both reads at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -215,83 +219,61 @@ held after both reads at every corner (flips 0 of 64 checks).
      - Supply
      - drop0
      - leak
-     - swing
-     - t150
      - Swing at the read time
    * - tt, 27 C
      - 1.8 V
      - 1842 mV
      - -6.205 mV
-     - 1848 mV
-     - 0.03358 ns
      - 1874 mV
    * - ss, -40 C
      - 1.8 V
      - 1844 mV
      - -5.977 mV
-     - 1850 mV
-     - 0.03788 ns
      - 1885 mV
    * - ff, 85 C
      - 1.8 V
      - 1829 mV
      - 1.106 mV
-     - 1828 mV
-     - 0.02942 ns
      - 1853 mV
    * - sf, -40 C
      - 1.8 V
      - 1808 mV
      - -6.55 mV
-     - 1814 mV
-     - 0.02765 ns
      - 1819 mV
    * - fs, 85 C
      - 1.8 V
      - 1861 mV
      - 4.039 mV
-     - 1857 mV
-     - 0.04138 ns
      - 1926 mV
    * - tt, 27 C
      - 0.7 V
      - 232.1 mV
      - -2.357 mV
-     - 234.5 mV
-     - 6.361 ns
      - 720.3 mV
    * - ss, -40 C
      - 0.7 V
      - 13.14 mV
      - -2.181 mV
-     - 15.32 mV
-     - 105.5 ns
      - 716.7 mV
    * - ff, 85 C
      - 0.7 V
      - 690.8 mV
      - -1.318 mV
-     - 692.1 mV
-     - 1.585 ns
      - 698 mV
    * - sf, -40 C
      - 0.7 V
      - 401.1 mV
      - -2.413 mV
-     - 403.6 mV
-     - 3.46 ns
      - 717.4 mV
    * - fs, 85 C
      - 0.7 V
      - 92.44 mV
      - -0.4423 mV
-     - 92.88 mV
-     - 16.53 ns
      - 696.2 mV
 
 At 1.8 V RBL of column one is fully discharged well within 10 ns, so drop0
-is the whole precharged level and the swing exceeds 150 mV by a factor of
-12 at the worst corner (sf). Drops can exceed VDD because PCHB, rising
+is the whole precharged level and the swing exceeds 150 mV more than
+tenfold at every corner. Drops can exceed VDD because PCHB, rising
 before the read, couples RBL above VDD through the overlap of the precharge
 device: RBL stood 8 mV (sf) to 61 mV (fs) above VDD at the RWL edge at
 1.8 V, and 15 mV to 29 mV above at 0.7 V. A negative leak is the rest of the
@@ -303,22 +285,26 @@ lifted RBL settles back into QB of the selected leaf through M8.
 
 At 0.7 V and -40 C, M8 and M7 conduct below threshold, so the read current
 and its spread with mismatch depend on the threshold voltages
-exponentially. The slowest nominal corner is ss, where the swing reaches
-150 mV 105.5 ns after the edge and is 15.32 mV at 10 ns, a tenth of the
-stretch bound. Over 40 mismatch samples at ss the read time spread from
-26.33 ns to 3403 ns, and a log-normal fit of the 40 values (geometric mean
-125 ns, standard deviation 1.1 of its natural logarithm) puts four standard
-deviations at 10.2 us. The read time at 0.7 V is therefore 10 us, about
-three times the slowest sample and 95 times the slowest nominal corner.
-Read 1 then lasts 20 us, within the 30 us WL-low limit. At 1.8 V the
-slowest corner needs 0.04138 ns and the slowest of 40 samples 0.04876 ns
-(fs), so the read time is 1 ns, of the order of the edges and the
-precharge time.
+exponentially. In the run of Section 4 the slowest nominal corner is ss,
+where the swing reaches 150 mV 105.5 ns after the edge and is 15.32 mV at
+10 ns, a tenth of the stretch bound. Over 40 mismatch samples at ss the read
+time spread from 26.33 ns to 3403 ns, and a log-normal fit of the 40 values
+(geometric mean 125 ns, standard deviation 1.1 of its natural logarithm)
+puts four standard deviations at 10.2 us. The read time at 0.7 V is
+therefore 10 us, about three times the slowest sample and 95 times the
+slowest nominal corner. Read 1 then lasts 20 us, within the 30 us WL-low
+limit. At 1.8 V the slowest corner needs 0.04138 ns and the slowest of 40
+samples 0.04876 ns (fs), so the read time is 1 ns, of the order of the
+edges and the precharge time.
 
 The mismatch runs are listed below. Those at 1.8 V and at fs, 0.7 V were
 run once outside CI (``signoff sim signoff/gadsel.toml read --corner C
---samples 40 --at vdd=V``), and the ss run at 0.7 V is the row
-read_time_mc_0v7. No bit was lost in any of them.
+--samples 40 --at vdd=V``), and the ss run at 0.7 V is that of the row
+read_time_mc_0v7 in the run of Section 4. No bit was lost in any of them.
+Since the rails were centred, Magic lists the leaf's devices in another
+order, so each sample draws other values, and the signed-off figure of
+read_time_mc_0v7 (GADSEL leaf datasheet, Section 6) differs from this
+table (GADSEL leaf cell study, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +335,9 @@ read_time_mc_0v7. No bit was lost in any of them.
      - 1839 mV
      - 1888 mV
 
-The stretch row read_swing_0v7 stays unmet, at 15.32 mV (ss) and 92.88 mV
-(fs) against 150 mV. M8 is 0.42 um by 0.15 um and M7 0.84 um by 0.15 um, the
-sizes of the cell study, and no wider read stack was tried.
+The stretch row read_swing_0v7 stays unmet at ss and fs (GADSEL leaf
+datasheet, Section 6). M8 is 0.42 um by 0.15 um and M7 0.84 um by 0.15 um,
+the sizes of the cell study, and no wider read stack was tried.
 
 6. Read held for the WL-low limit
 =================================

@@ -197,7 +197,9 @@ precharge.
 The table below gives the figures of ``signoff sim signoff/gadsel.toml
 truth`` on the extracted cells, one run a corner and supply, which the spec
 check of the clean-clone CI run of GADSEL CI budget, Section 7, repeated
-exactly. Every run checked 20 levels and 10 data and counted no error.
+exactly. Every run checked 20 levels and 10 data. The errors of the row
+truth_table at each corner are given in the GADSEL leaf datasheet,
+Section 8.
 
 .. list-table::
    :header-rows: 1
@@ -341,10 +343,11 @@ from 0 and has stored 1 when WE falls, and prints lost, 1 when the bit is no
 longer 1 after WL has risen and the cell has settled.
 
 The stretch row we_hold_1v8 holds lost to 0 and gates nothing, so that CI
-prints the case. In ``signoff sim signoff/gadsel.toml we_hold`` the bit was
-lost at all five corners, with Q below 0.1 mV and QB at 1.8 V after the
-write. D and WE must therefore stay valid until WWL has fallen. The Liberty
-files and the setup and hold check do not carry that rule yet.
+prints the case. In ``signoff sim signoff/gadsel.toml we_hold`` Q lay below
+0.1 mV and QB at 1.8 V after the write at all five corners, so the bit was
+lost (GADSEL leaf datasheet, Section 9). D and WE must therefore stay valid
+until WWL has fallen. The Liberty files and the setup and hold check do not
+carry that rule yet.
 
 8. Solver settings
 ==================

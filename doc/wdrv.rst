@@ -206,8 +206,8 @@ The sizes must meet three criteria at every corner and at both supplies.
 
 * Every write of 0 and of 1 through the driver succeeds.
 * Over the last nine tenths of the pulse, WBL stays within 10 mV of its
-  rail. This is under a tenth of the smallest write margin at 0.7 V, 117 mV
-  for a write of 0 at sf (GADSEL write bench and write pulses, Section 3).
+  rail. This is under a tenth of the smallest write margin at 0.7 V, that
+  of a write of 0 at sf (GADSEL leaf datasheet, Section 5).
 * WBL comes within 10 mV of its rail for good within 2% of the pulse after
   WWL rises, 2 us at 0.7 V and 0.6 ns at 1.8 V.
 

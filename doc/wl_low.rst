@@ -128,41 +128,17 @@ lifts a floating 0 is largest there. At tt, 27 C and at both corners at
 4. Results
 ==========
 
-The figures below come from ``signoff sim signoff/gadsel.toml read wl_low``
-on the chosen leaf (220 runs, 85 s on two cores, of which 170 are the
-wl_low bench). The survival of the stored 0 at each corner is given
-below, 1000 us standing for a bit still held after 1 ms.
+The signed-off survival figures of the chosen leaf at each corner and over
+mismatch are given in the GADSEL leaf datasheet, Section 7. The limits of
+Section 1 were set from ``signoff sim signoff/gadsel.toml read wl_low`` on
+the chosen leaf (220 runs, 85 s on two cores, of which 170 are the wl_low
+bench), a run made before the rails of the leaf were centred on its edges
+(GADSEL leaf cell study, Section 6). In that run the stored 1 held for the
+whole 1 ms at every corner and supply, and the stored 0 was lost within
+1 ms only at fs and at ff, 1.8 V.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Stored 0, 0.7 V
-     - Stored 0, 1.8 V
-     - Stored 1, both supplies
-   * - tt, 27 C
-     - 1000 us
-     - 1000 us
-     - 1000 us
-   * - ss, -40 C
-     - 1000 us
-     - 1000 us
-     - 1000 us
-   * - ff, 85 C
-     - 1000 us
-     - 982.9 us
-     - 1000 us
-   * - sf, -40 C
-     - 1000 us
-     - 1000 us
-     - 1000 us
-   * - fs, 85 C
-     - 116.2 us
-     - 156.1 us
-     - 1000 us
-
-The spread over 40 mismatch samples is given below. The same sample, 32,
-is the shortest at all four points.
+The spread over 40 mismatch samples in that run is given below. The same
+sample, 32, is the shortest at all four points.
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,18 @@
 GADSEL write bench and write pulses
 ===================================
 
-1. Method
-=========
+1. Write
+========
+
+A write lowers WL, which opens the loop of gadsel_bit8t so that invL cannot
+resist the write, sets WBL to the bit and raises WWL to VDDH. M4 then drives
+Q and invR follows. After the pulse WWL falls and WL rises, which closes the
+loop on the written bit (GADSEL mode map, Section 3). Two properties of this
+access are measured on the extracted leaf at 0.7 V and at 1.8 V. The write
+margin of each bit is the largest offset of WBL from its rail at which the
+write still succeeds, and it tells how far the driver and the bitline may
+fall short of the rail. The write energy is the energy that VDD, VDDH and
+WBL deliver over one write with WBL at its rail.
 
 The write bench (``benches/write.tcl``) is a command bench of
 ``signoff/gadsel.toml``. Like the hold and leak benches it copies the
@@ -178,11 +188,12 @@ lifts Q only to about VDDH less a threshold (review finding R4).
 The 1.8 V pulse is 30 ns, twice the longest sample (15.0 ns). At 0.7 V
 twice the longest sample would be 30 us, which writes every sample at the
 rail but leaves a write-0 margin of 64 mV at sf against the row's 100 mV.
-The margin of a write of 0 at sf grows by 30 mV to 40 mV for each doubling of
-the pulse, as the table below shows (``signoff sim benches/write_study.toml
-write_pulse -D pulse=P --at vdd=0.7``, nominal). The 0.7 V pulse is
-therefore 100 us, 7.5 times the longest sample, set by the write-0 margin at
-sf and not by the rail write.
+The table below gives the write-0 margin against the pulse (``signoff sim
+benches/write_study.toml write_pulse -D pulse=P --at vdd=0.7``, nominal). At
+sf the margin grows by 30 mV from 50 us to 100 us and by 28 mV from 100 us
+to 200 us, the two doublings of the table, and at ss by 31 mV and 28 mV. The
+0.7 V pulse is therefore 100 us, 7.5 times the longest sample, set by the
+write-0 margin at sf and not by the rail write.
 
 .. list-table::
    :header-rows: 1
@@ -213,66 +224,55 @@ cell of the written row has WWL high and is driven through M4.
 3. Figures
 ==========
 
-The table below gives the nominal figures at each corner from the run
-``signoff sim signoff/gadsel.toml write --at vdd=0.7,1.8``, which are the
-figures that ``make`` judges. write0_margin and write1_margin are the locked
-rows at 0.7 V, and write0_margin_1v8 and write1_margin_1v8 are the project's
-own rows at 1.8 V with the same bound of 100 mV.
+The signed-off write figures of the chosen leaf at each corner are given in
+the GADSEL leaf datasheet, Section 5. They are the nominal figures of the
+write bench at 0.7 V and 1.8 V, which ``make`` judges. write0_margin and
+write1_margin are the locked rows at 0.7 V, and write0_margin_1v8 and
+write1_margin_1v8 are the project's own rows at 1.8 V with the same bound of
+100 mV.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - margin0, 0.7 V (mV)
-     - margin1, 0.7 V (mV)
-     - energy, 0.7 V (fJ)
-     - margin0, 1.8 V (mV)
-     - margin1, 1.8 V (mV)
-   * - tt
-     - 318
-     - 376
-     - 5.71
-     - 569
-     - 1087
-   * - ss
-     - 183
-     - 281
-     - 4.70
-     - 392
-     - 1071
-   * - ff
-     - 325
-     - 375
-     - 7.41
-     - 631
-     - 1102
-   * - sf
-     - 117
-     - 389
-     - 4.87
-     - 550
-     - 1165
-   * - fs
-     - 412
-     - 284
-     - 7.74
-     - 580
-     - 1015
-
-Every row passes at every corner. The write-0 margin at sf, 117 mV, is the
-closest. With 40 mismatch samples at sf and 0.7 V (``signoff sim
-signoff/gadsel.toml write --corner sf --samples 40 --at vdd=0.7``) it spread
-from 93 mV to 162 mV (sigma 14.1 mV), so the worst sample falls below 100
-mV. The locked row is nominal only, and the datasheet will state the spread.
+The write-0 margin at sf and 0.7 V lies closest to its bound. With 40
+mismatch samples at sf and 0.7 V (``signoff sim signoff/gadsel.toml write
+--corner sf --samples 40 --at vdd=0.7``) it spread from 93 mV to 162 mV
+(sigma 14.1 mV), so the worst sample falls below 100 mV. The locked row is
+nominal only, and the spread stays open as plan:case:write0_margin_mc in
+signoff/pending.
 
 4. Energy check
 ===============
 
-``benches/energy_hand.tcl`` estimates the charge on WBL and Q from the
-extracted leaf of the run above at tt. A net's capacitance is its extracted
-wiring capacitance plus the gate, overlap and junction capacitances of its
-devices at zero bias, from toxe, cgdo, cjs and cjsws of the kit's tt model
-cards.
+The figures of this section come from ``signoff run signoff/gadsel.toml`` on
+the views of commit 6ab3afc. The write bench logs the energy that each source
+delivers in the rail writes at tt and 0.7 V, as listed below. The shares are
+given as the bench prints them, rounded, so they add to its totals within
+0.001 fJ. write_energy is the mean of the two totals (GADSEL leaf datasheet,
+Section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Write 0 (fJ)
+     - Write 1 (fJ)
+   * - VDD
+     - 3.068
+     - 0.9783
+   * - VDDH (WWL)
+     - 2.82
+     - 2.222
+   * - WBL
+     - 0
+     - 2.318
+   * - Total (energy0_fj, energy1_fj)
+     - 5.889
+     - 5.519
+
+``benches/energy_hand.tcl`` estimates the charge on WBL, Q and QB from the
+leaf that the same run extracted (``netlists/gadsel_bit8t.spice`` of the
+run). A net's capacitance is its extracted wiring capacitance plus the gate,
+overlap and junction capacitances of its devices at zero bias, from toxe,
+cgdo, cjs and cjsws of the kit's tt model cards. The estimate is given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -282,24 +282,25 @@ cards.
      - Devices (fF)
      - Total (fF)
    * - WBL
-     - 0.589
+     - 0.566
      - 0.302
-     - 0.891
+     - 0.868
    * - Q
-     - 0.924
+     - 0.929
      - 3.556
-     - 4.481
+     - 4.486
    * - QB
-     - 0.786
+     - 0.785
      - 3.514
-     - 4.301
+     - 4.299
 
 In a write of 1 the WBL source charges its own net directly (C V2 / 2) and
-Q through M4 (C V2), 2.414 fJ at 0.7 V by hand against 2.324 fJ from the
-bench, 4% apart. In a write of 0 the VDD source charges QB through M6, 2.107
-fJ by hand against 3.069 fJ from the bench, where the rest is the current of
-M1 against M4 until invR flips. The remainder of energy_fj is the WWL
-source (2.82 fJ and 2.22 fJ), which the hand estimate leaves out.
+Q through M4 (C V2), 2.411 fJ at 0.7 V by hand against 2.318 fJ from the
+bench, 4% apart. In a write of 0 the VDD source charges QB through M6,
+2.107 fJ by hand against 3.068 fJ from the bench, where the rest is the
+current of M1 against M4 until invR flips. The hand estimate leaves out
+VDDH, which feeds the WWL driver, and the 0.9783 fJ that VDD delivers in a
+write of 1.
 
 5. The m4_shrunk fault
 ======================

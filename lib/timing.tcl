@@ -7,10 +7,10 @@ namespace eval gadsel::timing {
     variable names {precharge read wl_low write settle setup edge gap}
 
     # precharge  PCHB low before a read (doc/pch.rst, Section 5)
-    # read       RWL rise to a swing of 150 mV, with margin (doc/read.rst)
-    # wl_low     longest time WL may stay low (doc/wl_low.rst)
-    # write      WWL pulse of a write (doc/write.rst)
-    # settle     WL rise to a settled cell after a write (doc/write.rst)
+    # read       RWL rise to a swing of 150 mV, with margin (doc/read.rst, Section 5)
+    # wl_low     longest time WL may stay low (doc/wl_low.rst, Section 1)
+    # write      WWL pulse of a write (doc/write.rst, Section 2)
+    # settle     WL rise to a settled cell after a write (doc/write.rst, Section 1.1)
     # setup      D and WE valid before WWL rises (doc/wdrv.rst, Section 5.6)
     # edge, gap  ramp of every line, and the pause between two edges
     variable table {

@@ -15,7 +15,7 @@ dummies, taps and a guard ring.
 ## Leaf ports
 
 The leaf gadsel_bit8t has the nine ports below, in the order of its
-subcircuit. A 1 is VDD, and VDDH on WWL (doc/modes.rst).
+subcircuit. A 1 is VDD, and VDDH on WWL (GADSEL mode map, Section 1).
 
 | Port | Direction | Function | Hold level |
 |------|-----------|----------|------------|
@@ -111,59 +111,47 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 | studies/  | Studies that run outside CI: deck_solver.sh, the figures of the deck benches with a tighter solver |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches and truth_modes.tcl, which writes the twenty truth patches, misses |
-| doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling cells |
+| doc/      | Leaf datasheet (written by `make datasheet`), design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling cells |
 
 ## Figures
 
-The figures below were printed by `signoff run signoff/gadsel.toml`, run by
-`make` in `.ci/run` on a clean clone with 2 cores (`taskset -c 0,1`).
+The signed-off figures of the leaf are given in the GADSEL leaf datasheet
+(doc/datasheet.rst), which `make datasheet` writes from the signoff run in
+build/signoff/gadsel/. The areas of the cells, which are no rows of the
+specification, are given below. They were printed by `signoff run
+signoff/gadsel.toml`, run by `make` in `.ci/run` on a clean clone with 2
+cores (`taskset -c 0,1`).
 
-| Figure                               | Value         | Limit          |
-|--------------------------------------|---------------|----------------|
-| hold.snm_mv, worst corner (sf)       | 205.5 mV      | at least 80 mV |
-| hold.snm_mv, worst sample (sf 1)     | 182.6 mV      | at least 80 mV |
-| hold.drv_mv, worst corner (sf)       | 277 mV        | at most 450 mV |
-| hold.drv_mv, worst sample (sf 28)    | 380 mV        | at most 450 mV |
-| hold.snm_mv at 0.5 V, worst (sf)     | 112.3 mV      | at least 80 mV |
-| leak.hold_na (tt)                    | 7.924e-05 nA  | at most 0.5 nA |
-| write.margin0_mv, worst corner (sf)  | 117 mV        | at least 100 mV |
-| write.margin1_mv, worst corner (ss)  | 281 mV        | at least 100 mV |
-| write.margin0_mv at 1.8 V (ss)       | 392 mV        | at least 100 mV |
-| write.margin1_mv at 1.8 V (fs)       | 1015 mV       | at least 100 mV |
-| write.energy_fj, largest (fs)        | 7.733 fJ      |                |
-| read.swing_mv at 1.8 V, worst (sf)   | 1814 mV       | at least 150 mV |
-| read.swing_mv at 0.7 V, worst (ss)   | 15.73 mV      | stretch, 150 mV, unmet |
-| read.t150_ns at 1.8 V, worst (fs)    | 0.04073 ns    | read time 1 ns |
-| read.t150_ns at 0.7 V, worst sample (ss 1) | 8246 ns | read time 10 us |
-| wl_low.survive_us at 0.7 V, worst sample (fs 33) | 71.25 us | limit 30 us |
-| wl_low.survive_us at 1.8 V, worst sample (fs 18) | 99.45 us | limit 40 us |
-| truth.errors, every corner at 0.7 V and 1.8 V | 0 | 0 |
-| we_hold.lost at 1.8 V, every corner | 1 | stretch, rule of use |
-| spec.cell_area, bounding box of the leaf | 11.935 um2 | at most 14 um2 |
-| gadsel_bit8t.area_um2                | 11.196 um2    |                |
-| gadsel_tap.area_um2                  | 2.908 um2     |                |
-| gadsel_pair.area_um2                 | 6.5342 um2    |                |
-| gadsel_wdrv.area_um2                 | 14.26 um2     |                |
-| gadsel_pch.area_um2                  | 8.8858 um2    |                |
-| gadsel_wdrv_tap.area_um2             | 3.99 um2      |                |
-| gadsel_pch_tap.area_um2              | 2.5242 um2    |                |
-| gadsel_tile.area_um2                 | 221.43 um2    |                |
+| Figure                               | Value         |
+|--------------------------------------|---------------|
+| gadsel_bit8t.area_um2                | 11.196 um2    |
+| gadsel_tap.area_um2                  | 2.908 um2     |
+| gadsel_pair.area_um2                 | 6.5342 um2    |
+| gadsel_wdrv.area_um2                 | 14.26 um2     |
+| gadsel_pch.area_um2                  | 8.8858 um2    |
+| gadsel_wdrv_tap.area_um2             | 3.99 um2      |
+| gadsel_pch_tap.area_um2              | 2.5242 um2    |
+| gadsel_tile.area_um2                 | 221.43 um2    |
 
 The leaf is 3.08 um by 3.635 um between its rail centres at the sizes of
-the cell study (doc/cell_study.rst), and the tap is 0.80 um by 3.635 um.
-Their rails lie half outside, so that mirrored rows share them, and
-signoff's cell_area, the bounding box, holds those halves. doc/tile.rst
-gives the row template, the fillers of the periphery rows and gadsel_tile,
-four rows of leaves and a tap strip between a precharge and a driver row,
-which signoff judges as a cell. doc/hold.rst
-gives the hold and retention figures at every corner with their solver
-settings. At ss, -40 C the retention figures are upper bounds, because
-ngspice cannot decide every step of the search there. doc/write.rst gives
-the write figures and the write pulses, 100 us at 0.7 V and 30 ns at 1.8 V,
-with the study behind them. The column write driver (doc/wdrv.rst) and the RBL precharge
-(doc/pch.rst) are one leaf pitch wide, and doc/modes.rst gives the mode map
-from which every bench takes its line levels. doc/read.rst gives the read of
-a 16-leaf column and the read times, 10 us at 0.7 V and 1 ns at 1.8 V, and
-doc/wl_low.rst the longest time WL may stay low, 30 us at 0.7 V and 40 us
-at 1.8 V. doc/truth.rst holds the leaf, driver and precharge to Table 1 of
-the reference and shows that a 1 is lost when WE falls before WWL.
+the cell study (GADSEL leaf cell study, Section 1), and the tap is 0.80 um
+by 3.635 um. Their rails lie half outside, so that mirrored rows share them,
+and signoff's cell_area, the bounding box, holds those halves. The row
+template, the fillers of the periphery rows and gadsel_tile, four rows of
+leaves and a tap strip between a precharge and a driver row, which signoff
+judges as a cell, are described in GADSEL tiling cells, Sections 1 to 3.
+The hold, retention and leakage benches and their solver settings are given
+in GADSEL hold and leakage benches, Sections 1 and 3. At ss, -40 C a
+retention figure can be an upper bound, because ngspice cannot decide every
+step of the search there. The write bench and the write pulses, 100 us at
+0.7 V and 30 ns at 1.8 V, with the study behind them, are given in GADSEL
+write bench and write pulses, Sections 1 and 2. The column write driver
+(GADSEL column write driver, Section 1) and the RBL precharge (GADSEL RBL
+precharge cell, Section 1) are one leaf pitch wide, and the mode map
+(GADSEL mode map, Section 1) gives the line levels that every bench takes.
+The read of a 16-leaf column and the read times, 10 us at 0.7 V and 1 ns at
+1.8 V, are given in GADSEL read bench, Sections 1 and 5, and the longest
+time WL may stay low, 30 us at 0.7 V and 40 us at 1.8 V, in GADSEL maximum
+WL-low time, Section 1. The truth bench holds the leaf, driver and precharge
+to Table 1 of the reference and shows that a 1 is lost when WE falls before
+WWL (GADSEL truth bench, Sections 1 and 7).
