@@ -118,22 +118,22 @@ proc gadsel_bit8t {args} {
     }
     gadsel::start $name
 
-    set size  [gadsel::rule licon.size]
-    set half  [expr {$size / 2.0}]
-    set over  [gadsel::rule li.encl_dir]
-    set lispc [gadsel::rule li.space]
-    set m1e   [gadsel::rule m1.mcon_encl]
-    set m1pad [expr {$size + 2 * $m1e}]
-    set track [expr {$m1pad + [gadsel::rule m1.space]}]
-    set rail  [gadsel::rule rail.width]
-    set margin [expr {[gadsel::rule diff.space] / 2.0}]
-    set pcpad [expr {$half + $over}]
-    set base  [expr {$rail / 2.0}]
-    set pspc  [gadsel::rule poly.space]
-    set pad   [expr {$half + [gadsel::rule licon.poly_encl]}]
-    set far   [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
+    set size     [gadsel::rule licon.size]
+    set half     [expr {$size / 2.0}]
+    set over     [gadsel::rule li.encl_dir]
+    set li_space [gadsel::rule li.space]
+    set m1e      [gadsel::rule m1.mcon_encl]
+    set m1pad    [expr {$size + 2 * $m1e}]
+    set track    [expr {$m1pad + [gadsel::rule m1.space]}]
+    set rail     [gadsel::rule rail.width]
+    set margin   [expr {[gadsel::rule diff.space] / 2.0}]
+    set pcpad    [expr {$half + $over}]
+    set base     [expr {$rail / 2.0}]
+    set pspc     [gadsel::rule poly.space]
+    set pad      [expr {$half + [gadsel::rule licon.poly_encl]}]
+    set far      [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
     # centre distance from an li column to a poly contact's li pad
-    set beside [expr {$half + $lispc + $pcpad}]
+    set beside [expr {$half + $li_space + $pcpad}]
 
     # ------------------------------------------------------------------------
     # Rows
@@ -179,7 +179,7 @@ proc gadsel_bit8t {args} {
     }
     set p_order [gadsel::bit8t_p_order $f(M1) $f(M6)]
     set p_shared [expr {2 * $f(M1)}]
-    set reach [expr {$pcpad + $lispc + $size + [gadsel::rule licon.diff_encl]}]
+    set reach [expr {$pcpad + $li_space + $size + [gadsel::rule licon.diff_encl]}]
     set lengths [dict create]
 
     # The terminal before M7 grows until M6 and its Q contact fit over it
@@ -240,7 +240,7 @@ proc gadsel_bit8t {args} {
         set short7 [tcl::mathfunc::max 0 [expr {$least - $vdd_length}] \
             [expr {$qb_bar_right + $pspc - $link_left}] \
             [expr {$m1_right + $pspc - ($cx7 - $far)}] \
-            [expr {[tcl::mathfunc::max {*}$q_xs] + 2 * $half + $lispc - [tcl::mathfunc::min {*}$qb_xs]}]]
+            [expr {[tcl::mathfunc::max {*}$q_xs] + 2 * $half + $li_space - [tcl::mathfunc::min {*}$qb_xs]}]]
         set short8 [tcl::mathfunc::max 0 \
             [expr {[lindex [dict get $p_gates M6] end 1] + $pspc - [lindex [dict get $gates M8] 0 0]}] \
             [expr {[tcl::mathfunc::max {*}$qb_xs {*}$pqb_xs] + $beside - $x_rbl}]]
@@ -293,7 +293,7 @@ proc gadsel_bit8t {args} {
     set x_pq  [lindex [dict get $p_terms Q] 0 2]
 
     set right [expr {max([lindex [dict get [lindex $n_strips end] terms] end 1] + $margin,
-                         $x_rbl + $pcpad + $lispc / 2.0,
+                         $x_rbl + $pcpad + $li_space / 2.0,
                          [lindex [dict get $p_strip terms] end 1] + $margin)}]
     set width [gadsel::sites $right]
 

@@ -182,11 +182,11 @@ proc gadsel::sites {length} {
 # above it). Returns {gates {{x1 x2 w} ...} terms {{x1 x2 xc net contact
 # widths ymid height} ...}}, ymid being the middle of the terminal's contact.
 proc gadsel::strip {type x0 edge dir items} {
-    set diff [dict get {n ndiff p pdiff} $type]
-    set cont [dict get {n ndc p pdc} $type]
-    set plan [gadsel::strip_plan $x0 $items]
-    set gates [dict get $plan gates]
-    set terms [dict get $plan terms]
+    set diff          [dict get {n ndiff p pdiff} $type]
+    set contact_layer [dict get {n ndc p pdc} $type]
+    set plan          [gadsel::strip_plan $x0 $items]
+    set gates         [dict get $plan gates]
+    set terms         [dict get $plan terms]
 
     # diffusion, gates and contacts
     foreach gate $gates {
@@ -215,7 +215,7 @@ proc gadsel::strip {type x0 edge dir items} {
         set mid [expr {$edge + $dir * $low / 2.0}]
         if {$contact} {
             set inner [gadsel::rule licon.diff_encl_dir]
-            gadsel::diff_contact $cont $xc [expr {$edge + $dir * $inner}] [expr {$edge + $dir * ($low - $inner)}]
+            gadsel::diff_contact $contact_layer $xc [expr {$edge + $dir * $inner}] [expr {$edge + $dir * ($low - $inner)}]
         }
         lappend placed [list {*}$term $mid $low]
         incr index

@@ -13,15 +13,15 @@ proc gadsel_pch {args} {
     set l       [dict get $a MP l]
     set fingers [dict get $a MP fingers]
 
-    set size   [gadsel::rule licon.size]
-    set half   [expr {$size / 2.0}]
-    set over   [gadsel::rule li.encl_dir]
-    set tapenc [gadsel::rule licon.tap_encl_dir]
-    set rail   [gadsel::rule rail.width]
-    set edge   [gadsel::rule nwell.pdiff_encl]
-    set margin [expr {[gadsel::rule diff.space] / 2.0}]
-    set m2h    [expr {[gadsel::rule m2.width] / 2.0}]
-    set vpad   [expr {[gadsel::rule via1.size] / 2.0 + [gadsel::rule via1.m1_encl_dir]}]
+    set size    [gadsel::rule licon.size]
+    set half    [expr {$size / 2.0}]
+    set over    [gadsel::rule li.encl_dir]
+    set tapenc  [gadsel::rule licon.tap_encl_dir]
+    set rail    [gadsel::rule rail.width]
+    set edge    [gadsel::rule nwell.pdiff_encl]
+    set margin  [expr {[gadsel::rule diff.space] / 2.0}]
+    set m2_half [expr {[gadsel::rule m2.width] / 2.0}]
+    set vpad    [expr {[gadsel::rule via1.size] / 2.0 + [gadsel::rule via1.m1_encl_dir]}]
 
     # ------------------------------------------------------------------------
     # Fit to the column
@@ -35,12 +35,12 @@ proc gadsel_pch {args} {
             that the pitch of %s um leaves inside the n-well enclosure (rule %s)" \
             $fingers $l $length $room $pitch $gadsel::rule::name(nwell.pdiff_encl)]
     }
-    foreach {key x reach} [list wbl $x_wbl $m2h rbl $x_rbl $vpad] {
+    foreach {key x reach} [list wbl $x_wbl $m2_half rbl $x_rbl $vpad] {
         if {$x - $reach < -1e-9 || $x + $reach > $pitch + 1e-9} {
             gadsel::fail $cell "argument $key $x um puts its metal2 track or via outside the pitch of $pitch um"
         }
     }
-    if {abs($x_rbl - $x_wbl) < $vpad + $m2h + [gadsel::rule m2.space] - 1e-9} {
+    if {abs($x_rbl - $x_wbl) < $vpad + $m2_half + [gadsel::rule m2.space] - 1e-9} {
         gadsel::fail $cell "arguments wbl $x_wbl um and rbl $x_rbl um are closer than the metal2 space (rule $gadsel::rule::name(m2.space))"
     }
     gadsel::start $name
@@ -139,11 +139,11 @@ proc gadsel_pch {args} {
     # Bitline tracks and ports
     # ------------------------------------------------------------------------
     foreach x [list $x_wbl $x_rbl] {
-        gadsel::paint metal2 [expr {$x - $m2h}] 0 [expr {$x + $m2h}] $top
+        gadsel::paint metal2 [expr {$x - $m2_half}] 0 [expr {$x + $m2_half}] $top
     }
     gadsel::pin PCHB metal1 0 [expr {$gate_y - $track}] $pitch [expr {$gate_y + $track}] 1 signal input
-    gadsel::pin WBL  metal2 [expr {$x_wbl - $m2h}] 0 [expr {$x_wbl + $m2h}] $top 2
-    gadsel::pin RBL  metal2 [expr {$x_rbl - $m2h}] 0 [expr {$x_rbl + $m2h}] $top 3
+    gadsel::pin WBL  metal2 [expr {$x_wbl - $m2_half}] 0 [expr {$x_wbl + $m2_half}] $top 2
+    gadsel::pin RBL  metal2 [expr {$x_rbl - $m2_half}] 0 [expr {$x_rbl + $m2_half}] $top 3
     gadsel::rails $pitch $top 4
 
     gadsel::outline 0 0 $pitch $top

@@ -12,21 +12,21 @@ proc gadsel_wdrv {args} {
         set l($device) [dict get $a $device l]
     }
 
-    set size   [gadsel::rule licon.size]
-    set half   [expr {$size / 2.0}]
-    set gap    [gadsel::rule licon.gate_space]
-    set encl   [gadsel::rule licon.diff_encl]
-    set over   [gadsel::rule li.encl_dir]
-    set lispc  [gadsel::rule li.space]
-    set tapenc [gadsel::rule licon.tap_encl_dir]
-    set rail   [gadsel::rule rail.width]
-    set margin [expr {[gadsel::rule diff.space] / 2.0}]
-    set m1e    [gadsel::rule m1.mcon_encl]
-    set m2h    [expr {[gadsel::rule m2.width] / 2.0}]
-    set v1h    [expr {[gadsel::rule via1.size] / 2.0}]
-    set pcnear [expr {$half + [gadsel::rule licon.poly_encl]}]
-    set pcfar  [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
-    set m1pad  [expr {$half + [gadsel::rule m1.mcon_encl_dir]}]
+    set size     [gadsel::rule licon.size]
+    set half     [expr {$size / 2.0}]
+    set gap      [gadsel::rule licon.gate_space]
+    set encl     [gadsel::rule licon.diff_encl]
+    set over     [gadsel::rule li.encl_dir]
+    set li_space [gadsel::rule li.space]
+    set tapenc   [gadsel::rule licon.tap_encl_dir]
+    set rail     [gadsel::rule rail.width]
+    set margin   [expr {[gadsel::rule diff.space] / 2.0}]
+    set m1e      [gadsel::rule m1.mcon_encl]
+    set m2_half  [expr {[gadsel::rule m2.width] / 2.0}]
+    set v1h      [expr {[gadsel::rule via1.size] / 2.0}]
+    set pcnear   [expr {$half + [gadsel::rule licon.poly_encl]}]
+    set pcfar    [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
+    set m1pad    [expr {$half + [gadsel::rule m1.mcon_encl_dir]}]
 
     # ------------------------------------------------------------------------
     # Tracks
@@ -38,8 +38,8 @@ proc gadsel_wdrv {args} {
     if {$wbl < $least_wbl - 1e-9} {
         gadsel::fail gadsel_wdrv "argument wbl $wbl um is below $least_wbl um, which the WBL contact column needs from the cell edge"
     }
-    set clear [expr {$v1h + [gadsel::rule m2.space] + $m2h}]
-    if {$rbl < $wbl + $clear - 1e-9 || $rbl > $pitch + $wbl - $clear + 1e-9 || $rbl + $m2h > $pitch + 1e-9} {
+    set clear [expr {$v1h + [gadsel::rule m2.space] + $m2_half}]
+    if {$rbl < $wbl + $clear - 1e-9 || $rbl > $pitch + $wbl - $clear + 1e-9 || $rbl + $m2_half > $pitch + 1e-9} {
         gadsel::fail gadsel_wdrv "argument rbl $rbl um leaves no room for the RBL track: it must lie $clear um from the WBL via pads (wbl $wbl um, pitch $pitch um) and inside the cell"
     }
 
@@ -150,8 +150,8 @@ proc gadsel_wdrv {args} {
     set yn0   [expr {$ptap1 + [gadsel::rule diff.space]}]
     set yn1   [expr {$yn0 + $wn}]
     set ya    [expr {$yn1 + [gadsel::rule licon.pc_ndiff] + $half}]
-    set yb    [expr {$ya + 2 * $half + $lispc}]
-    set yc    [expr {$yb + 2 * $half + $lispc}]
+    set yb    [expr {$ya + 2 * $half + $li_space}]
+    set yc    [expr {$yb + 2 * $half + $li_space}]
     set yp0   [expr {$yc + $half + [gadsel::rule licon.pc_pdiff]}]
     set yp1   [expr {$yp0 + $wp}]
     set ntap0 [expr {$yp1 + [gadsel::rule diff.space]}]
@@ -265,8 +265,8 @@ proc gadsel_wdrv {args} {
                 [expr {[lindex $wbls end 2] + $m1pad}] [expr {$ymid + $half + $m1e}]
         }
     }
-    gadsel::paint metal2 [expr {$wbl - $m2h}] 0 [expr {$wbl + $m2h}] $top
-    gadsel::paint metal2 [expr {$rbl - $m2h}] 0 [expr {$rbl + $m2h}] $top
+    gadsel::paint metal2 [expr {$wbl - $m2_half}] 0 [expr {$wbl + $m2_half}] $top
+    gadsel::paint metal2 [expr {$rbl - $m2_half}] 0 [expr {$rbl + $m2_half}] $top
 
     # ------------------------------------------------------------------------
     # Ports
@@ -283,8 +283,8 @@ proc gadsel_wdrv {args} {
 
     gadsel::pin D   metal1 {*}$d_box 1 signal input
     gadsel::pin WE  metal1 0 $we_low $pitch $we_high 2 signal input
-    gadsel::pin WBL metal2 [expr {$wbl - $m2h}] 0 [expr {$wbl + $m2h}] $top 3 signal output
-    gadsel::pin RBL metal2 [expr {$rbl - $m2h}] 0 [expr {$rbl + $m2h}] $top 4
+    gadsel::pin WBL metal2 [expr {$wbl - $m2_half}] 0 [expr {$wbl + $m2_half}] $top 3 signal output
+    gadsel::pin RBL metal2 [expr {$rbl - $m2_half}] 0 [expr {$rbl + $m2_half}] $top 4
     gadsel::rails $pitch $top 5
 
     gadsel::outline 0 0 $pitch $top
