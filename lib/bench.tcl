@@ -158,6 +158,40 @@ proc gadsel::bench::settings {{tighten 1}} {
     string map {= " "} [string range [options $tighten] [string length ".option "] end]
 }
 
+# ----------------------------------------------------------------------------
+# Kit header
+# ----------------------------------------------------------------------------
+# For decks that signoff does not write: the studies. A bench run takes its
+# models from signoff's header.spice instead.
+
+# The kit's combined library under PDK_ROOT
+proc gadsel::bench::library {} {
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq {}} {
+        error "bench: PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "bench: PDK_ROOT is $::env(PDK_ROOT), which holds no sky130A kit: $library is missing"
+    }
+    return $library
+}
+
+# Corners are the sections of the library, such as tt or tt_mm
+proc gadsel::bench::header {corner temperature {tighten 1}} {
+    set library [library]
+    set corners [lmap {line name} [regexp -all -inline -line -nocase {^\s*\.lib\s+(\S+)\s*$} [slurp $library]] { set name }]
+    if {$corner ni $corners} {
+        error "bench: $library has no corner '$corner', only [join $corners {, }]"
+    }
+    if {![finite $temperature]} {
+        error "bench: temperature '$temperature' is not a number"
+    }
+    if {![finite $tighten] || $tighten < 1} {
+        error "bench: tighten '$tighten' is not a number of 1 or more"
+    }
+    join [list ".lib $library $corner" ".temp $temperature" [options $tighten]] \n
+}
+
 proc gadsel::bench::write {path text} {
     set handle [open $path w]
     puts $handle $text
