@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # hold.tcl  Hold SNM and retention voltage of the extracted leaf
 # ----------------------------------------------------------------------------
-# Run by signoff once a corner and sample, from the project root:
-#     tclsh benches/hold.tcl [-tighten N]
-# -tighten divides abstol and gmin by N, for the solver check.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]

@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # write.tcl  Write margins and energy of the extracted leaf
 # ----------------------------------------------------------------------------
-# Run by signoff once a corner and sample, from the project root:
-#     tclsh benches/write.tcl [-tighten N] [-pulse S] [-shortest]
-# -tighten divides abstol and gmin by N, for the solver check. -pulse sets
-# another WWL pulse, and -shortest searches the shortest pulse that writes
-# each bit with WBL at its rail, for the pulse study (doc/write.rst).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
@@ -393,6 +388,13 @@ proc write::run {pulse search tighten} {
     gadsel::bench::figure energy1_fj [expr {[lindex $energies 1] * 1e15}]
     gadsel::bench::figure energy_fj  [expr {([lindex $energies 0] + [lindex $energies 1]) / 2 * 1e15}]
 }
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# -pulse S sets another WWL pulse, and -shortest searches the shortest pulse
+# that writes each bit with WBL at its rail, for the pulse study
+# (studies/write). -tighten is every bench's (lib/bench.tcl).
 
 # Sourced by the tests, which call the procedures themselves
 if {[file normalize [info script]] ne [file normalize $::argv0]} return

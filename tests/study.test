@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# study.test  Readers and figures of the cell study scripts
+# study.test  Readers and figures of the study scripts
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 set argv0 tests
-source [file join $gadsel::test::root benches study_summary.tcl]
-source [file join $gadsel::test::root benches access_figures.tcl]
+source [file join $gadsel::test::root studies cell_study study_summary.tcl]
+source [file join $gadsel::test::root studies cell_study access_figures.tcl]
+source [file join $gadsel::test::root studies write energy_hand.tcl]
 
 proc text_file {name text} {
     set file [file join [gadsel::test::scratch] $name]
@@ -157,7 +158,7 @@ test read-garbled {a result that is not a number fails} -body {
 # ----------------------------------------------------------------------------
 
 proc access_run {args} {
-    set status [catch {exec -ignorestderr bash [file join $gadsel::test::root benches access_check.sh] {*}$args 2>@1} output]
+    set status [catch {exec -ignorestderr bash [file join $gadsel::test::root studies cell_study access_check.sh] {*}$args 2>@1} output]
     list $status [lindex [split $output \n] 0]
 }
 
@@ -172,7 +173,7 @@ test access-garbled-supply {a supply that is not a number fails} -body {
 proc script_run {script args} {
     set here [pwd]
     cd $gadsel::test::root
-    set status [catch {exec -ignorestderr bash [file join benches $script] {*}$args 2>@1} output]
+    set status [catch {exec -ignorestderr bash [file join studies cell_study $script] {*}$args 2>@1} output]
     cd $here
     list $status [lindex [split $output \n] 0]
 }
@@ -187,7 +188,7 @@ test study-bad-view {a view other than schematic or layout fails} -body {
 
 test study-access-missing {access checks of a candidate that was never built fail} -body {
     script_run study_access.sh nokit_never_built
-} -result {1 {study_access: no schematic netlist in build/study/nokit_never_built; run cell_study.sh first}}
+} -result {1 {study_access: no schematic netlist in build/study/nokit_never_built; run studies/cell_study/cell_study.sh first}}
 
 test summary-missing-wl-low {a candidate folder without the WL-low figures fails} -setup {
     set folder [gadsel::test::scratch]
@@ -198,5 +199,22 @@ test summary-missing-wl-low {a candidate folder without the WL-low figures fails
     catch {study::main $folder layout} message
     set message
 } -match glob -result {study: *wl_low-layout.txt is missing}
+
+# ----------------------------------------------------------------------------
+# Hand estimate of the write energy
+# ----------------------------------------------------------------------------
+# doc/write.rst holds energy_fj of the write bench against it
+
+# 1 fF of wiring, and an nfet of 1 um by 1 um with its gate on the net and
+# 1 um2 and 4 um of drain: 8.33 fF of gate, 3 overlaps of 0.245 fF and
+# 1.34 fF plus 0.147 fF of junction
+test hand-net {wiring and device capacitance of a net add up} -body {
+    set path [text_file leaf.spice ".subckt x A B\nC1 A B 1e-15\nX1 A A B B sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=0 ps=0 w=1 l=1\n.ends\n"]
+    lmap value [hand::capacitance $path A] { format %.3g [expr {$value * 1e15}] }
+} -result {1 10.5}
+
+test hand-garbled {a capacitor value that is not a number fails} -body {
+    hand::capacitance [text_file leaf.spice ".subckt x A B\nC1 A B big\n.ends\n"] A
+} -returnCodes error -match glob -result {hand: capacitor value big*}
 
 cleanupTests

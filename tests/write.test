@@ -193,24 +193,6 @@ test energy-window {delivered energy over a window, a sink counting zero} -body 
 } -result {1 1.5 0.25 0.5}
 
 # ----------------------------------------------------------------------------
-# Hand estimate of the energy
-# ----------------------------------------------------------------------------
-
-source [file join $gadsel::test::root benches energy_hand.tcl]
-
-# 1 fF of wiring, and an nfet of 1 um by 1 um with its gate on the net and
-# 1 um2 and 4 um of drain: 8.33 fF of gate, 3 overlaps of 0.245 fF and
-# 1.34 fF plus 0.147 fF of junction
-test hand-net {wiring and device capacitance of a net add up} -body {
-    set path [result_file ".subckt x A B\nC1 A B 1e-15\nX1 A A B B sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=0 ps=0 w=1 l=1\n.ends\n"]
-    lmap value [hand::capacitance $path A] { format %.3g [expr {$value * 1e15}] }
-} -result {1 10.5}
-
-test hand-garbled {a capacitor value that is not a number fails} -body {
-    hand::capacitance [result_file ".subckt x A B\nC1 A B big\n.ends\n"] A
-} -returnCodes error -match glob -result {hand: capacitor value big*}
-
-# ----------------------------------------------------------------------------
 # Runs on the schematic leaf at tt, 27 C
 # ----------------------------------------------------------------------------
 

@@ -2,49 +2,37 @@
 # ----------------------------------------------------------------------------
 # access_check.sh  Write pulses and read drop of a candidate leaf
 # ----------------------------------------------------------------------------
-# Usage: benches/access_check.sh NETLIST CORNER TEMP VDD VDDH
-#
-# The check of the cell study, ahead of the write and read benches. The
-# figures come from benches/access_figures.tcl. Each
-# write starts from the opposite bit, set by .ic, and runs WL fall, WBL
-# settled, WWL pulse to VDDH, WWL fall, WL rise. It is judged 20 ns after WL
-# has risen (longer for long pulses): Q and QB on the written side of VDD/2
-# by a tenth of the supply. The shortest passing pulse of the list is
-# printed for each bit, with every longer pulse passing too. The read runs
-# on sixteen leaves of one RBL, precharged by .ic to VDD (no precharge cell
-# yet): RWL rises 1 ns after WL falls, and the drop of RBL 10 ns later is
-# taken with the read cell discharging RBL and the other fifteen holding
-# the opposite bit, and with all bits inverted.
 set -euo pipefail
 
-netlist=${1:?usage: access_check.sh NETLIST CORNER TEMP VDD VDDH}
-corner=${2:?usage: access_check.sh NETLIST CORNER TEMP VDD VDDH}
-temperature=${3:?usage: access_check.sh NETLIST CORNER TEMP VDD VDDH}
-vdd=${4:?usage: access_check.sh NETLIST CORNER TEMP VDD VDDH}
-vddh=${5:?usage: access_check.sh NETLIST CORNER TEMP VDD VDDH}
+# Arguments
+usage="usage: studies/cell_study/access_check.sh NETLIST CORNER TEMPERATURE VDD VDDH"
+netlist=${1:?$usage}
+corner=${2:?$usage}
+temperature=${3:?$usage}
+vdd=${4:?$usage}
+vddh=${5:?$usage}
 [ -s "$netlist" ] || { echo "access_check: $netlist is missing" >&2; exit 1; }
 for value in "$temperature" "$vdd" "$vddh"; do
     [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "access_check: '$value' is not a number" >&2; exit 1; }
 done
 netlist=$(realpath "$netlist")
-models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+kit=$(tclsh lib/header.tcl "$corner" "$temperature")
 pulses="0.5n 1n 2n 5n 10n 20n 50n 100n 200n 500n 1u 2u 5u"
 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$work/.spiceinit"
 
-# Solver settings of the hold bench
+# Kit, cell and supply
 header="* gadsel_bit8t access check
-.lib $models $corner
+$kit
 .include $netlist
-.temp $temperature
-.option abstol=1e-15 gmin=1e-16
 vvdd vdd 0 $vdd"
 
 # ----------------------------------------------------------------------------
 # Writes
 # ----------------------------------------------------------------------------
+# From the opposite bit, each pulse of the list
 
 for bit in 0 1; do
     cat > "$work/write$bit.sp" <<DECK
@@ -76,6 +64,7 @@ done
 # ----------------------------------------------------------------------------
 # Read
 # ----------------------------------------------------------------------------
+# Sixteen leaves on one RBL, then every bit inverted
 
 for case in read discharge_other; do
     {
@@ -87,15 +76,15 @@ for case in read discharge_other; do
         echo "vwwl wwl 0 0"
         echo "vwbl wbl 0 0"
         echo "x0 wl0 wwl rwl0 wbl rbl vdd 0 vdd 0 gadsel_bit8t"
-        ic=".ic v(rbl)=$vdd"
+        conditions=".ic v(rbl)=$vdd"
         selected=1; others=0
         [ "$case" = discharge_other ] && { selected=0; others=1; }
-        ic="$ic v(x0.q)=$(awk -v b=$selected -v v=$vdd 'BEGIN { print b * v }') v(x0.qb)=$(awk -v b=$selected -v v=$vdd 'BEGIN { print (1 - b) * v }')"
+        conditions="$conditions v(x0.q)=$(awk -v b=$selected -v v=$vdd 'BEGIN { print b * v }') v(x0.qb)=$(awk -v b=$selected -v v=$vdd 'BEGIN { print (1 - b) * v }')"
         for cell in $(seq 1 15); do
             echo "x$cell wl wwl rwl wbl rbl vdd 0 vdd 0 gadsel_bit8t"
-            ic="$ic v(x$cell.q)=$(awk -v b=$others -v v=$vdd 'BEGIN { print b * v }') v(x$cell.qb)=$(awk -v b=$others -v v=$vdd 'BEGIN { print (1 - b) * v }')"
+            conditions="$conditions v(x$cell.q)=$(awk -v b=$others -v v=$vdd 'BEGIN { print b * v }') v(x$cell.qb)=$(awk -v b=$others -v v=$vdd 'BEGIN { print (1 - b) * v }')"
         done
-        echo "$ic"
+        echo "$conditions"
         cat <<DECK
 .control
 tran 5p 40n 0
@@ -125,6 +114,6 @@ for job in 1 2 3 4; do wait -n || status=1; done
 # ----------------------------------------------------------------------------
 
 for bit in 0 1; do
-    tclsh benches/access_figures.tcl write $bit "$vdd" "$(wc -w <<< "$pulses")" "$work/write$bit.log"
+    tclsh studies/cell_study/access_figures.tcl write $bit "$vdd" "$(wc -w <<< "$pulses")" "$work/write$bit.log"
 done
-tclsh benches/access_figures.tcl read "$work/read.log" "$work/discharge_other.log"
+tclsh studies/cell_study/access_figures.tcl read "$work/read.log" "$work/discharge_other.log"

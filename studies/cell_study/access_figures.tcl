@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # access_figures.tcl  Write pulse and read swing from access check results
 # ----------------------------------------------------------------------------
-# Usage: tclsh benches/access_figures.tcl write BIT VDD COUNT LOG
-#        tclsh benches/access_figures.tcl read READ_LOG OTHER_LOG
-#
-# Reads the "result" lines that the decks of benches/access_check.sh echo
-# into their ngspice logs.
 
 namespace eval access {}
 
@@ -82,23 +77,28 @@ proc access::results {path} {
     join $lines \n
 }
 
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# Result lines of the access_check.sh logs
+
 if {[info exists argv0] && [file tail $argv0] eq "access_figures.tcl"} {
     if {[catch {
         switch -- [lindex $argv 0] {
             write {
-                if {[llength $argv] != 5} { error "usage: tclsh benches/access_figures.tcl write BIT VDD COUNT LOG" }
+                if {[llength $argv] != 5} { error "usage: tclsh studies/cell_study/access_figures.tcl write BIT VDD COUNT LOG" }
                 lassign $argv - bit vdd count log
                 if {$bit ni {0 1}} { error "access: bit '$bit' is not 0 or 1" }
                 puts "write${bit}_pulse = [access::write_pulse [access::results $log] $bit [access::number $vdd VDD] $count]"
             }
             read {
-                if {[llength $argv] != 3} { error "usage: tclsh benches/access_figures.tcl read READ_LOG OTHER_LOG" }
+                if {[llength $argv] != 3} { error "usage: tclsh studies/cell_study/access_figures.tcl read READ_LOG OTHER_LOG" }
                 lassign $argv - read other
                 dict for {key value} [access::read_figures [access::results $read] [access::results $other]] {
                     puts "$key = $value"
                 }
             }
-            default { error "usage: tclsh benches/access_figures.tcl write|read ..." }
+            default { error "usage: tclsh studies/cell_study/access_figures.tcl write|read ..." }
         }
     } message]} {
         puts stderr $message

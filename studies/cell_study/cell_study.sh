@@ -2,18 +2,12 @@
 # ----------------------------------------------------------------------------
 # cell_study.sh  Hold, leak and WL-low figures of one candidate leaf
 # ----------------------------------------------------------------------------
-# Usage: benches/cell_study.sh NAME SIZES [schematic|layout] [JOBS]
-#
-# Builds the leaf, tap and pair at the sizes of SIZES (a copy of lib/sizes.tcl
-# with other values) into build/study/NAME, checks DRC and LVS of them with
-# signoff run, and runs the hold and leak rows of signoff/gadsel.toml on them
-# through signoff sim, 40 samples at each corner, then benches/wl_low.sh at
-# fs, 85 C and 0.7 V. signoff sim ends non-zero when
-# a row misses, so its status is not the script's; a run without figures is.
 set -uo pipefail
 
-name=${1:?usage: cell_study.sh NAME SIZES [schematic|layout] [JOBS]}
-sizes=${2:?usage: cell_study.sh NAME SIZES [schematic|layout] [JOBS]}
+# Arguments
+usage="usage: studies/cell_study/cell_study.sh NAME SIZES [schematic|layout] [JOBS]"
+name=${1:?$usage}
+sizes=${2:?$usage}
 view=${3:-layout}
 jobs=${4:-4}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -41,7 +35,8 @@ signoff run signoff/gadsel.toml --only drc,lvs -D views="$out" -j "$jobs" --out 
 
 # Hold and leak rows
 # The leak row has no samples, and --samples would give it some at the
-# corner's own supply, so it runs on its own.
+# corner's own supply, so it runs on its own. signoff sim ends non-zero when
+# a row misses, so only a run without figures stops the study.
 flag=
 [ "$view" = schematic ] && flag=--schematic
 signoff sim signoff/gadsel.toml hold -D views="$out" $flag --samples 40 -j "$jobs" \
@@ -58,8 +53,8 @@ done
 # WL-low time of a stored 0
 netlist=$out/netlist/gadsel_bit8t.spice
 [ "$view" = layout ] && netlist=$out/sim-$view/netlists/gadsel_bit8t.spice
-benches/wl_low.sh "$netlist" fs 85 0.7 > "$out/wl_low-$view.txt" 2>&1 ||
+studies/wl_low/wl_low.sh "$netlist" fs 85 0.7 > "$out/wl_low-$view.txt" 2>&1 ||
     { echo "cell_study: wl_low failed" >&2; cat "$out/wl_low-$view.txt" >&2; exit 1; }
 
 # Summary
-tclsh benches/study_summary.tcl "$out" "$view"
+tclsh studies/cell_study/study_summary.tcl "$out" "$view"

@@ -2,12 +2,14 @@
 # ----------------------------------------------------------------------------
 # crossings.sh  Hold rows at the corner crossings the table leaves out
 # ----------------------------------------------------------------------------
-# Runs the hold bench on the leaf that make extracts, without mismatch, at
-# fs and ff at -40 C and at sf and ss at 85 C, with the row's supply of
-# 0.7 V. Prints the bench lines and exits non-zero when a run gives none.
 set -uo pipefail
 
+# Arguments
+# OUT, the folder of the runs
 out=${1:-build/crossings}
+
+# Corners and temperatures the table leaves out
+# Without mismatch, at the row's supply of 0.7 V
 status=0
 for pair in "fs,ff -40" "sf,ss 85"; do
     read -r corners temperature <<< "$pair"

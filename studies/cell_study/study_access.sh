@@ -2,24 +2,21 @@
 # ----------------------------------------------------------------------------
 # study_access.sh  Access checks of a candidate at every corner
 # ----------------------------------------------------------------------------
-# Usage: benches/study_access.sh NAME [PARALLEL] [CASES]
-#
-# Runs benches/access_check.sh on the schematic netlist of build/study/NAME
-# (made by benches/cell_study.sh) at the five corners of the specification,
-# at 0.7 V and 1.8 V with VDDH at the corner's level, PARALLEL checks at a
-# time (each runs four ngspice processes). CASES, such as "ss_0.7 sf_0.7",
-# keeps only those. Writes build/study/NAME/access.txt.
 set -uo pipefail
 
-name=${1:?usage: study_access.sh NAME [PARALLEL] [CASES]}
+# Arguments
+# CASES, such as "ss_0.7 sf_0.7", keeps only those
+usage="usage: studies/cell_study/study_access.sh NAME [PARALLEL] [CASES]"
+name=${1:?$usage}
 parallel=${2:-2}
 cases=${3:-}
 out=build/study/$name
 netlist=$out/netlist/gadsel_bit8t.spice
-[ -s "$netlist" ] || { echo "study_access: no schematic netlist in $out; run cell_study.sh first" >&2; exit 1; }
+[ -s "$netlist" ] || { echo "study_access: no schematic netlist in $out; run studies/cell_study/cell_study.sh first" >&2; exit 1; }
 mkdir -p "$out/access"
 
-# corner temperature vddh
+# Corner, temperature, VDDH
+# Each check runs four ngspice processes, PARALLEL checks at a time
 corners="tt 27 1.8
 ss -40 1.62
 ff 85 1.98
@@ -31,7 +28,7 @@ while read -r corner temperature vddh; do
         [ -z "$cases" ] || [[ " $cases " == *" ${corner}_$vdd "* ]] && echo "$corner $temperature $vdd $vddh"
     done
 done <<< "$corners" |
-    xargs -P "$parallel" -L 1 sh -c 'benches/access_check.sh "$0" "$2" "$3" "$4" "$5" > "$1/access/$2_$4.txt" 2>&1 ||
+    xargs -P "$parallel" -L 1 sh -c 'studies/cell_study/access_check.sh "$0" "$2" "$3" "$4" "$5" > "$1/access/$2_$4.txt" 2>&1 ||
         echo "access_check failed at $2 $4 V" >&2' "$netlist" "$out"
 
 status=0

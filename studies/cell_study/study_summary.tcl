@@ -1,17 +1,11 @@
 # ----------------------------------------------------------------------------
 # study_summary.tcl  Worst figures of one cell-study candidate
 # ----------------------------------------------------------------------------
-# Usage: tclsh benches/study_summary.tcl FOLDER VIEW
-#
-# Reads FOLDER/values-VIEW.csv (spec/values.csv of signoff sim),
-# FOLDER/wl_low-VIEW.txt, FOLDER/drawn.txt (signoff run --only drc,lvs) and
-# FOLDER/lef/gadsel_bit8t.lef, and prints one
-# "name = value" line for each figure of the study table. A mismatch row
-# counts its samples, because a sample whose run ended without figures
-# leaves no line in values.csv.
 
 namespace eval study {
-    # row, sense (min or max of the figure is the worst), samples expected
+    # Row, worst end, samples expected
+    # A mismatch row counts its samples, because a sample whose run ended
+    # without figures leaves no line in values.csv
     variable rows {
         hold_snm     least    5
         hold_snm_mc  least  200
@@ -97,6 +91,13 @@ proc study::drawn {path} {
     expr {$failures ? "$failures failures of gadsel_bit8t" : "clean"}
 }
 
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# FOLDER holds values-VIEW.csv (spec/values.csv of signoff sim),
+# wl_low-VIEW.txt, drawn.txt (signoff run --only drc,lvs) and
+# lef/gadsel_bit8t.lef, as cell_study.sh leaves them
+
 proc study::main {folder view} {
     variable rows
     set values [read_values [file join $folder values-$view.csv]]
@@ -109,9 +110,9 @@ proc study::main {folder view} {
         puts [format "%-16s = %-10s %s" $row $value $where]
         if {$count != $expected} { puts [format "%-16s = %d of %d" ${row}_runs $count $expected] }
     }
-    set wl [read_figures [file join $folder wl_low-$view.txt]]
-    if {![dict exists $wl flip_us]} { error "study: no flip_us in wl_low-$view.txt" }
-    puts [format "%-16s = %s" wl_low_us [dict get $wl flip_us]]
+    set wl_low [read_figures [file join $folder wl_low-$view.txt]]
+    if {![dict exists $wl_low flip_us]} { error "study: no flip_us in wl_low-$view.txt" }
+    puts [format "%-16s = %s" wl_low_us [dict get $wl_low flip_us]]
     puts [format "%-16s = %s" drawn [drawn [file join $folder drawn.txt]]]
     lassign [area [file join $folder lef gadsel_bit8t.lef]] width height area
     puts [format "%-16s = %s (%s um by %s um)" area_um2 $area $width $height]
@@ -119,7 +120,7 @@ proc study::main {folder view} {
 
 if {[info exists argv0] && [file tail $argv0] eq "study_summary.tcl"} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/study_summary.tcl FOLDER VIEW"
+        puts stderr "usage: tclsh studies/cell_study/study_summary.tcl FOLDER VIEW"
         exit 2
     }
     if {[catch {study::main {*}$argv} message]} {

@@ -2,17 +2,16 @@
 # ----------------------------------------------------------------------------
 # mismatch_redraw.sh  Does reset draw new mismatch in ngspice
 # ----------------------------------------------------------------------------
-# One nfet_01v8 with the kit's mismatch models, solved again after each way
-# of stepping its supply. Prints the drain current of every solve.
 set -euo pipefail
 
+kit=$(tclsh lib/header.tcl tt_mm 27)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 printf 'set num_threads=1\nset rndseed=12345\n' > "$work/.spiceinit"
+# One nfet, solved after each way of stepping its supply
 cat > "$work/deck.sp" <<DECK
 * mismatch across supply steps
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.temp 27
+$kit
 .param vdd=0.7
 vd d 0 {vdd}
 vg g 0 {vdd}
@@ -44,6 +43,7 @@ echo "result setseed_reset_2 \$&@m.xn.msky130_fd_pr__nfet_01v8[id]"
 .endc
 .end
 DECK
+# Drain current of every solve
 (cd "$work" && ngspice -b deck.sp > run.log 2>&1) || { cat "$work/run.log"; exit 1; }
 grep -i "error" "$work/run.log" && exit 1
 results=$(sed -n 's/^result //p' "$work/run.log")

@@ -2,14 +2,16 @@
 # ----------------------------------------------------------------------------
 # model_load.sh  Time of one ngspice run on the leaf's schematic
 # ----------------------------------------------------------------------------
-# Loads the kit's combined models at one corner and solves one operating
-# point of gadsel_bit8t, RUNS times on one core, and prints each run's time.
 set -euo pipefail
 
+# Arguments
+# CORNER, tt if not given; RUNS and CORE in the environment, 3 and 0 if unset
 corner=${1:-tt}
 runs=${RUNS:-3}
+core=${CORE:-0}
 netlist=build/netlist/gadsel_bit8t.spice
 [ -s "$netlist" ] || { echo "model_load: $netlist is missing, run make views first" >&2; exit 1; }
+kit=$(tclsh lib/header.tcl "$corner" 27)
 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -18,9 +20,8 @@ set num_threads=1
 INIT
 cat > "$work/deck.sp" <<DECK
 model load of gadsel_bit8t
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner
+$kit
 .include $PWD/$netlist
-.temp 27
 x1 wl wwl rwl wbl rbl vdd 0 vdd 0 gadsel_bit8t
 vdd vdd 0 0.7
 vwl wl 0 0.7
@@ -35,9 +36,10 @@ print v(x1.q) v(x1.qb)
 .end
 DECK
 
+# One operating point a run, on one core
 for run in $(seq 1 "$runs"); do
     start=$(date +%s.%N)
-    (cd "$work" && taskset -c 0 ngspice -b deck.sp > run$run.log 2>&1) || { cat "$work/run$run.log"; exit 1; }
+    (cd "$work" && taskset -c "$core" ngspice -b deck.sp > run$run.log 2>&1) || { cat "$work/run$run.log"; exit 1; }
     end=$(date +%s.%N)
     grep -q "v(x1.q)" "$work/run$run.log" || { echo "model_load: run $run printed no operating point" >&2; cat "$work/run$run.log"; exit 1; }
     awk -v run="$run" -v corner="$corner" -v start="$start" -v end="$end" \

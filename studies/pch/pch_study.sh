@@ -2,19 +2,16 @@
 # ----------------------------------------------------------------------------
 # pch_study.sh  Sizing study of the RBL precharge on a 16-leaf column
 # ----------------------------------------------------------------------------
-# Usage: benches/pch_study.sh [all|candidates|corners] [JOBS]
-#
-# corners runs the precharge of lib/sizes.tcl, read from build/extracted
-# (signoff extract signoff/gadsel.toml gadsel_bit8t gadsel_pch). candidates
-# builds and extracts each candidate size into build/study/pch first. Every
-# ngspice run is single-threaded; start the script under taskset to pin it.
 set -euo pipefail
 
+# Arguments
+# corners runs the precharge of lib/sizes.tcl from build/extracted,
+# candidates builds and extracts each candidate into build/study/pch first
+usage="usage: studies/pch/pch_study.sh [all|candidates|corners] [JOBS]"
 mode=${1:-all}
 jobs=${2:-2}
-case $mode in all|candidates|corners) ;; *) echo "pch_study: mode must be all, candidates or corners" >&2; exit 1 ;; esac
+case $mode in all|candidates|corners) ;; *) echo "$usage" >&2; exit 1 ;; esac
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 leaf=$PWD/build/extracted/gadsel_bit8t.spice
 pch=$PWD/build/extracted/gadsel_pch.spice
 out=$PWD/build/study/pch
@@ -27,17 +24,28 @@ start=$(date +%s)
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-# Gear, because the trapezoidal rule rings on the step of PCHB into the
-# column. The tolerances follow the hold benches.
 leaves=16
 edge=1e-10
 delay=1e-9
-solver=".options method=gear abstol=1e-15 gmin=1e-16"
 corners="tt:27 ss:-40 ff:85 sf:-40 fs:85"
 supplies="0.7 1.8"
 storages="mix q1 q0"
 candidates="0.84:1 0.84:2 0.84:4 1.0:4 0.84:5 1.26:4"
 length=0.15
+
+# Kit header of each corner
+# Gear's method, because the trapezoidal rule rings on the step of PCHB into
+# the column
+method=".option method=gear"
+declare -A kits
+for corner in $corners; do
+    kits[$corner]="$(tclsh lib/header.tcl "${corner%%:*}" "${corner##*:}")
+$method"
+done
+kit_of() {
+    [ -n "${kits[$1:$2]:-}" ] || { echo "pch_study: no kit header for $1 at $2 C" >&2; exit 1; }
+    echo "${kits[$1:$2]}"
+}
 
 # Stop time and largest step of the restore transient at each supply
 stop_of() { case $1 in 0.7) echo 20e-6 ;; *) echo 50e-9 ;; esac; }
@@ -70,14 +78,12 @@ storage_ic() {
 
 # Restore of RBL from 0 V after PCHB falls
 restore_deck() {
-    local netlist=$1 corner=$2 temp=$3 vdd=$4 storage=$5 options=$6 step=$7
+    local netlist=$1 corner=$2 temperature=$3 vdd=$4 storage=$5 step=$6
     cat <<DECK
 * gadsel_pch restore of a $leaves-leaf RBL
-.lib $models $corner
+$(kit_of "$corner" "$temperature")
 .include $leaf
 .include $netlist
-.temp $temp
-$options
 vdd vdd 0 $vdd
 vwl wl 0 $vdd
 vpchb pchb 0 pwl(0 $vdd $delay $vdd $(awk -v d=$delay -v e=$edge 'BEGIN { print d + e }') 0)
@@ -102,14 +108,12 @@ DECK
 # One leaf read (RWL at VDD, Q=1) against the precharge, and the same
 # leaf's read current with RBL held a tenth of the supply below VDD
 contention_deck() {
-    local netlist=$1 corner=$2 temp=$3 vdd=$4
+    local netlist=$1 corner=$2 temperature=$3 vdd=$4
     cat <<DECK
 * gadsel_pch against one read
-.lib $models $corner
+$(kit_of "$corner" "$temperature")
 .include $leaf
 .include $netlist
-.temp $temp
-$solver
 vdd vdd 0 $vdd
 xp 0 0 rbl vdd 0 gadsel_pch
 xr vdd 0 vdd 0 rbl vdd 0 vdd 0 gadsel_bit8t
@@ -129,14 +133,12 @@ DECK
 # What the precharge costs the read: its capacitance on RBL and its leakage
 # with PCHB at VDD. The inductor holds RBL's bias at DC and is open at 100 MHz.
 cost_deck() {
-    local netlist=$1 corner=$2 temp=$3 vdd=$4
+    local netlist=$1 corner=$2 temperature=$3 vdd=$4
     cat <<DECK
 * gadsel_pch load on RBL
-.lib $models $corner
+$(kit_of "$corner" "$temperature")
 .include $leaf
 .include $netlist
-.temp $temp
-$solver
 vdd vdd 0 $vdd
 vwl wl 0 $vdd
 xp vdd 0 rbl_p vdd 0 gadsel_pch
@@ -169,14 +171,12 @@ DECK
 # Current into RBL and capacitance on it at 64 levels from 0 V to 0.9 VDD,
 # with PCHB low, for the restore time by integration of C dV / I
 hand_deck() {
-    local netlist=$1 corner=$2 temp=$3 vdd=$4
+    local netlist=$1 corner=$2 temperature=$3 vdd=$4
     cat <<DECK
 * gadsel_pch restore by hand
-.lib $models $corner
+$(kit_of "$corner" "$temperature")
 .include $leaf
 .include $netlist
-.temp $temp
-$solver
 vdd vdd 0 $vdd
 vwl wl 0 $vdd
 xp 0 0 rbl vdd 0 gadsel_pch
@@ -267,14 +267,14 @@ extracted_size() {
 if [ "$mode" != corners ]; then
     magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
     for candidate in $candidates; do
-        w=${candidate%%:*}
+        width=${candidate%%:*}
         fingers=${candidate##*:}
-        name=MP_${w}_$fingers
+        name=MP_${width}_$fingers
         views=$out/$name
         rm -rf "$views"
         mkdir -p "$views/layout" "$views/netlist" "$views/log"
         cp build/layout/gadsel_bit8t.tcl "$views/layout/gadsel_bit8t.tcl"
-        { cat lib/sizes.tcl; echo "set gadsel::sizes::pch {MP {w $w l $length fingers $fingers}}"; } > "$views/sizes.tcl"
+        { cat lib/sizes.tcl; echo "set gadsel::sizes::pch {MP {w $width l $length fingers $fingers}}"; } > "$views/sizes.tcl"
         GADSEL_CELL=gadsel_pch GADSEL_OUT=$views GADSEL_SIZES=$views/sizes.tcl $magic layout/build.tcl \
             > "$views/log/gadsel_pch.magic" 2>&1 && tclsh layout/saved.tcl "$views" gadsel_pch ||
             { echo "pch_study: build of $name failed" >&2; tail -3 "$views/log/gadsel_pch.magic" >&2; exit 1; }
@@ -287,8 +287,8 @@ if [ "$mode" != corners ]; then
             { echo "pch_study: extraction of $name failed" >&2; tail -5 "$views/log/extract.txt" >&2; exit 1; }
         netlist=$views/extracted/gadsel_pch.spice
         for vdd in $supplies; do
-            restore_deck "$netlist" ss -40 "$vdd" q1 "$solver" "$(step_of "$vdd")" | add "$name-restore-$vdd"
-            restore_deck "$netlist" sf -40 "$vdd" q1 "$solver" "$(step_of "$vdd")" | add "$name-restore-sf-$vdd"
+            restore_deck "$netlist" ss -40 "$vdd" q1 "$(step_of "$vdd")" | add "$name-restore-$vdd"
+            restore_deck "$netlist" sf -40 "$vdd" q1 "$(step_of "$vdd")" | add "$name-restore-sf-$vdd"
             contention_deck "$netlist" tt 27 "$vdd" | add "$name-contention-$vdd"
             for corner in ff:85 fs:85; do
                 cost_deck "$netlist" "${corner%%:*}" "${corner##*:}" "$vdd" | add "$name-cost-${corner%%:*}-$vdd"
@@ -304,9 +304,9 @@ if [ "$mode" != corners ]; then
     printf '%-6s %-7s %-6s %10s %10s %10s %10s %9s %9s %9s %9s %9s %9s\n' \
         um "" um ns ns ns ns V V fF fF nA nA
     for candidate in $candidates; do
-        w=${candidate%%:*}
+        width=${candidate%%:*}
         fingers=${candidate##*:}
-        name=MP_${w}_$fingers
+        name=MP_${width}_$fingers
         size=$(extracted_size "$out/$name/extracted/gadsel_pch.spice")
         slow=$(restore "$name-restore-0.7" 0.7 q1)
         fast=$(restore "$name-restore-1.8" 1.8 q1)
@@ -318,7 +318,7 @@ if [ "$mode" != corners ]; then
         load=$(scaled "$name-cost-fs-1.8" column_ff 1e15)
         leak_low=$(scaled "$name-cost-fs-0.7" leak_na 1e9)
         leak_high=$(scaled "$name-cost-fs-1.8" leak_na 1e9)
-        printf '%-6s %-7s %-6s %10.4g %10.4g %10.4g %10.4g %9.4f %9.4f %9.3f %9.3f %9.3g %9.3g\n' "$w" "$fingers" \
+        printf '%-6s %-7s %-6s %10.4g %10.4g %10.4g %10.4g %9.4f %9.4f %9.3f %9.3f %9.3g %9.3g\n' "$width" "$fingers" \
             "${size%% *}" "$slow" "$slow_sf" "$fast" "$fast_sf" "$low" "$high" "$own" "$load" "$leak_low" "$leak_high"
     done
     echo
@@ -329,22 +329,22 @@ fi
 # ----------------------------------------------------------------------------
 if [ "$mode" != candidates ]; then
     size=$(extracted_size "$pch") || { echo "pch_study: no pfet in $pch" >&2; exit 1; }
-    read -r total length_x count <<< "$size"
+    read -r total drawn_length count <<< "$size"
     size=$(tclsh <<'TCL'
 source lib/sizes.tcl
 set mp [dict get $gadsel::sizes::pch MP]
 puts "[dict get $mp w] [dict get $mp l] [dict get $mp fingers]"
 TCL
 )
-    read -r w l fingers <<< "$size"
-    awk -v a="$total" -v b="$w" -v f="$fingers" -v l="$l" -v lx="$length_x" \
+    read -r chosen_width chosen_length chosen_fingers <<< "$size"
+    awk -v a="$total" -v b="$chosen_width" -v f="$chosen_fingers" -v l="$chosen_length" -v lx="$drawn_length" \
         'BEGIN { exit !(a - b * f < 1e-6 && b * f - a < 1e-6 && l - lx < 1e-6 && lx - l < 1e-6) }' ||
-        { echo "pch_study: $pch holds W $total L $length_x, not the $fingers x $w / $l of lib/sizes.tcl; run signoff extract" >&2; exit 1; }
+        { echo "pch_study: $pch holds W $total L $drawn_length, not the $chosen_fingers x $chosen_width / $chosen_length of lib/sizes.tcl; run signoff extract" >&2; exit 1; }
 
     for corner in $corners; do
         for vdd in $supplies; do
             for storage in $storages; do
-                restore_deck "$pch" "${corner%%:*}" "${corner##*:}" "$vdd" "$storage" "$solver" "$(step_of "$vdd")" \
+                restore_deck "$pch" "${corner%%:*}" "${corner##*:}" "$vdd" "$storage" "$(step_of "$vdd")" \
                     | add "restore-${corner%%:*}-$vdd-$storage"
             done
             contention_deck "$pch" "${corner%%:*}" "${corner##*:}" "$vdd" | add "contention-${corner%%:*}-$vdd"
@@ -356,51 +356,51 @@ TCL
     for corner in ss:-40 sf:-40; do
         for vdd in $supplies; do
             step=$(awk -v s="$(step_of "$vdd")" 'BEGIN { print s / 10 }')
-            restore_deck "$pch" "${corner%%:*}" "${corner##*:}" "$vdd" q1 "$solver" "$step" | add "step-${corner%%:*}-$vdd"
+            restore_deck "$pch" "${corner%%:*}" "${corner##*:}" "$vdd" q1 "$step" | add "step-${corner%%:*}-$vdd"
         done
         hand_deck "$pch" "${corner%%:*}" "${corner##*:}" 0.7 | add "hand-${corner%%:*}-0.7"
     done
     run_queue
 
-    echo "MP $fingers x $w / $l um (W $total um), $leaves leaves, restore from 0 V to 0.9 VDD after PCHB falls"
+    echo "MP $chosen_fingers x $chosen_width / $chosen_length um (W $total um), $leaves leaves, restore from 0 V to 0.9 VDD after PCHB falls"
     printf '%-7s %-6s %-6s %9s %9s %9s %11s %10s %9s %9s %9s %9s %9s\n' \
         corner temp vdd mix q1 q0 rbl_read read_ua pch_ff column_ff leak_na read_ua leak_mv
     printf '%-7s %-6s %-6s %9s %9s %9s %11s %10s %9s %9s %9s %9s %9s\n' \
         "" C V ns ns ns V "at 0.9VDD" fF fF "VDD-0.15" "VDD-0.15" "10 ns"
     for corner in $corners; do
         for vdd in $supplies; do
-            c=${corner%%:*}
-            mix=$(restore "restore-$c-$vdd-mix" "$vdd" mix)
-            ones=$(restore "restore-$c-$vdd-q1" "$vdd" q1)
-            zeros=$(restore "restore-$c-$vdd-q0" "$vdd" q0)
-            level=$(result "contention-$c-$vdd" rbl_v)
-            read_held=$(scaled "contention-$c-$vdd" read_ua -1e6)
-            own=$(scaled "cost-$c-$vdd" pch_ff 1e15)
-            load=$(scaled "cost-$c-$vdd" column_ff 1e15)
-            leak=$(scaled "cost-$c-$vdd" leak_na 1e9)
-            read_low=$(scaled "cost-$c-$vdd" read_ua -1e6)
+            corner_name=${corner%%:*}
+            mix=$(restore "restore-$corner_name-$vdd-mix" "$vdd" mix)
+            ones=$(restore "restore-$corner_name-$vdd-q1" "$vdd" q1)
+            zeros=$(restore "restore-$corner_name-$vdd-q0" "$vdd" q0)
+            level=$(result "contention-$corner_name-$vdd" rbl_v)
+            read_held=$(scaled "contention-$corner_name-$vdd" read_ua -1e6)
+            own=$(scaled "cost-$corner_name-$vdd" pch_ff 1e15)
+            load=$(scaled "cost-$corner_name-$vdd" column_ff 1e15)
+            leak=$(scaled "cost-$corner_name-$vdd" leak_na 1e9)
+            read_low=$(scaled "cost-$corner_name-$vdd" read_ua -1e6)
             lost=$(awk -v i="$leak" -v a="$own" -v b="$load" 'BEGIN { print i * 1e-9 * 10e-9 / ((a + b) * 1e-15) * 1e3 }')
-            printf '%-7s %-6s %-6s %9.4g %9.4g %9.4g %11.4f %10.4g %9.3f %9.3f %9.3g %9.4g %9.3g\n' "$c" "${corner##*:}" "$vdd" \
+            printf '%-7s %-6s %-6s %9.4g %9.4g %9.4g %11.4f %10.4g %9.3f %9.3f %9.3g %9.4g %9.3g\n' "$corner_name" "${corner##*:}" "$vdd" \
                 "$mix" "$ones" "$zeros" "$level" "$read_held" "$own" "$load" "$leak" "$read_low" "$lost"
         done
     done
     for corner in ss:-40 sf:-40; do
-        c=${corner%%:*}
+        corner_name=${corner%%:*}
         for vdd in $supplies; do
-            fine=$(restore "step-$c-$vdd" "$vdd" q1)
-            plain=$(restore "restore-$c-$vdd-q1" "$vdd" q1)
+            fine=$(restore "step-$corner_name-$vdd" "$vdd" q1)
+            plain=$(restore "restore-$corner_name-$vdd-q1" "$vdd" q1)
             printf 'check %s %s C %s V, Q=1: %.4g ns at a tenth of the step, against %.4g ns\n' \
-                "$c" "${corner##*:}" "$vdd" "$fine" "$plain"
+                "$corner_name" "${corner##*:}" "$vdd" "$fine" "$plain"
         done
         hand=$(awk '$1 == "result" && $2 == "current" { n++; v[n] = $3; i[n] = $4 }
             $1 == "result" && $2 == "capacitance" { m++; if ($3 != v[m]) exit 1; c[m] = $4 }
             END { if (n != 64 || m != 64) exit 1
                   for (k = 1; k <= n; k++) if (i[k] <= 0) exit 1
                   for (k = 1; k < n; k++) t += (c[k] / i[k] + c[k+1] / i[k+1]) / 2 * (v[k+1] - v[k])
-                  print t * 1e9 }' "$work/hand-$c-0.7/deck.log") ||
-            { echo "pch_study: hand-$c-0.7 lacks a point or does not charge RBL at every level" >&2; exit 1; }
-        printf 'check %s %s C 0.7 V: %.4g ns by integration of C dV / I from 0 V to 0.9 VDD\n' "$c" "${corner##*:}" "$hand"
+                  print t * 1e9 }' "$work/hand-$corner_name-0.7/deck.log") ||
+            { echo "pch_study: hand-$corner_name-0.7 lacks a point or does not charge RBL at every level" >&2; exit 1; }
+        printf 'check %s %s C 0.7 V: %.4g ns by integration of C dV / I from 0 V to 0.9 VDD\n' "$corner_name" "${corner##*:}" "$hand"
     done
 fi
-echo "settings: $solver, largest step $(step_of 0.7)s at 0.7 V and $(step_of 1.8)s at 1.8 V, PCHB edge $edge"
+echo "settings: $(kit_of tt 27 | sed -n 's/^\.option //p' | paste -sd ' '), largest step $(step_of 0.7)s at 0.7 V and $(step_of 1.8)s at 1.8 V, PCHB edge $edge"
 echo "seconds = $(( $(date +%s) - start ))"

@@ -2,15 +2,10 @@
 # ----------------------------------------------------------------------------
 # deck_solver.sh  Figures of the deck benches with a tighter solver
 # ----------------------------------------------------------------------------
-# Each run folder of the two deck benches is copied and run again with
-# abstol and gmin divided by ten and the largest time step divided by ten,
-# then judged by the same post script. The tighter runs raise ngspice's DC
-# iteration limit (itl1) from 100 to 1000, because with gmin at 1e-17 S the
-# operating point of the read at ss, -40 C and 0.7 V did not converge and
-# the transient operating point that ngspice falls back on loses the
-# stored bits.
 set -uo pipefail
 
+# Arguments
+# OUT, the folder of the runs
 out=${1:-build/deck_solver}
 tighten=10
 rm -rf "$out" "$out-1v8"
@@ -18,18 +13,21 @@ rm -rf "$out" "$out-1v8"
 signoff sim signoff/gadsel.toml read wl_low truth --samples 0 --at vdd=0.7 -j 2 --out "$out" > "$out.log" 2>&1
 signoff sim signoff/gadsel.toml read wl_low truth we_hold --samples 0 --at vdd=1.8 -j 2 --out "$out-1v8" >> "$out.log" 2>&1
 
-abstol=$(tclsh <<< 'source lib/bench.tcl; puts [gadsel::bench::options 1]')
+settings=$(tclsh <<< 'source lib/bench.tcl; puts [gadsel::bench::options 1]')
 tighter=$(tclsh <<< "source lib/bench.tcl; puts [gadsel::bench::options $tighten]")
 
 # One tighter run a folder
+# abstol, gmin and the largest step ten times smaller. itl1 goes from 100
+# to 1000, since with gmin at 1e-17 S the read at ss, -40 C and 0.7 V did
+# not converge and the fallback lost the stored bits (doc/read.rst).
 tighten_run() {
     local folder=$1 tight=$2
     rm -rf "$tight"
     cp -r "$folder" "$tight"
     rm -f "$tight"/*.txt
-    grep -qxF "$abstol" "$tight/run.sp" && grep -q '^\.csparam t_max' "$tight/run.sp" ||
+    grep -qxF "$settings" "$tight/run.sp" && grep -q '^\.csparam t_max' "$tight/run.sp" ||
         { echo "deck_solver: $tight/run.sp holds no solver line or step bound" >&2; return 1; }
-    sed -i "s|^$abstol\$|$tighter\n.option itl1=1000|; s|^\(\.csparam t_max *= *{.*\)}\$|\1 / $tighten}|" "$tight/run.sp"
+    sed -i "s|^$settings\$|$tighter\n.option itl1=1000|; s|^\(\.csparam t_max *= *{.*\)}\$|\1 / $tighten}|" "$tight/run.sp"
     (cd "$tight" && ngspice -b run.sp > run.log 2>&1) || return 1
     # VDDH of the corner, which the truth judge needs, from the deck
     local vddh

@@ -2,11 +2,10 @@
 # ----------------------------------------------------------------------------
 # solver_check.sh  Bench figures with the solver ten times tighter
 # ----------------------------------------------------------------------------
-# Runs the hold, leak and write benches through signoff at every corner
-# without mismatch, then runs each again in its own folder on the same
-# header and netlist with abstol and gmin divided by ten, and prints both.
 set -uo pipefail
 
+# Arguments
+# OUT, the folder of the runs; TIGHTEN in the environment, 10 if unset
 out=${1:-build/solver_check}
 tighten=${TIGHTEN:-10}
 rm -rf "$out" "$out-1v8"
@@ -14,6 +13,8 @@ rm -rf "$out" "$out-1v8"
 signoff sim signoff/gadsel.toml hold leak write --samples 0 --at vdd=0.7 -j 1 --out "$out" > "$out.log" 2>&1
 signoff sim signoff/gadsel.toml write --samples 0 --at vdd=1.8 -j 1 --out "$out-1v8" >> "$out.log" 2>&1
 
+# Each run again, tighter
+# On the same header and netlist, in a folder of its own
 status=0
 printf '%-6s %-5s %-5s %-12s %-12s %-12s\n' bench corner vdd figure settings tighter
 for folder in "$out"/spec/{hold,leak,write}/*_vdd_0.7 "$out-1v8"/spec/write/*_vdd_1.8; do

@@ -2,21 +2,15 @@
 # ----------------------------------------------------------------------------
 # wdrv_hand.sh  Hand estimate of the WBL fall against the transient
 # ----------------------------------------------------------------------------
-# Usage: benches/wdrv_hand.sh [CORNER TEMPERATURE]
-#
-# Reads build/extracted/gadsel_bit8t.spice and gadsel_wdrv.spice, which
-# `signoff extract signoff/gadsel.toml gadsel_bit8t gadsel_wdrv` writes. The
-# estimate is C V / I: the charge that an ideal source puts on the WBL of
-# 16 leaves to take it from 0 V to VDD/2, plus the driver's own wiring, over
-# the mean current of the output nfets at VDS = VDD and VDD/2. The
-# transient beside it steps the NAND output, so that the gate is at VDD as
-# the estimate assumes, and times WBL to VDD/2. The delay from D, which the
-# study reports, is printed as well.
 set -euo pipefail
 
+# Arguments
+# CORNER TEMPERATURE, tt and 27 if not given
 corner=${1:-tt}
 temperature=${2:-27}
-models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+kit=$(tclsh lib/header.tcl "$corner" "$temperature")
+
+# Extracted cells of signoff extract
 leaf=build/extracted/gadsel_bit8t.spice
 driver=build/extracted/gadsel_wdrv.spice
 for netlist in "$leaf" "$driver"; do
@@ -29,13 +23,14 @@ work=$(mktemp -d)
 trap '[ -n "${KEEP:-}" ] || rm -rf "$work"' EXIT
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$work/.spiceinit"
 
-# Solver settings
-options="abstol=1e-15 gmin=1e-16 method=gear"
+# Kit and Gear's method, as in the write bench
+header="$kit
+.option method=gear"
 
+# Column of 16 leaves on WBL, each storing 0
 column() {
     local vdd=$1
-    printf '.lib %s %s\n.include %s\n.include %s\n.temp %s\n.option %s\n' \
-        "$models" "$corner" "$leaf" "$driver" "$temperature" "$options"
+    printf '%s\n.include %s\n.include %s\n' "$header" "$leaf" "$driver"
     printf 'vvdd vdd 0 %s\nvrbl rbl 0 %s\n' "$vdd" "$vdd"
     for index in $(seq 0 15); do
         printf 'x%d vdd 0 0 wbl rbl vdd 0 vdd 0 gadsel_bit8t\n' "$index"
@@ -61,7 +56,7 @@ for vdd in 0.7 1.8; do
 
     # Output nfet current with the NAND output high
     { echo "* output nfet current"
-      printf '.lib %s %s\n.include %s\n.temp %s\n.option %s\n' "$models" "$corner" "$driver" "$temperature" "$options"
+      printf '%s\n.include %s\n' "$header" "$driver"
       echo "vvdd vdd 0 $vdd"
       echo "vd d 0 0"
       echo "vwe we 0 $vdd"
@@ -94,7 +89,7 @@ for vdd in 0.7 1.8; do
       echo ".endc"
       echo ".end"; } > "$work/step.sp"
 
-    # D to WBL through the driver, the delay that wdrv_study.sh reports
+    # D to WBL through the driver, as wdrv_study.sh reports it
     { echo "* WBL fall through the driver"
       column "$vdd"
       echo "vwe we 0 $vdd"
@@ -112,6 +107,9 @@ for vdd in 0.7 1.8; do
         (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
             { echo "wdrv_hand: ngspice failed on $name.sp" >&2; tail -5 "$work/$name.log" >&2; exit 1; }
     done
+    # C V / I against the transient
+    # The charge of 16 leaves and the driver's wiring, over the mean output
+    # nfet current at VDS = VDD and VDD/2
     cat "$work"/charge.log "$work"/current.log "$work"/step.log "$work"/delay.log | grep '^result' |
         awk -v vdd="$vdd" -v driver="$driver" -v corner="$corner" '
         $2 == "charge"  { charge = $3 - $4; seen++ }

@@ -2,18 +2,14 @@
 # ----------------------------------------------------------------------------
 # wdrv_study.sh  Writes through gadsel_wdrv into a column of 16 leaves
 # ----------------------------------------------------------------------------
-# Usage: benches/wdrv_study.sh [SIZES]
-#
-# SIZES, a copy of lib/sizes.tcl with other values, builds the leaf and the
-# driver into build/study/wdrv-NAME; without it the views of build/ are made
-# and used.
-# Two ngspice runs go at once, so pin the script to two cores (taskset -c
-# 2,3). KEEP=1 keeps the decks and logs in their temporary folder.
 set -euo pipefail
 
+# Arguments
+# SIZES, a copy of lib/sizes.tcl, builds the leaf and driver into
+# build/study/wdrv-NAME; without it the views of build/ are made and used.
+# KEEP=1 in the environment keeps the decks and logs.
 sizes=${1:-}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 leaves=16
 jobs=2
 
@@ -29,10 +25,9 @@ fs 85 1.98"
 supplies="0.7 1.8"
 
 # Solver settings
-# One thread a run, Gear's method as in the write bench, abstol and gmin of
-# the hold, leak and write benches, and at most a hundredth of the settling
-# time a step. Every other setting is ngspice's default.
-options="abstol=1e-15 gmin=1e-16 method=gear"
+# The kit header's abstol and gmin, Gear's method as in the write bench, at
+# most a hundredth of the settling time a step, one thread a run
+method="method=gear"
 spiceinit='set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1'
@@ -92,12 +87,13 @@ printf '%s\n' "$spiceinit" > "$work/.spiceinit"
 # WBL.
 deck() {
     local corner=$1 temperature=$2 vddh=$3 vdd=$4 bit=$5
-    local timing
+    local timing kit
     timing=$(echo "source benches/write.tcl; puts [write::timing $vdd]" | tclsh)
     [[ $timing == pulse* ]] || { echo "wdrv_study: no write timing for $vdd V in benches/write.tcl" >&2; return 1; }
-    awk -v corner="$corner" -v temperature="$temperature" -v vddh="$vddh" -v vdd="$vdd" -v bit="$bit" \
-        -v timing="$timing" -v models="$models" -v leaf="$leaf" -v driver="$driver" -v leaves="$leaves" \
-        -v options="$options" -v band="$band" 'BEGIN {
+    kit=$(tclsh lib/header.tcl "$corner" "$temperature") || return 1
+    KIT=$kit awk -v corner="$corner" -v vddh="$vddh" -v vdd="$vdd" -v bit="$bit" \
+        -v timing="$timing" -v leaf="$leaf" -v driver="$driver" -v leaves="$leaves" \
+        -v method="$method" -v band="$band" 'BEGIN {
         n = split(timing, words, " ")
         for (i = 1; i < n; i += 2) t[words[i]] = words[i + 1]
         pulse = t["pulse"]; settle = t["settle"]; edge = t["edge"]; gap = t["gap"]; preset = t["preset"]
@@ -138,8 +134,8 @@ deck() {
         step  = settle / 100
 
         printf "* gadsel_wdrv writing %d into leaf 0 of %d, %s, %s V\n", bit, leaves, corner, vdd
-        printf ".lib %s %s\n.include %s\n.include %s\n.temp %s\n", models, corner, leaf, driver, temperature
-        printf ".option %s\n", options
+        printf "%s\n.option %s\n", ENVIRON["KIT"], method
+        printf ".include %s\n.include %s\n", leaf, driver
         printf "vvdd vdd 0 %s\nvrbl rbl 0 %s\n", vdd, vdd
         printf "vwl wl 0 pwl(%s %.12g %s)\n", wl, stop + step, vdd
         printf "vwwl wwl 0 pwl(%s %.12g 0)\n", wwl, stop + step
@@ -233,7 +229,7 @@ wiring() {
 }
 echo "load: WBL of $leaves extracted leaves, $(wiring "$leaf") fF of WBL wiring each, and the driver's own" \
     "$(wiring "$driver") fF; no capacitance added"
-echo "solver: $options, maximum step a hundredth of the settling time, num_threads 1"
+echo "solver: $(sed -n 's/^\.option //p' "$work/${names[0]}.sp" | paste -sd ' '), maximum step a hundredth of the settling time, num_threads 1"
 grep -h '^result' "$work"/*.log | awk -v seconds="$seconds" '
     function figure(name,   value) {
         value = field[name]

@@ -2,17 +2,17 @@
 # ----------------------------------------------------------------------------
 # wl_low.sh  Time a stored 0 survives with WL low
 # ----------------------------------------------------------------------------
-# The hand estimate beside the transient comes from the current into Q
-# (operating points) and the capacitance on Q (AC) of the same cell.
 set -euo pipefail
 
+# Arguments
+# NETLIST CORNER TEMPERATURE VDD, each with a default
 netlist=${1:-build/signoff/gadsel/netlists/gadsel_bit8t.spice}
 corner=${2:-fs}
 temperature=${3:-85}
 vdd=${4:-0.7}
 [ -s "$netlist" ] || { echo "wl_low: $netlist is missing" >&2; exit 1; }
 netlist=$(realpath "$netlist")
-models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+kit=$(tclsh lib/header.tcl "$corner" "$temperature")
 start=$(date +%s.%N)
 
 # M1 by its wiring: pfet, gate qb, one side on q
@@ -26,9 +26,8 @@ printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$work/.sp
 
 # Shared cell and supplies
 header="* gadsel_bit8t with WL low
-.lib $models $corner
+$kit
 .include $netlist
-.temp $temperature
 x1 wl wwl rwl wbl rbl vdd 0 vdd 0 gadsel_bit8t
 vdd vdd 0 $vdd
 vwwl wwl 0 0
@@ -116,6 +115,7 @@ run ac
 wait "$transient_job"
 
 # Hand estimates, single point and integrated
+# From the current into Q (operating points) and the capacitance on Q (AC)
 grep -h '^result' "$work/tran.log" "$work/op.log" "$work/ac.log" | awk -v vdd="$vdd" -v start="$start" -v end="$(date +%s.%N)" '
     $2 == "q_start" { q_start = $3 }
     $2 == "flip_us" { flip = $3 }

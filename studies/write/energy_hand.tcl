@@ -1,16 +1,8 @@
 # ----------------------------------------------------------------------------
 # energy_hand.tcl  Hand estimate of the write energy at tt
 # ----------------------------------------------------------------------------
-# Usage: tclsh benches/energy_hand.tcl NETLIST VDD
-#
-# NETLIST is the extracted leaf (a signoff run's netlists/gadsel_bit8t.spice).
-# The capacitance of a net is its extracted wiring capacitance to every other
-# net, taken as grounded, plus the device capacitances at zero bias from the
-# kit's tt model cards. A write of 1 charges WBL from its ideal source
-# (C V2 / 2) and Q through M4 from WBL (C V2); a write of 0 charges QB
-# through M6 from VDD (C V2).
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root lib extract.tcl]
 
 namespace eval hand {
@@ -23,6 +15,7 @@ namespace eval hand {
 }
 
 # Wiring capacitance of each net, from the C lines of the netlist
+# Each capacitor counts as grounded on both of its nets
 proc hand::wiring {path} {
     set handle [open $path]
     set text [string map [list "\n+" " "] [read $handle]]
@@ -77,19 +70,27 @@ proc hand::capacitance {path net} {
     list $extracted [devices $path $net]
 }
 
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# NETLIST is the extracted leaf, such as a signoff run's
+# netlists/gadsel_bit8t.spice. A write of 1 charges WBL from its ideal
+# source (C V2 / 2) and Q through M4 from WBL (C V2); a write of 0 charges
+# QB through M6 from VDD (C V2).
+
 # Sourced by the tests, which call the procedures themselves
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
 if {[llength $argv] != 2 || ![string is double -strict [lindex $argv 1]]} {
-    puts stderr "usage: tclsh benches/energy_hand.tcl NETLIST VDD"
+    puts stderr "usage: tclsh studies/write/energy_hand.tcl NETLIST VDD"
     exit 2
 }
 lassign $argv netlist vdd
 gadsel::extract::devices $netlist
 foreach net {WBL q qb} {
     lassign [hand::capacitance $netlist $net] extracted devices
-    set c($net) [expr {$extracted + $devices}]
-    puts [format "%-4s wiring %.3f fF, devices %.3f fF, total %.3f fF" $net [expr {$extracted * 1e15}] [expr {$devices * 1e15}] [expr {$c($net) * 1e15}]]
+    set capacitance($net) [expr {$extracted + $devices}]
+    puts [format "%-4s wiring %.3f fF, devices %.3f fF, total %.3f fF" $net [expr {$extracted * 1e15}] [expr {$devices * 1e15}] [expr {$capacitance($net) * 1e15}]]
 }
-puts [format "write 1, WBL source: C(WBL) V2/2 + C(Q) V2 = %.3f fJ" [expr {(0.5 * $c(WBL) + $c(q)) * $vdd * $vdd * 1e15}]]
-puts [format "write 0, VDD source: C(QB) V2 = %.3f fJ, without the fight of M1 against M4" [expr {$c(qb) * $vdd * $vdd * 1e15}]]
+puts [format "write 1, WBL source: C(WBL) V2/2 + C(Q) V2 = %.3f fJ" [expr {(0.5 * $capacitance(WBL) + $capacitance(q)) * $vdd * $vdd * 1e15}]]
+puts [format "write 0, VDD source: C(QB) V2 = %.3f fJ, without the fight of M1 against M4" [expr {$capacitance(qb) * $vdd * $vdd * 1e15}]]
