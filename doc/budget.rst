@@ -11,7 +11,7 @@ GADSEL CI budget
 
 Every figure of the specification comes from ngspice runs that each load the
 kit's combined models once, so the load sets the cost of a run. It was
-measured with ``benches/model_load.sh CORNER``, which loads the models at one
+measured with ``studies/ngspice/model_load.sh CORNER``, which loads the models at one
 corner, solves one operating point of the schematic leaf and times the whole
 run on one core (``taskset -c 0``, one ngspice thread). The table below gives
 the runs made for this page on a clean clone, on a machine with no other
@@ -238,8 +238,8 @@ of these figures is that of the machine. The slowest, 887 s, is within the
      - 564, 499, 887
      - clean clones, empty HOME, ``taskset -c 0,1``
 
-``benches/wdrv_study.sh`` (20 transients, two at a time) and
-``benches/pch_study.sh all`` (about 9 minutes on two cores) are not run in
+``studies/wdrv/wdrv_study.sh`` (20 transients, two at a time) and
+``studies/pch/pch_study.sh all`` (about 9 minutes on two cores) are not run in
 CI.
 
 6. Cost of the read and WL-low benches
@@ -301,7 +301,7 @@ needs, on its first run.
      - 349
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
 
-``studies/deck_solver.sh`` (20 runs and 20 tighter runs, 126 s on two
+``studies/solver/deck_solver.sh`` (20 runs and 20 tighter runs, 126 s on two
 cores) and the mismatch runs of the read bench at 1.8 V and at fs, 0.7 V
 (GADSEL read bench, Section 5) are not run in CI.
 

@@ -102,7 +102,7 @@ leaf in fingers.
 =========
 
 Each candidate is a copy of ``lib/sizes.tcl`` with other sizes, kept in
-``benches/candidates``. Every figure of the study comes from extracted
+``studies/cell_study/candidates``. Every figure of the study comes from extracted
 layouts, because the schematic netlist carries no diffusion areas and its
 retention voltage at -40 C differs from the extracted one. In scratch runs
 (not committed) the start leaf read 263 mV at sf on the schematic and
@@ -110,12 +110,12 @@ retention voltage at -40 C differs from the extracted one. In scratch runs
 out. That is the junctions and not the solver, since both figures stayed put
 with abstol and gmin a hundred times tighter.
 
-``benches/cell_study.sh NAME SIZES layout 4`` builds the leaf, tap and pair
+``studies/cell_study/cell_study.sh NAME SIZES layout 4`` builds the leaf, tap and pair
 of one candidate into build/study/NAME, runs ``signoff run --only drc,lvs``
 on them, then the hold rows of ``signoff/gadsel.toml`` through ``signoff
 sim`` with 40 samples at each corner (211 runs with the 0.5 V stretch row)
-and the leak row at tt, and finally ``benches/wl_low.sh`` at fs, 85 C and
-0.7 V. ``benches/study_summary.tcl`` prints the worst figure of each row.
+and the leak row at tt, and finally ``studies/wl_low/wl_low.sh`` at fs, 85 C and
+0.7 V. ``studies/cell_study/study_summary.tcl`` prints the worst figure of each row.
 ``signoff/gadsel.toml`` points its views at ``$views``, so that ``-D
 views=build/study/NAME`` judges the candidate with the project's own benches
 and solver settings (abstol 1e-15 A, gmin 1e-16 S).
@@ -128,7 +128,7 @@ across the gap and narrows the longer one outside its strip, and lengthens
 the QB contact before M8 as M6 grows. Every figure of Section 3 comes from
 a build that ``signoff run --only drc,lvs`` passed.
 
-``benches/study_access.sh NAME`` runs ``benches/access_check.sh`` on the
+``studies/cell_study/study_access.sh NAME`` runs ``studies/cell_study/access_check.sh`` on the
 candidate's schematic at each corner and supply. That check starts each
 write from the opposite bit, set by .ic, runs WL fall, WWL pulse to VDDH,
 WWL fall and WL rise, and judges Q and QB 20 ns after WL rose (longer after
@@ -146,7 +146,7 @@ leaf.
 =============
 
 The table below gives the worst corner or sample of each row for every
-candidate, from the run ``benches/cell_study.sh NAME benches/candidates/NAME.tcl
+candidate, from the run ``studies/cell_study/cell_study.sh NAME studies/cell_study/candidates/NAME.tcl
 layout 4`` (sizes as listed, lengths 0.15 um where not given). Every run
 gave figures. start, A, H and H5 ran before the last two rules of the hold
 bench's search (a false holding bottom counted as undecided, and a repeat
@@ -288,7 +288,7 @@ voltage. They lie far below the 450 mV limit.
 4. Write and read on the schematic
 ==================================
 
-``benches/study_access.sh H`` gave the table below on the schematic of the
+``studies/cell_study/study_access.sh H`` gave the table below on the schematic of the
 chosen leaf, VDDH at the corner's level (1.62 V at ss and sf, 1.98 V at ff
 and fs).
 
@@ -371,7 +371,7 @@ stored 1 left the read cell holding it (Q after the read within 2 mV of
 VDD). That is the read that disturbs, since M8 lifts a low QB; the stored 0
 of the other case, whose QB is high, was not checked after its read. The
 read swing at 1.8 V is well above the 150 mV of read_swing. The other
-candidates gave, at their worst corners (``benches/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
+candidates gave, at their worst corners (``studies/cell_study/study_access.sh NAME 1 "ss_0.7 sf_0.7 ss_1.8"``), on
 the schematic:
 
 .. list-table::
@@ -439,7 +439,7 @@ figure. At 1.8 V every read discharges RBL fully in the schematic.
 5. Crossings and solver settings
 ================================
 
-``benches/crossings.sh`` ran the hold bench once, without mismatch, on the
+``studies/cell_study/crossings.sh`` ran the hold bench once, without mismatch, on the
 extracted chosen leaf at the corner and temperature pairs that the corner
 table leaves out.
 
@@ -466,14 +466,14 @@ Every case meets the hold rows, so no case was added to the rows. The leak
 bench gave 0.01574 nA at fs, 85 C and 0.0218 nA at sf, 85 C at 0.7 V, both
 far below 0.5 nA although the row is stated at tt only.
 
-``benches/solver_check.sh`` ran both benches on the chosen leaf at every
+``studies/solver/solver_check.sh`` ran both benches on the chosen leaf at every
 corner without mismatch, and again with abstol and gmin ten times tighter.
 Every figure stayed put except two: drv at ss, -40 C read 198 mV (upper
 bound, undecided at 193 mV) and 250 mV (upper bound, undecided at 245 mV),
 and hold_na at tt read 7.924e-05 nA and 7.889e-05 nA (0.4%). The ss figure
 stays listed as plan:solver:drv_ss.
 
-``benches/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
+``studies/wl_low/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
 0 after 113.5 us at fs, 85 C and 0.7 V and after 152.4 us at 1.8 V, against
 0.453 us and 0.521 us on the start leaf, because the long M1 leaks less
 into Q. Case C1 stays open until the read

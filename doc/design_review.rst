@@ -34,7 +34,7 @@ signoff/pending until then.
    * - R2
      - The start leaf loses its stored 0 at fs, 85 C below about 0.55 V.
      - The cell study (GADSEL leaf cell study, Sections 1 and 3), run by
-       ``benches/cell_study.sh`` on the extracted candidates and judged by
+       ``studies/cell_study/cell_study.sh`` on the extracted candidates and judged by
        ``make`` on the chosen leaf.
      - Closed. The chosen leaf reads drv 277 mV at its worst corner (sf,
        -40 C) and drv_mc 372 mV at its worst sample (sf sample 2), and
@@ -58,7 +58,7 @@ signoff/pending until then.
    * - R5
      - No short write pulse lets M4 decide the write-1 margin.
      - The m4_shrunk fault (M4 at 0.42/2.5), sized by
-       ``benches/device_sweep.sh`` at the datasheet pulse, fails
+       ``studies/write/device_sweep.sh`` at the datasheet pulse, fails
        spec:write1_margin in ``make`` (GADSEL write bench and write pulses,
        Section 5).
      - Closed. The falling WWL couples the channel charge of the long gate
@@ -144,7 +144,7 @@ closes it exists.
        and WBL at 0) Q crossed half the supply 0.453 us after WL fell at
        fs, 85 C and 0.7 V, 1.14 us at ff, 85 C and 261 us at tt, 27 C, and
        0.521 us at fs, 85 C and 1.8 V. At ss and sf, -40 C, it did not cross
-       within 1 ms. The run is ``benches/wl_low.sh`` on the netlist that
+       within 1 ms. The run is ``studies/wl_low/wl_low.sh`` on the netlist that
        ``make`` extracts, one corner a run. Its hand estimate, the
        capacitance on Q from an AC run times half the supply over the M1
        current from an operating point, lay within 1.25 times of every
@@ -164,7 +164,7 @@ closes it exists.
      - With ngspice 45 here and the kit's mismatch models, alterparam
        followed by reset draws new mismatch values when the seed is set only
        by rndseed, so each step of a supply search would judge another
-       sample. In one run of ``benches/mismatch_redraw.sh`` an nfet_01v8 at
+       sample. In one run of ``studies/ngspice/mismatch_redraw.sh`` an nfet_01v8 at
        the same 0.7 V gave 2.22 uA and then 0.539 uA after two such resets, alter on
        the sources kept 0.539 uA, and setseed before each reset gave 1.60 uA
        twice. The first solve after loading differed from one ngspice start
@@ -361,7 +361,7 @@ The read bench and the WL-low bench raised the items below.
        0.7 V does not converge within 100 iterations, and the transient
        operating point that ngspice falls back on loses every stored bit.
      - The bench's own settings converge at every corner and sample run.
-       The tighter runs of studies/deck_solver.sh raise the iteration limit
+       The tighter runs of studies/solver/deck_solver.sh raise the iteration limit
        to 1000, and the post script refuses a run whose leaves lost their
        bits before the first read.
 

@@ -222,7 +222,7 @@ A gmin of 1e-19 S or less is out of reach of this ngspice. At ss, -40 C and
 0.3 V it returned Q at 0.124 V with QB forced to 0 V and M1 fully on, from
 its transient operating point.
 
-``benches/solver_check.sh`` runs both benches at every corner without
+``studies/solver/solver_check.sh`` runs both benches at every corner without
 mismatch, then again on the same header and netlist with abstol and gmin
 divided by ten, and prints both. Its run on the start leaf gave the table
 below (taskset -c 0, 10 s). Every figure not listed was equal in both runs.

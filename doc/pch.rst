@@ -205,10 +205,10 @@ to the time.
 =====================
 
 The candidates of Section 3 come from one run of ``taskset -c 4,5
-benches/pch_study.sh all`` (about 9 minutes) after ``make views`` and the
+studies/pch/pch_study.sh all`` (about 9 minutes) after ``make views`` and the
 extraction of Section 4, which builds and extracts each candidate into
 ``build/study/pch``. The figures of the chosen size below and in Sections 5,
-7 and 8 come from ``taskset -c 4,5 benches/pch_study.sh corners 2`` (256 s)
+7 and 8 come from ``taskset -c 4,5 studies/pch/pch_study.sh corners 2`` (256 s)
 on the chosen size in ``build/extracted``. The restore times are given
 below for the three storage patterns.
 

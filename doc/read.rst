@@ -374,7 +374,7 @@ the samples instead (GADSEL maximum WL-low time, Section 1).
 7. Checks
 =========
 
-``studies/deck_solver.sh`` ran every corner again with abstol and gmin ten
+``studies/solver/deck_solver.sh`` ran every corner again with abstol and gmin ten
 times tighter and the largest step ten times shorter. At ss, -40 C and
 0.7 V the operating point with gmin at 1e-17 S did not converge within
 ngspice's 100 iterations, and the transient operating point that ngspice

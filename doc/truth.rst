@@ -349,7 +349,7 @@ files and the setup and hold check do not carry that rule yet.
 8. Solver settings
 ==================
 
-``studies/deck_solver.sh`` ran every corner of the truth bench at both
+``studies/solver/deck_solver.sh`` ran every corner of the truth bench at both
 supplies and of the WE case at 1.8 V again with abstol and gmin ten times
 tighter, the largest step ten times smaller and the DC iteration limit at
 1000, and judged them with the same scripts. errors, level_errors,

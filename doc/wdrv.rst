@@ -169,7 +169,7 @@ starting sizes.
 5.1 Method
 ----------
 
-``benches/wdrv_study.sh`` builds the views with make, extracts
+``studies/wdrv/wdrv_study.sh`` builds the views with make, extracts
 gadsel_bit8t and gadsel_wdrv with ``signoff extract signoff/gadsel.toml
 gadsel_bit8t gadsel_wdrv`` and simulates the two extracted netlists with
 the kit's combined models at each corner, at 0.7 V and 1.8 V. The corners
@@ -197,7 +197,7 @@ both judging times.
 The solver runs with abstol 1e-15 A, gmin 1e-16 S, Gear's method and a
 maximum step of a hundredth of the settling time, one thread per ngspice
 run, and ngspice's defaults otherwise. The runs below were made with
-``taskset -c 2,3 benches/wdrv_study.sh``.
+``taskset -c 2,3 studies/wdrv/wdrv_study.sh``.
 
 5.2 Criteria
 ------------
@@ -390,7 +390,7 @@ below. Delay is from D at 50% to WBL at 50%, transition is WBL from 10% to
 ------------------
 
 The starting sizes had every NAND device at 0.42 um and MNO and MPO at
-0.84 um in one finger. A run of ``taskset -c 2,3 benches/wdrv_study.sh
+0.84 um in one finger. A run of ``taskset -c 2,3 studies/wdrv/wdrv_study.sh
 SIZES`` with a copy of lib/sizes.tcl holding them wrote every bit and held
 WBL within 0.4 mV, but failed the third criterion at 0.7 V. WBL came within
 10 mV of VDD 3.6 us after the WWL rise at sf and 1.9 us at ss, and its
@@ -417,7 +417,7 @@ not yet carried by the Liberty files or a setup and hold sweep
 -----------------
 
 The delay of the output stage was compared once with C V / I, using
-``taskset -c 2,3 benches/wdrv_hand.sh`` at tt and 27 C. The capacitance is
+``taskset -c 2,3 studies/wdrv/wdrv_hand.sh`` at tt and 27 C. The capacitance is
 the charge that an ideal source puts on the WBL of the 16 extracted leaves
 from 0 V to VDD/2, divided by VDD/2, plus the 1.352 fF of WBL wiring in the
 driver. The current is the mean of the output nfet currents at VDS = VDD

@@ -204,7 +204,7 @@ the stored 0 rises at every corner, but at 27 C and -40 C it took 84 ms
 
 Every run uses Gear's method, abstol 1e-15 A and gmin 1e-16 S, a largest
 time step of a five hundredth of the transient (2 us), and ngspice's other
-defaults. ``studies/deck_solver.sh`` ran every corner again with abstol and
+defaults. ``studies/solver/deck_solver.sh`` ran every corner again with abstol and
 gmin ten times tighter and a step ten times shorter. The figures below are
 the ones that moved, and every other figure was equal.
 
@@ -222,7 +222,7 @@ the ones that moved, and every other figure was equal.
      - 986.6 us
 
 The survival at fs, 85 C was compared once with a second method.
-``benches/wl_low.sh`` estimates the time from the capacitance on Q (an AC
+``studies/wl_low/wl_low.sh`` estimates the time from the capacitance on Q (an AC
 run) and the net current into Q (operating points) of the same extracted
 leaf, and runs its own transient with RBL floating on 10 fF. The results
 are given below.
@@ -248,7 +248,7 @@ are given below.
 
 At 1.8 V the current into Q grows as Q rises, so the single-point estimate
 runs long and the integral over Q, which follows the current, agrees within
-3%. The runs were ``benches/wl_low.sh build/extracted/gadsel_bit8t.spice fs
+3%. The runs were ``studies/wl_low/wl_low.sh build/extracted/gadsel_bit8t.spice fs
 85 V`` on the leaf that ``signoff extract`` extracts.
 
 6. Not run

@@ -128,7 +128,7 @@ hundredth of the settling time. The other settings are ngspice's defaults.
 ===============
 
 The pulse study ran the bench's ``-shortest`` mode through
-``benches/write_study.toml`` (``signoff sim benches/write_study.toml
+``studies/write/write_study.toml`` (``signoff sim studies/write/write_study.toml
 write_shortest --corner C --samples 40 --at vdd=0.7,1.8``) at each of the
 five corners, on the extracted leaf. For each bit it searches the shortest
 WWL pulse that writes with WBL at its rail, from 10 ps to 1 ms at 0.7 V (10
@@ -179,7 +179,7 @@ The 1.8 V pulse is 30 ns, twice the longest sample (15.0 ns). At 0.7 V
 twice the longest sample would be 30 us, which writes every sample at the
 rail but leaves a write-0 margin of 64 mV at sf against the row's 100 mV.
 The margin of a write of 0 at sf grows by 30 mV to 40 mV for each doubling of
-the pulse, as the table below shows (``signoff sim benches/write_study.toml
+the pulse, as the table below shows (``signoff sim studies/write/write_study.toml
 write_pulse -D pulse=P --at vdd=0.7``, nominal). The 0.7 V pulse is
 therefore 100 us, 7.5 times the longest sample, set by the write-0 margin at
 sf and not by the rail write.
@@ -268,7 +268,7 @@ mV. The locked row is nominal only, and the datasheet will state the spread.
 4. Energy check
 ===============
 
-``benches/energy_hand.tcl`` estimates the charge on WBL and Q from the
+``studies/write/energy_hand.tcl`` estimates the charge on WBL and Q from the
 extracted leaf of the run above at tt. A net's capacitance is its extracted
 wiring capacitance plus the gate, overlap and junction capacitances of its
 devices at zero bias, from toxe, cgdo, cjs and cjsws of the kit's tt model
@@ -307,7 +307,7 @@ source (2.82 fJ and 2.22 fJ), which the hand estimate leaves out.
 The fault patches ``lib/sizes.tcl``, from which the layout and the schematic
 both draw M4, to the least width (0.42 um) and a gate length of 2.5 um. The
 layout needs no other change, and the patched leaf is clean in Magic's full
-rule deck beside taps. ``benches/device_sweep.sh M4 0.42 L`` gave the
+rule deck beside taps. ``studies/write/device_sweep.sh M4 0.42 L`` gave the
 write-1 margins below at 0.7 V and the datasheet pulse.
 
 .. list-table::
@@ -348,7 +348,7 @@ drive of M4 does not decide the row, as review finding R5 expected.
 6. Solver check
 ===============
 
-``benches/solver_check.sh`` runs the hold, leak and write benches at every
+``studies/solver/solver_check.sh`` runs the hold, leak and write benches at every
 corner without mismatch, the write bench at both supplies, with abstol and
 gmin as set and again ten times tighter on the same header and netlist. In
 its run on the chosen leaf and the final timing every write margin stayed

@@ -79,7 +79,7 @@ named by GADSEL_OUT:
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 
 Build gadsel_bit8t first in a folder of its own, because the tap, driver
-and precharge take their pitch and height from it. `benches/cell_study.sh
+and precharge take their pitch and height from it. `studies/cell_study/cell_study.sh
 NAME SIZES` builds a candidate leaf in build/study/NAME, and signoff
 judges it there with `-D views=build/study/NAME`. A size that the layout
 refuses stops the netlist with the same message. The finger counts of the
@@ -105,10 +105,10 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file (filler.tcl draws both periphery fillers, tile.tcl the tiling proof), rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
-| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches |
+| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches, header.tcl printing the kit header of a study deck |
 | xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
-| benches/  | Command benches hold.tcl, leak.tcl and write.tcl, the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches, the cell study and write pulse study scripts and candidates, measurement scripts |
-| studies/  | Studies that run outside CI: deck_solver.sh, the figures of the deck benches with a tighter solver |
+| benches/  | The benches that signoff runs: command benches hold.tcl, leak.tcl and write.tcl, and the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches |
+| studies/  | Sizing studies, hand checks and solver checks, run by hand outside CI, one folder a topic with a README naming its command and document: cell_study, write, wl_low, wdrv, pch, solver, ngspice |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches and truth_modes.tcl, which writes the twenty truth patches, misses |
 | doc/      | Design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling cells |
