@@ -85,6 +85,14 @@ test drawn-dirty {each failure of the leaf is counted} -body {
     study::drawn [text_file drawn.txt "FAIL  drc          2 of 3 items passed, 5 s\n        fail gadsel_bit8t/poly.2: 3 of poly.2\n        fail gadsel_bit8t/li.3: 1 of li.3\nPASS  lvs          3 of 3 items passed\n"]
 } -result {2 failures of gadsel_bit8t}
 
+test drawn-other-cells-missing {errors of cells the study does not build leave the leaf clean} -body {
+    study::drawn [text_file drawn.txt "ERROR lvs          2 of 8 items passed, 1 s\n        error gadsel_pch: schematic of gadsel_pch: there is no file x\nERROR drc          3 of 8 items passed, 4 s\n        error gadsel_tile: layout of gadsel_tile: there is no file y\n"]
+} -result clean
+
+test drawn-leaf-error {an error of the leaf itself counts} -body {
+    study::drawn [text_file drawn.txt "ERROR lvs          2 of 8 items passed, 1 s\n        error gadsel_bit8t: schematic of gadsel_bit8t: there is no file x\nPASS  drc          8 of 8 items passed, 4 s\n"]
+} -result {1 failures of gadsel_bit8t}
+
 test drawn-no-lvs {output without an lvs line fails} -body {
     study::drawn [text_file drawn.txt "PASS  drc          3 of 3 items passed, 5 s\n"]
 } -returnCodes error -match glob -result {study: no lvs line in *}

@@ -79,15 +79,17 @@ proc study::area {path} {
 }
 
 # The leaf's DRC and LVS items in the output of signoff run --only drc,lvs
+# The study builds only the leaf, tap and pair, so the other cells' missing
+# views end the checks in ERROR
 proc study::drawn {path} {
     if {![file exists $path]} { error "study: $path is missing" }
     set handle [open $path]
     set text [read $handle]
     close $handle
     foreach check {drc lvs} {
-        if {![regexp -line "^(PASS|FAIL|OPEN)\\s+$check\\s" $text]} { error "study: no $check line in $path" }
+        if {![regexp -line "^(PASS|FAIL|OPEN|ERROR)\\s+$check\\s" $text]} { error "study: no $check line in $path" }
     }
-    set failures [regexp -all -line {^\s+fail gadsel_bit8t} $text]
+    set failures [regexp -all -line {^\s+(fail|error) gadsel_bit8t\M} $text]
     expr {$failures ? "$failures failures of gadsel_bit8t" : "clean"}
 }
 
