@@ -138,7 +138,7 @@ hundredth of the settling time. The other settings are ngspice's defaults.
 ===============
 
 The pulse study ran the bench's ``-shortest`` mode through
-``benches/write_study.toml`` (``signoff sim benches/write_study.toml
+``studies/write/write_study.toml`` (``signoff sim studies/write/write_study.toml
 write_shortest --corner C --samples 40 --at vdd=0.7,1.8``) at each of the
 five corners, on the extracted leaf. For each bit it searches the shortest
 WWL pulse that writes with WBL at its rail, from 10 ps to 1 ms at 0.7 V (10
@@ -189,7 +189,7 @@ The 1.8 V pulse is 30 ns, twice the longest sample (15.0 ns). At 0.7 V
 twice the longest sample would be 30 us, which writes every sample at the
 rail but leaves a write-0 margin of 64 mV at sf against the row's 100 mV.
 The table below gives the write-0 margin against the pulse (``signoff sim
-benches/write_study.toml write_pulse -D pulse=P --at vdd=0.7``, nominal). At
+studies/write/write_study.toml write_pulse -D pulse=P --at vdd=0.7``, nominal). At
 sf the margin grows by 30 mV from 50 us to 100 us and by 28 mV from 100 us
 to 200 us, the two doublings of the table, and at ss by 31 mV and 28 mV. The
 0.7 V pulse is therefore 100 us, 7.5 times the longest sample, set by the
@@ -267,7 +267,7 @@ Section 5).
      - 5.889
      - 5.519
 
-``benches/energy_hand.tcl`` estimates the charge on WBL, Q and QB from the
+``studies/write/energy_hand.tcl`` estimates the charge on WBL, Q and QB from the
 leaf that the same run extracted (``netlists/gadsel_bit8t.spice`` of the
 run). A net's capacitance is its extracted wiring capacitance plus the gate,
 overlap and junction capacitances of its devices at zero bias, from toxe,
@@ -308,7 +308,7 @@ write of 1.
 The fault patches ``lib/sizes.tcl``, from which the layout and the schematic
 both draw M4, to the least width (0.42 um) and a gate length of 2.5 um. The
 layout needs no other change, and the patched leaf is clean in Magic's full
-rule deck beside taps. ``benches/device_sweep.sh M4 0.42 L`` gave the
+rule deck beside taps. ``studies/write/device_sweep.sh M4 0.42 L`` gave the
 write-1 margins below at 0.7 V and the datasheet pulse.
 
 .. list-table::
@@ -349,7 +349,7 @@ drive of M4 does not decide the row, as review finding R5 expected.
 6. Solver check
 ===============
 
-``benches/solver_check.sh`` runs the hold, leak and write benches at every
+``studies/solver/solver_check.sh`` runs the hold, leak and write benches at every
 corner without mismatch, the write bench at both supplies, with abstol and
 gmin as set and again ten times tighter on the same header and netlist. In
 its run on the chosen leaf and the final timing every write margin stayed
