@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # leak.tcl  Hold leakage of the extracted leaf
 # ----------------------------------------------------------------------------
-# Run by signoff from the project root:
-#     tclsh benches/leak.tcl [-tighten N]
-# -tighten divides abstol and gmin by N, for the solver check.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
@@ -90,4 +87,5 @@ proc leak::run {tighten} {
 # Sourced by the tests, which call the procedures themselves
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
+# -tighten N divides abstol and gmin by N for the solver check
 gadsel::bench::main leak leak::run $argv

@@ -41,9 +41,11 @@ judges DRC, LVS, extraction, LEF, the specification rows and the planted
 faults. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 Besides signoff the build uses Magic, Netgen, KLayout, xschem, ngspice,
 Tcl 8.6 with tcltest, GNU make and the sky130A PDK under `PDK_ROOT`
-(default /opt/pdk). `make` stops at once, naming PDK_ROOT, when the kit is
-not there. CI runs `.ci/run`, which installs the Debian packages and CACE
-and then runs `make test`, `make` and `make cace-tt`.
+(default /opt/pdk). `make datasheet` and its tests need Python 3.11 or later
+and gnuplot. `make` stops at once, naming PDK_ROOT, when the kit is not
+there. CI runs `.ci/run`, which installs the Debian packages and CACE and
+then runs `make test`, `make`, `make datasheet` into build/datasheet and
+`make cace-tt`.
 
 A good run today looks as follows.
 
@@ -105,7 +107,7 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file (filler.tcl draws both periphery fillers, tile.tcl the tiling proof), rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
-| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches, header.tcl printing the kit header of a study deck |
+| lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches, header.tcl printing the kit header of a study deck, datasheet.py writing the leaf datasheet and its plots from a signoff run |
 | xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
 | benches/  | The benches that signoff runs: command benches hold.tcl, leak.tcl and write.tcl, and the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches |
 | studies/  | Sizing studies, hand checks and solver checks, run by hand outside CI, one folder a topic with a README naming its command and document: cell_study, write, wl_low, wdrv, pch, solver, ngspice |
