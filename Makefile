@@ -48,25 +48,36 @@ clean:
 # ----------------------------------------------------------------------------
 # CACE datasheets
 # ----------------------------------------------------------------------------
-# CACE keeps its last leaf netlist when xschem fails and stops when its run
-# folder is missing, so both are set up first. cace/bin puts the project
-# xschemrc in place of the kit's for CACE's xschem runs. The read datasheet
-# runs even when the leaf's fails, and the target fails if either does.
+# Both datasheets run on the netlists of signoff extract, those that
+# signoff simulates. The leaf's lies in CACE's pex folder, newer than
+# build/gds, so that CACE takes it as up to date (-s pex). The read column
+# has no layout and runs on the schematic, its testbench including the
+# leaf and precharge from build/cace-read/extracted. CACE keeps its last
+# schematic netlist when xschem fails, so every netlist folder is removed
+# first, and CACE stops when its run folder is missing. cace/bin puts the
+# project xschemrc in place of the kit's for CACE's xschem runs. The read
+# datasheet runs even when the leaf's fails, and the target fails if
+# either does.
 
-CACE_VENV ?= build/cace-venv
-CACE      := PATH=$(CURDIR)/cace/bin:$$PATH COLUMNS=160 $(CACE_VENV)/bin/cace
-CACE_ARGS := -s schematic -j 2 --parallel-parameters 2 --max-runs 3 --no-progress-bar
-CACE_LEAF := $(CACE) cace/gadsel_bit8t.yaml $(CACE_ARGS)
-CACE_READ := $(CACE) cace/gadsel_read.yaml $(CACE_ARGS)
+CACE_VENV  ?= build/cace-venv
+CACE       := PATH=$(CURDIR)/cace/bin:$$PATH COLUMNS=160 $(CACE_VENV)/bin/cace
+CACE_ARGS  := -j 2 --parallel-parameters 2 --max-runs 3 --no-progress-bar
+CACE_LEAF  := $(CACE) cace/gadsel_bit8t.yaml -s pex $(CACE_ARGS)
+CACE_READ  := $(CACE) cace/gadsel_read.yaml -s schematic $(CACE_ARGS)
+CACE_FRESH := rm -rf build/cace/netlist build/cace-read/netlist build/cace-read/extracted && mkdir -p build/cace/netlist/pex build/cace-read
+CACE_CELLS := signoff extract signoff/gadsel.toml gadsel_bit8t gadsel_pch --to build/cace-read/extracted && \
+              cp build/cace-read/extracted/gadsel_bit8t.spice build/cace/netlist/pex/
 
 cace: views
 	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
-	rm -rf build/cace/netlist build/cace-read/netlist && mkdir -p build/cace build/cace-read
+	$(CACE_FRESH)
+	$(CACE_CELLS)
 	status=0; $(CACE_LEAF) || status=1; $(CACE_READ) || status=1; exit $$status
 
 cace-tt: views
 	@test -x $(CACE_VENV)/bin/cace || { echo "no cace in $(CACE_VENV)"; exit 1; }
-	rm -rf build/cace/netlist build/cace-read/netlist && mkdir -p build/cace build/cace-read
+	$(CACE_FRESH)
+	$(CACE_CELLS)
 	status=0; $(CACE_LEAF) -p '*_tt' || status=1; $(CACE_READ) -p '*_tt' || status=1; exit $$status
 
 # ----------------------------------------------------------------------------

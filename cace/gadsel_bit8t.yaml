@@ -2,7 +2,9 @@
 # gadsel_bit8t.yaml  CACE datasheet of the GADSEL leaf in hold and write
 # ----------------------------------------------------------------------------
 # CACE runs from root and writes its netlists and runs there, so root lies
-# in build/ and every other path is relative to it.
+# in build/ and every other path is relative to it. It runs with -s pex on
+# netlist/pex/gadsel_bit8t.spice, which the Makefile takes from signoff
+# extract after the layout, so that CACE finds it up to date.
 #
 # CACE scales a limit by the parameter's unit and then expects the result in
 # base units. The figures keep the signoff names and units (mV, nA), so no

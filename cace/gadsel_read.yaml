@@ -6,9 +6,10 @@
 # last three runs and would prune the other's.
 #
 # CACE needs a symbol named after the datasheet, so the datasheet is named
-# after the column. The testbench draws the leaves and the precharge as
-# schematics, so xschem writes their subcircuits into the testbench netlist
-# and no DUT netlist is included.
+# after the column, which has no layout and runs on the schematic. The
+# testbench includes the leaf and precharge of signoff extract from
+# extracted/ in root ahead of the schematic copies that xschem writes, and
+# ngspice keeps the first of each. No DUT netlist is included.
 #
 # The figures keep the signoff names and units (mV, ns, us), so no parameter
 # carries a unit and the display names state it. Every corner is a parameter

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cace.test  Retention, write and read figures of the CACE evaluation
+# cace.test  Netlist checks and figures of the CACE evaluation
 # ----------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -7,6 +7,72 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 set argv0 tests
 source [file join $gadsel::test::root cace scripts figures.tcl]
+
+# ----------------------------------------------------------------------------
+# Leaf netlist
+# ----------------------------------------------------------------------------
+
+proc case_path {name} {
+    file join $gadsel::test::root tests cases $name
+}
+
+# A hold deck as CACE writes it, which includes a copy of netlist, if any
+proc leaf_deck {netlist} {
+    set folder [gadsel::test::scratch]
+    set leaf [file join $folder gadsel_bit8t.spice]
+    if {[file exists $netlist]} { file copy $netlist $leaf }
+    gadsel::bench::write [file join $folder gadsel_hold_tb.spice] \
+        "[gadsel::bench::options]\n.include $leaf\n.end"
+    return $folder
+}
+
+# A copy of a leaf netlist with the matches of pattern replaced
+proc leaf_copy {pattern replacement {case cace_leaf_extracted.spice}} {
+    set path [file join [gadsel::test::scratch] gadsel_bit8t.spice]
+    set text [gadsel::bench::slurp [case_path $case]]
+    gadsel::bench::write $path [regsub -all -line $pattern $text $replacement]
+    return $path
+}
+
+test cace-leaf-extracted {the leaf of signoff extract passes with its devices and wiring} -body {
+    figures::deck [leaf_deck [case_path cace_leaf_extracted.spice]] gadsel_hold_tb
+} -match glob -output "leaf: */gadsel_bit8t.spice, 8 devices, 65 capacitors of 5.146 fF\n"
+
+test cace-leaf-own {the leaf that CACE extracts itself fails} -body {
+    figures::deck [leaf_deck [case_path cace_leaf_own.spice]] gadsel_hold_tb
+} -returnCodes error -match glob -result {*/gadsel_bit8t.spice is not the netlist of signoff extract: no line '* gadsel_bit8t, extracted by Magic' before gadsel_bit8t}
+
+test cace-leaf-schematic {the schematic leaf fails} -body {
+    figures::deck [leaf_deck [case_path cace_leaf_schematic.spice]] gadsel_hold_tb
+} -returnCodes error -match glob -result {*/gadsel_bit8t.spice is not the netlist of signoff extract: *}
+
+test cace-leaf-expressions {the schematic leaf under the title of signoff extract fails on its area expressions} -body {
+    figures::deck [leaf_deck [leaf_copy {^\.subckt} "* gadsel_bit8t, extracted by Magic\n.subckt" cace_leaf_schematic.spice]] gadsel_hold_tb
+} -returnCodes error -match glob -result {gadsel_bit8t in */gadsel_bit8t.spice is not extracted: XM1 has ad='int((nf+1)/2) * W/nf * 0.29', not a drawn value}
+
+test cace-leaf-no-areas {a leaf without diffusion areas fails} -body {
+    figures::deck [leaf_deck [leaf_copy { ad=\S+} {}]] gadsel_hold_tb
+} -returnCodes error -match glob -result {gadsel_bit8t in * is not extracted: X0 has no ad}
+
+test cace-leaf-no-capacitors {a leaf without capacitors fails} -body {
+    figures::deck [leaf_deck [leaf_copy {^Cw\d+ .*$} {}]] gadsel_hold_tb
+} -returnCodes error -match glob -result {gadsel_bit8t in * is not extracted: it holds no capacitor}
+
+test cace-leaf-unwired {a leaf with no capacitor on QB fails} -body {
+    figures::deck [leaf_deck [leaf_copy {^Cw\d+ .*\mqb\M.*$} {}]] gadsel_hold_tb
+} -returnCodes error -match glob -result {gadsel_bit8t in * is not extracted: no capacitor on qb}
+
+test cace-leaf-unlabelled {a leaf whose storage nets lost their names fails} -body {
+    figures::deck [leaf_deck [leaf_copy {\mq\M} {a_110_194#}]] gadsel_hold_tb
+} -returnCodes error -match glob -result {bench: gadsel_bit8t in * has no net q}
+
+test cace-leaf-missing {a deck that includes a missing netlist fails} -body {
+    figures::deck [leaf_deck [file join [gadsel::test::scratch] gadsel_bit8t.spice]] gadsel_hold_tb
+} -returnCodes error -match glob -result {bench: no file at */gadsel_bit8t.spice}
+
+# ----------------------------------------------------------------------------
+# Retention
+# ----------------------------------------------------------------------------
 
 # An inverter at supply vdd (V), sampled in 40 steps: steep (gain 5 about
 # the middle) or weak (gain 0.1), as rows of "input output"
@@ -241,9 +307,17 @@ proc point_at {points time} {
     lindex $points end
 }
 
+# ngspice's report of the schematic copies that the extracted cells replace
+set ignored [join {
+    {Warning: redefinition of .subckt gadsel_pch, ignored}
+    {Warning: redefinition of .subckt gadsel_bit8t, ignored}
+} \n]
+
 # A run folder with read.txt of the read above, every leaf holding the bit
-# of read::bits, and deck as the testbench netlist
-proc read_folder {deck} {
+# of read::bits, deck as the testbench netlist, the extracted cells it
+# includes and the ngspice log of ignored
+proc read_folder {deck {ignored_log {}}} {
+    if {$ignored_log eq {}} { set ignored_log $::ignored }
     set folder [gadsel::test::scratch]
     set lines [read_points]
     dict for {cell bit} [read::bits] {
@@ -261,7 +335,12 @@ proc read_folder {deck} {
         lappend rows $row
     }
     gadsel::bench::write [file join $folder read.txt] [join $rows \n]
-    file copy [file join $gadsel::test::root tests cases $deck] [file join $folder gadsel_read_tb.spice]
+    set text [gadsel::bench::slurp [case_path $deck]]
+    gadsel::bench::write [file join $folder gadsel_read_tb.spice] [string map [list FOLDER $folder] $text]
+    file mkdir [file join $folder extracted]
+    file copy [case_path cace_pch_extracted.spice] [file join $folder extracted gadsel_pch.spice]
+    file copy [case_path cace_leaf_extracted.spice] [file join $folder extracted gadsel_bit8t.spice]
+    gadsel::bench::write [file join $folder ngspice_stderr.out] $ignored_log
     return $folder
 }
 
@@ -274,7 +353,9 @@ proc read_figures {folder} {
 
 test cace-read-figures {a known read gives its figures} -body {
     read_figures [read_folder cace_read_deck.spice]
-} -match glob -result "0 {fallbacks: 0 *
+} -match glob -result "0 {gadsel_pch: *, 2 devices, 10 capacitors of 2.719 fF
+gadsel_bit8t: *, 8 devices, 65 capacitors of 5.146 fF
+fallbacks: 0 *
 drop0_mv = 1500
 leak_mv = 10
 swing_mv = 1490
@@ -298,14 +379,16 @@ test cace-read-options {a deck without the solver options fails} -body {
 test cace-read-warning {a warning of ngspice fails the run} -setup {
     set folder [read_folder cace_read_deck.spice]
     gadsel::bench::write [file join $folder ngspice_stderr.out] \
-        "Warning : voltage source vpchb has non-increasing PWL time points."
+        "$ignored\nWarning : voltage source vpchb has non-increasing PWL time points."
 } -body {
     read_figures $folder
-} -match glob -result {1 {figures: ngspice in *: Warning : voltage source vpchb has non-increasing PWL time points.*}}
+} -match glob -result {1 {*figures: ngspice in *: Warning : voltage source vpchb has non-increasing PWL time points.*}}
 
 test cace-read-model-checks {the model checks of the kit's ff precharge bin pass} -setup {
     set folder [read_folder cace_read_deck.spice]
     gadsel::bench::write [file join $folder ngspice_stderr.out] [join {
+        {Warning: redefinition of .subckt gadsel_pch, ignored}
+        {Warning: redefinition of .subckt gadsel_bit8t, ignored}
         {Checking parameters for BSIM 4.5 model xone.xp.xmp:pshort_model.32}
         {Warning: A2 = 1.14097 is larger than 1. A2 is set to 1 and A1 is set to 0.}
         {Warning: Pdibl1 = -0.0385503 is negative.}
@@ -314,5 +397,36 @@ test cace-read-model-checks {the model checks of the kit's ff precharge bin pass
 } -body {
     lindex [read_figures $folder] 0
 } -result 0
+
+test cace-read-schematic-leaf {a read deck that includes the schematic leaf fails} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    file copy -force [case_path cace_leaf_schematic.spice] [file join $folder extracted gadsel_bit8t.spice]
+} -body {
+    read_figures $folder
+} -match glob -result {1 {*figures: */extracted/gadsel_bit8t.spice is not the netlist of signoff extract: **}}
+
+test cace-read-no-include {a read deck without the extracted precharge fails} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    edit [file join $folder gadsel_read_tb.spice] {^\.include .*/gadsel_pch\.spice$} {}
+} -body {
+    read_figures $folder
+} -match glob -result {1 {figures: */gadsel_read_tb.spice includes 0 netlists of gadsel_pch, not 1*}}
+
+test cace-read-order {a read deck that defines the leaf before it includes the extracted one fails} -setup {
+    set folder [read_folder cace_read_deck.spice]
+    set deck [file join $folder gadsel_read_tb.spice]
+    edit $deck {^\.include (.*/gadsel_bit8t\.spice)$} {}
+    edit $deck {^\.end$} ".include $folder/extracted/gadsel_bit8t.spice\n.end"
+} -body {
+    read_figures $folder
+} -match glob -result {1 {*figures: */gadsel_read_tb.spice defines gadsel_bit8t before it includes */gadsel_bit8t.spice*}}
+
+test cace-read-unreported {a log without ngspice's report of the ignored schematic leaf fails} -body {
+    read_figures [read_folder cace_read_deck.spice {Warning: redefinition of .subckt gadsel_pch, ignored}]
+} -match glob -result {1 {*figures: ngspice in * did not report the schematic gadsel_bit8t ignored*}}
+
+test cace-read-other-copy {a redefinition of another subcircuit fails} -body {
+    read_figures [read_folder cace_read_deck.spice "$ignored\nWarning: redefinition of .subckt gadsel_read_column, ignored"]
+} -match glob -result {1 {*figures: ngspice in *: Warning: redefinition of .subckt gadsel_read_column, ignored*}}
 
 cleanupTests

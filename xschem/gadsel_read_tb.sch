@@ -123,6 +123,11 @@ C {devices/code_shown.sym} -100 1560 0 0 {name=CACE only_toplevel=false spice_ig
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 
+* Leaf and precharge as signoff extracts them, ahead of the schematic
+* copies that xschem writes below, which ngspice then ignores
+.include CACE\{root\}/extracted/gadsel_pch.spice
+.include CACE\{root\}/extracted/gadsel_bit8t.spice
+
 .control
 echo CACE\{vdd\} > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

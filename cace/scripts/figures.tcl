@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
-# figures.tcl  Hold, retention, leakage, write and read figures of one CACE run
+# figures.tcl  Checks and figures of one CACE run
 # ----------------------------------------------------------------------------
-# Called by figures.py after each simulation run:
-#     tclsh cace/scripts/figures.tcl hold|drv|leak|read RUN_FOLDER TEMPLATE VDD
-#     tclsh cace/scripts/figures.tcl write RUN_FOLDER TEMPLATE VDD VDDH
-# Figures are printed as "name = value", as the signoff benches print them.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches hold.tcl]
@@ -23,31 +19,36 @@ namespace eval figures {
     variable write_columns {time q qb p_vdd p_vddh p_wbl wl wwl wbl}
     variable write_names   {bit offset level q_before qb_before q_settled qb_settled q_held qb_held confirmed written}
 
-    # A recorded level may differ from the written transient by rounding
-    # alone, and a line from write::plan by the interpolation at an edge
+    # Rounding of a recorded level, interpolation of a line at an edge
     variable level_agree 1e-6
     variable line_agree  1e-3
 
     variable visited {}
 
-    # The kit's ff bin of the precharge pfet (pshort_model.32) fails these
-    # model checks at load, as other bins fail the Eta0 check that
-    # lib/ngspice.tcl accepts, so they are accepted in the same way.
+    # Model checks of the kit's ff precharge bin (pshort_model.32)
     variable checks {
         {^Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.$}
         {^Warning: Pdibl1 = \S+ is negative\.$}
         {^Warning: Pdibl2 = \S+ is negative\.$}
     }
+
+    # Extracted cells of the read testbench and the nets that need wiring
+    variable read_cells {gadsel_pch {rbl} gadsel_bit8t {q qb}}
+
+    # ngspice keeps the first of two subcircuits of one name
+    variable ignored {^Warning: redefinition of \.subckt (\S+), ignored$}
+
+    # First line of a cell that signoff extract writes
+    variable title {* %s, extracted by Magic}
+
+    variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
 # ----------------------------------------------------------------------------
 # Run checks
 # ----------------------------------------------------------------------------
 
-# The deck must carry the solver settings of the signoff benches and any
-# options of a bench of its own, and the leaf it includes must have the port
-# order that the wrapper wires and the inner nets q and qb that it reaches
-# into.
+# Solver options, one extracted leaf, its port order and its nets q and qb
 proc figures::deck {folder template {extra {}}} {
     variable ports
     set deck [file join $folder $template.spice]
@@ -71,24 +72,128 @@ proc figures::deck {folder template {extra {}}} {
     if {[string toupper [string trim $found]] ne $ports} {
         error "the ports of gadsel_bit8t in $leaf are '$found', not '$ports'"
     }
-    puts "leaf: $leaf"
+    puts "leaf: $leaf, [extracted $leaf gadsel_bit8t {q qb}]"
 }
 
-# Any error or warning of ngspice ends the run, as in the pipe benches
-proc figures::log {folder} {
+# Capacitance in farads of a SPICE value
+proc figures::farads {value} {
+    variable scales
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$} $value -> number scale]} {
+        error "the capacitance $value is not a number"
+    }
+    if {$scale eq {}} { return [expr {double($number)}] }
+    expr {$number * [dict get $scales [string tolower $scale]]}
+}
+
+# cell in path as signoff extracts it: its title line, device areas and
+# perimeters, capacitors on nets
+proc figures::extracted {path cell nets} {
+    set devices 0
+    set capacitors 0
+    set total 0.0
+    set wired {}
+    set inside 0
+    set title 0
+    foreach {number line} [gadsel::extract::lines [gadsel::bench::slurp $path]] {
+        if {[string trim $line] eq [format $figures::title $cell]} { set title 1 }
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            if {!$title} {
+                error "$path is not the netlist of signoff extract: no line '[format $figures::title $cell]' before $cell"
+            }
+            if {$inside || $devices} { error "$path holds $cell twice" }
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0; continue }
+        set entry [gadsel::extract::parse $path $number $line]
+        if {[dict get $entry kind] eq "comment"} continue
+        set name [dict get $entry name]
+        switch [dict get $entry kind] {
+            device {
+                incr devices
+                set parameters [dict get $entry parameters]
+                foreach key {ad as pd ps} {
+                    if {![dict exists $parameters $key]} {
+                        error "$cell in $path is not extracted: $name has no $key"
+                    }
+                    if {![regexp $gadsel::extract::plain [dict get $parameters $key]]} {
+                        error "$cell in $path is not extracted: $name has $key=[dict get $parameters $key], not a drawn value"
+                    }
+                }
+            }
+            element {
+                if {![string match -nocase c* $name]} continue
+                incr capacitors
+                set total [expr {$total + [farads [dict get $entry value]]}]
+                foreach net [dict get $entry nets] { dict set wired [string tolower $net] 1 }
+            }
+        }
+    }
+    if {$devices == 0} {
+        error "$path holds no device of $cell"
+    }
+    if {$capacitors == 0} {
+        error "$cell in $path is not extracted: it holds no capacitor"
+    }
+    foreach net $nets {
+        if {![dict exists $wired [string tolower $net]]} {
+            error "$cell in $path is not extracted: no capacitor on $net"
+        }
+    }
+    format "%d devices, %d capacitors of %.4g fF" $devices $capacitors [expr {$total * 1e15}]
+}
+
+# Extracted cells ahead of their schematic copies; returns the copied cells
+proc figures::cells {folder template} {
+    variable read_cells
+    set deck [file join $folder $template.spice]
+    set lines [lmap line [split [gadsel::bench::slurp $deck] \n] { string trim $line }]
+    set copies {}
+    dict for {cell nets} $read_cells {
+        set includes [lsearch -all -regexp $lines "^\\.include\\s+\\S+/$cell\\.spice\$"]
+        if {[llength $includes] != 1} {
+            error "$deck includes [llength $includes] netlists of $cell, not 1"
+        }
+        set include [lindex $includes 0]
+        set path [lindex [lindex $lines $include] 1]
+        puts "$cell: $path, [extracted $path $cell $nets]"
+        set copy [lsearch -regexp -nocase $lines "^\\.subckt\\s+$cell\\s"]
+        if {$copy < 0} continue
+        if {$copy < $include} {
+            error "$deck defines $cell before it includes $path"
+        }
+        lappend copies $cell
+    }
+    return $copies
+}
+
+# No error or warning of ngspice, but its report of each ignored copy
+proc figures::log {folder {copies {}}} {
     variable checks
+    variable ignored
     set allowed [join [concat $gadsel::ngspice::allowed $checks] |]
     set fallbacks 0
+    set reported {}
     foreach name {ngspice_stdout.out ngspice_stderr.out} {
         set path [file join $folder $name]
-        # CACE writes each file only when the stream held something
+        # Written only when the stream held something
         if {![file exists $path]} continue
         foreach line [split [gadsel::bench::slurp $path] \n] {
             if {[regexp {^Note: Transient op started$} $line]} { incr fallbacks }
             if {[regexp $allowed $line]} continue
+            if {[regexp $ignored $line -> cell] && [string tolower $cell] in $copies} {
+                dict set reported [string tolower $cell] 1
+                continue
+            }
             if {[regexp $gadsel::ngspice::failure $line]} {
                 error "ngspice in $folder: $line"
             }
+        }
+    }
+    foreach cell $copies {
+        if {![dict exists $reported $cell]} {
+            error "ngspice in $folder did not report the schematic $cell ignored"
         }
     }
     puts "fallbacks: $fallbacks solves needed the transient operating point"
@@ -99,10 +204,7 @@ proc figures::log {folder} {
 # Butterfly
 # ----------------------------------------------------------------------------
 
-# Curves and states are read on the wrapper's inner nets, x1.x0.q and
-# x1.x0.qb. Every curve is swept from both ends. Two sweeps that agree within
-# hold::agree give one curve, as in the hold bench; two that do not are both
-# judged, and hold::judge, shared with the hold bench, decides the step.
+# Both sweeps of a curve, one where they agree within hold::agree
 proc figures::curves {folder name input output} {
     set upward [gadsel::butterfly::read_curve [file join $folder ${name}_up.txt] $input $output]
     set downward [lreverse [gadsel::butterfly::read_curve [file join $folder ${name}_down.txt] $input $output]]
@@ -130,9 +232,7 @@ proc figures::hold {folder vdd} {
     gadsel::bench::figure snm1_mv [expr {1000 * [dict get $lobes snm1]}]
 }
 
-# The figure is the lowest step from which every higher step holds. A step
-# that holds again below the first one that fails is reported but does not
-# move the figure.
+# Lowest step from which every higher step holds
 proc figures::drv {folder vdd} {
     variable bottom_mv
     variable step_mv
@@ -222,14 +322,9 @@ proc figures::leak {folder vdd} {
 # ----------------------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------------------
-# The control block runs the search of write::margin in ngspice. Each step
-# writes its transient to write<bit>_<offset>.txt and the levels and
-# decision it read to write<bit>_<offset>.levels. Here write::margin runs
-# again on those files, so that a step the block did not run, or one it
-# ran past the search, ends the run.
+# write::margin again over the step files of the control block
 
-# The timing, points and side of the control block in path must be those
-# of benches/write.tcl at the supply. longest bounds the pulse study only.
+# Timing, points and side of benches/write.tcl at vdd, longest aside
 proc figures::write_timing {path vdd} {
     set wanted [dict remove [write::timing $vdd] longest]
     dict set wanted points $write::points
@@ -280,10 +375,8 @@ proc figures::record {path bit offset} {
     return $record
 }
 
-# One step for write::margin, a write of bit with WBL offset mV from its
-# rail. The written lines must follow write::plan, and the recorded levels
-# must be those of the transient at the judging times of write::plan.
-# write::judge on the recorded levels must give the block's decision.
+# One step for write::margin: lines of write::plan, levels of the
+# transient, decision of write::judge
 proc figures::step {folder vdd vddh bit offset} {
     variable write_columns
     variable level_agree
@@ -339,8 +432,7 @@ proc figures::step {folder vdd vddh bit offset} {
     return $written
 }
 
-# Energy of the write of bit with WBL at its rail, the step at offset 0,
-# from the WL fall of the write to its first judging time
+# Write at the rail, WL fall to the first judging time
 proc figures::write_energy {folder vdd vddh bit} {
     variable write_columns
     set rows [write::read_result [file join $folder write${bit}_0.txt] $write_columns]
@@ -374,10 +466,7 @@ proc figures::write {folder vdd vddh} {
 # ----------------------------------------------------------------------------
 # Read
 # ----------------------------------------------------------------------------
-# The testbench's own control block writes read.txt to ngspice's working
-# folder, which CACE makes the run folder. Within the namespace figures
-# this procedure hides Tcl's read, so files here are read through
-# gadsel::bench::slurp.
+# Hides Tcl's read within figures: files are read through slurp
 
 proc figures::read {folder vdd} {
     lassign [read::judge [file join $folder read.txt] $vdd] figures notes
@@ -403,16 +492,18 @@ if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     if {[catch {
         set vdd [gadsel::bench::number VDD $vdd]
         set more {}
+        set copies {}
         if {$kind eq "write"} {
             set more [list [gadsel::bench::number VDDH $vddh]]
             figures::deck $folder $template [list ".option $write::method"]
             figures::write_timing [file join $folder $template.spice] $vdd
         } elseif {$kind eq "read"} {
             read::deck [file join $folder $template.spice] 1
+            set copies [figures::cells $folder $template]
         } else {
             figures::deck $folder $template
         }
-        set fallbacks [figures::log $folder]
+        set fallbacks [figures::log $folder $copies]
         if {$kind eq "leak" && $fallbacks} {
             error "leak: a solve fell back to the transient operating point"
         }

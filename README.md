@@ -89,7 +89,8 @@ generators check.
 ## CACE
 
 The CACE datasheets (doc/cace.rst) run with `make cace`, or at the typical
-corner only with `make cace-tt`. Both take cace 2.13.0 from a virtual
+corner only with `make cace-tt`, on the leaf and precharge that `signoff
+extract` writes first. Both take cace 2.13.0 from a virtual
 environment named by `CACE_VENV` (default build/cace-venv). CACE imports
 matplotlib's Tk backend, so the Python that makes the environment must
 import tkinter (Debian's python3-tk). A python3 built apart from Debian,
