@@ -183,10 +183,10 @@ RUN_2026-12-25_22-09-46), with the views already built.
    * - ``taskset -c 6,7 make cace-tt``
      - hold_snm_tt, drv_tt, hold_leakage_tt, write_tt, read_tt and
        read_0v7_tt
-     - 21 s
+     - 21 s (21 s to 28 s in three runs)
    * - ``taskset -c 6,7 make cace``
      - every parameter, 16 simulations of the leaf and 6 of the read column
-     - 87 s
+     - 87 s (87 s and 93 s in two runs)
 
 Both targets first remove build/cace/netlist, build/cace-read/netlist and
 build/cace-read/extracted, and run ``signoff extract signoff/gadsel.toml
