@@ -360,7 +360,7 @@ def waveform(run, corner, vdd, temperature, output):
 # ----------------------------------------------------------------------------
 
 def shown(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
 
 
 def cell(text):
