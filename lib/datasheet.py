@@ -518,7 +518,8 @@ def generate(run, config_path, pending_path, commit, output, figures):
     for vdd, name in ((0.7, "write_0v7.png"), (1.8, "write_1v8.png")):
         path = os.path.join(figures, name)
         waveform(run, "tt", vdd, temperature["tt"], path)
-        plots.append((f"A write of 0 and of 1 with WBL at its rail, tt, VDD {vdd:g} V:",
+        plots.append((f"A write of 0 and of 1 with WBL at its rail, tt, VDD {vdd:g} V. The first WWL pulse "
+                      "of each transient sets the opposite bit, and the second is the write itself:",
                       os.path.join(relative, name)))
 
     text = document(config, report, tables, missing, commit, run, plots)
