@@ -400,9 +400,10 @@ figure. At 1.8 V every read discharges RBL fully in the schematic.
 5. Crossings and solver settings
 ================================
 
-``studies/cell_study/crossings.sh`` ran the hold bench once, without mismatch, on the
-extracted chosen leaf at the corner and temperature pairs that the corner
-table leaves out.
+``taskset -c 4,5 studies/cell_study/crossings.sh`` ran the hold bench once,
+without mismatch, on the extracted chosen leaf of commit 6354118 at the
+corner and temperature pairs that the corner table leaves out. Every drv
+below is decided.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +413,7 @@ table leaves out.
      - drv (mV)
    * - fs, -40 C
      - 296.5
-     - 119 (bound, undecided at 114)
+     - 109
    * - ff, -40 C
      - 266.0
      - 130
@@ -425,25 +426,36 @@ table leaves out.
 
 Every case meets the hold rows, so no case was added to the rows. The leak
 bench gave 0.01574 nA at fs, 85 C and 0.0218 nA at sf, 85 C at 0.7 V, both
-far below 0.5 nA although the row is stated at tt only.
+far below 0.5 nA although the row is stated at tt only (``signoff sim
+signoff/gadsel.toml leak --corner fs,sf --samples 0 --at temp=85 --at
+vdd=0.7`` on the views of commit 6354118).
 
-``studies/solver/solver_check.sh`` ran both benches on the chosen leaf at every
-corner without mismatch, and again with abstol and gmin ten times tighter.
-Every figure stayed put except two: drv at ss, -40 C read 198 mV (upper
-bound, undecided at 193 mV) and 250 mV (upper bound, undecided at 245 mV),
-and hold_na at tt read 7.924e-05 nA and 7.889e-05 nA (0.4%). The ss figure
-stays listed as plan:solver:drv_ss.
+``taskset -c 4,5 studies/solver/solver_check.sh`` ran both benches on the
+views of commit 6354118 at every corner without mismatch, and again with
+abstol and gmin ten times tighter. Every hold figure stayed put except drv
+at ss, -40 C, which read 169 mV and then 156 mV. The first is decided,
+because every lower step that the search tried was solved and did not
+hold. The second is an upper bound, undecided at 151 mV, and the tighter
+run holds at 161 mV, where the bench's settings do not. The figure moves by
+13 mV, more than the 5 mV to which the search resolves, so it stays listed
+as plan:solver:drv_ss. Before the rails were centred the same check read
+198 mV and 250 mV there, both upper bounds. Of the leak figures at tt,
+hold_na and hold1_na read 7.924e-05 nA and 7.889e-05 nA (0.44%), and
+hold0_na 7.102e-05 nA and 7.077e-05 nA (0.35%).
 
-``studies/wl_low/wl_low.sh`` on the extracted chosen leaf gave a flip of a stored
-0 after 113.5 us at fs, 85 C and 0.7 V and after 152.4 us at 1.8 V, against
-0.453 us and 0.521 us on the start leaf, because the long M1 leaks less
-into Q. The maximum WL-low time that closes case C1 was set later over
-corners and mismatch (GADSEL maximum WL-low time, Section 1).
+``taskset -c 4,5 studies/wl_low/wl_low.sh build/extracted/gadsel_bit8t.spice
+fs 85 V`` on the views of commit 6354118, with the benches' solver settings,
+gave a flip of a stored 0 after 115.7 us at fs, 85 C and 0.7 V and after
+158.5 us at 1.8 V, against 0.453 us and 0.521 us on the start leaf, because
+the long M1 leaks less into Q. The maximum WL-low time that closes case C1
+was set later over corners and mismatch (GADSEL maximum WL-low time,
+Section 1).
 
 6. Row template
 ===============
 
-The leaf of Sections 1 to 5 drew its rails inside its outline. For tiling
+The leaf of Sections 1 to 4 drew its rails inside its outline, and the runs
+of Section 5 were made again on the current leaf. For tiling
 (GADSEL tiling cells, Section 1) the rails are now centred on the lower and
 upper edges, and the VSS contacts on the lower edge, so rows that share a
 rail overlap by half a rail. Every device and wire inside the leaf kept its

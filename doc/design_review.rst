@@ -223,10 +223,11 @@ that settles is found.
    * - S1
      - At ss, -40 C the retention voltage moves when abstol and gmin are
        made ten times tighter: 231 mV to 245 mV on the start leaf, and
-       198 mV to 250 mV on the chosen leaf, where both are upper bounds
-       (GADSEL leaf cell study, Section 5).
-     - Open (plan:solver:drv_ss). Every other figure of both benches at
-       every corner stays put.
+       169 mV to 156 mV on the chosen leaf of commit 6354118, where the
+       first is decided and the second an upper bound (GADSEL leaf cell
+       study, Section 5).
+     - Open (plan:solver:drv_ss). Every other hold figure at every corner
+       stays put, and the leak figures at tt move by 0.44% at most.
    * - S2
      - The hold bench could not judge a good leaf. Cells of the cell study
        hold at 100 mV, the old bottom of the search, at tt and ff, and at

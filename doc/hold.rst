@@ -214,9 +214,11 @@ run signoff/gadsel.toml`` on the views of commit 6ab3afc, the logs of the
 four runs printed ``drv_undecided_mv`` (ss samples 11, 30 and 32, and sf
 sample 9).
 
-The chosen leaf was run ten times tighter as well (GADSEL leaf cell study,
-Section 5). drv at ss read 198 mV and 250 mV, both upper bounds, and every
-other figure stayed put, hold_na within 0.4%.
+The chosen leaf was run ten times tighter as well, on the views of commit
+6354118 (GADSEL leaf cell study, Section 5). drv at ss read 169 mV, a
+decided figure, and 156 mV, an upper bound, so it still moves by more than
+5 mV. Every other hold figure stayed put, and the leak figures at tt moved
+by 0.44% at most.
 
 4. Checks of the figures
 ========================

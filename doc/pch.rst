@@ -105,40 +105,40 @@ Section 7 at fs and 85 C.
      - MP on RBL
      - Leakage
    * - 0.84 x 1
-     - 984 ns / 2202 ns
-     - 0.335 ns / 0.318 ns
-     - 0.591 V / 0.816 V
+     - 961 ns / 2148 ns
+     - 0.328 ns / 0.311 ns
+     - 0.591 V / 0.815 V
      - 1.02 fF
      - 1.56 nA
    * - 0.84 x 2 (chosen)
-     - 503 ns / 1127 ns
-     - 0.187 ns / 0.179 ns
+     - 492 ns / 1099 ns
+     - 0.184 ns / 0.175 ns
      - 0.668 V / 1.435 V
      - 1.29 fF
      - 3.12 nA
    * - 0.84 x 4
-     - 268 ns / 604 ns
-     - 0.115 ns / 0.111 ns
+     - 263 ns / 591 ns
+     - 0.114 ns / 0.109 ns
      - 0.685 V / 1.633 V
      - 2.48 fF
      - 6.23 nA
    * - 1.0 x 4
-     - 263 ns / 555 ns
-     - 0.102 ns / 0.100 ns
+     - 257 ns / 542 ns
+     - 0.101 ns / 0.098 ns
      - 0.686 V / 1.662 V
      - 3.34 fF
      - 5.97 nA
    * - 0.84 x 5
-     - 224 ns / 506 ns
-     - 0.102 ns / 0.098 ns
+     - 219 ns / 495 ns
+     - 0.100 ns / 0.097 ns
      - 0.688 V / 1.668 V
      - 3.41 fF
      - 7.79 nA
    * - 1.26 x 4
-     - 255 ns / 482 ns
-     - 0.088 ns / 0.086 ns
+     - 250 ns / 471 ns
+     - 0.087 ns / 0.085 ns
      - 0.688 V / 1.694 V
-     - 4.26 fF
+     - 4.25 fF
      - 5.74 nA
 
 Four or five fingers restore twice as fast again, but add 2.5 fF to
@@ -154,18 +154,20 @@ signoff/gadsel.toml gadsel_bit8t gadsel_pch``, all in hold: WL at VDD, and
 WWL, RWL and WBL at 0. The RBL metal2 of each leaf abuts that of the next,
 so the extracted wiring of the cells covers the column, and no capacitor was
 added. The input of the read circuit and any RBL routing beyond the column
-are not drawn yet and are not part of the load. The column measures 13.0 fF
-to 15.2 fF on RBL at VDD, and the precharge adds 1.3 fF to 1.5 fF
+are not drawn yet and are not part of the load. The column measures 12.7 fF
+to 14.8 fF on RBL at VDD, and the precharge adds 1.3 fF to 1.5 fF
 (Section 7).
 
 Three storage patterns were run: alternating bits (odd leaves at Q = 1),
 every leaf at Q = 1, and every leaf at Q = 0. With RWL low, the only path
 that depends on the stored bit is the off current of M8 between RBL and
-QB, which works against the restore when QB is at 0. Q = 1 in every leaf is
-therefore the worst pattern, and it is the slowest at seven of the ten
-points of Section 6 and ties at an eighth. The three patterns differ by less
-than 0.05% everywhere, which lies within the solver's tolerance, so the
-stored data does not measurably change the precharge time.
+QB, which works against the restore when QB is at 0. Q = 1 in every leaf
+was therefore expected to be the worst pattern. In the run of Section 6 it
+is the slowest at the six points at tt, ss and sf, and every leaf at Q = 0
+is the slowest at the four points at ff and fs, 85 C (the six-digit times
+in the deck logs of the run). The three patterns differ by less than 0.02%
+everywhere, which lies within the solver's tolerance, so the stored data
+does not measurably change the precharge time.
 
 5. Precharge time
 =================
@@ -184,20 +186,20 @@ RBL, starting from 0 V, reaches 0.9 VDD on the 16-leaf load.
      - Margin
    * - 0.7 V
      - 2.5 us
-     - 1127 ns
+     - 1099 ns
      - sf, -40 C
-     - 2.2
+     - 2.3
    * - 1.8 V
      - 1 ns
-     - 0.187 ns
+     - 0.184 ns
      - ss, -40 C
-     - 5.3
+     - 5.4
 
 At 0.7 V the slowest corner is sf at -40 C, not ss, because the pfet of the
 sf corner is the slower one in the kit's models (the write driver's rise
 and the write-0 margin of the leaf show the same). At 0.7 V and -40 C the
-pfet works near its threshold, so the restore grows from 7.6 ns at tt to
-503 ns at ss and 1127 ns at sf. The 1.8 V time is kept well above the need
+pfet works near its threshold, so the restore grows from 7.4 ns at tt to
+492 ns at ss and 1099 ns at sf. The 1.8 V time is kept well above the need
 because the PCHB driver is not designed yet, and a slower fall of PCHB adds
 to the time.
 
@@ -205,11 +207,12 @@ to the time.
 =====================
 
 The candidates of Section 3 come from one run of ``taskset -c 4,5
-studies/pch/pch_study.sh all`` (about 9 minutes) after ``make views`` and the
-extraction of Section 4, which builds and extracts each candidate into
-``build/study/pch``. The figures of the chosen size below and in Sections 5,
-7 and 8 come from ``taskset -c 4,5 studies/pch/pch_study.sh corners 2`` (256 s)
-on the chosen size in ``build/extracted``. The restore times are given
+studies/pch/pch_study.sh candidates 2`` (109 s) on the views of commit
+6354118, after ``make views`` and the extraction of Section 4, which builds
+and extracts each candidate into ``build/study/pch``. The mode ``all`` runs
+both parts in one go. The figures of the chosen size below and in Sections 5,
+7 and 8 come from ``taskset -c 4,5 studies/pch/pch_study.sh corners 2`` (113 s)
+on the views of commit 6354118, with the chosen size in ``build/extracted``. The restore times are given
 below for the three storage patterns.
 
 .. list-table::
@@ -222,54 +225,54 @@ below for the three storage patterns.
      - Q = 0
    * - tt, 27 C
      - 0.7 V
-     - 7.602 ns
-     - 7.602 ns
-     - 7.601 ns
+     - 7.433 ns
+     - 7.433 ns
+     - 7.433 ns
    * - tt, 27 C
      - 1.8 V
-     - 0.1489 ns
-     - 0.1489 ns
-     - 0.1489 ns
+     - 0.1460 ns
+     - 0.1460 ns
+     - 0.1460 ns
    * - ss, -40 C
      - 0.7 V
-     - 502.7 ns
-     - 502.7 ns
-     - 502.7 ns
+     - 491.5 ns
+     - 491.5 ns
+     - 491.5 ns
    * - ss, -40 C
      - 1.8 V
-     - 0.1874 ns
-     - 0.1874 ns
-     - 0.1874 ns
+     - 0.1838 ns
+     - 0.1838 ns
+     - 0.1838 ns
    * - ff, 85 C
      - 0.7 V
-     - 1.022 ns
-     - 1.022 ns
-     - 1.022 ns
+     - 1.008 ns
+     - 1.008 ns
+     - 1.008 ns
    * - ff, 85 C
      - 1.8 V
-     - 0.1235 ns
-     - 0.1235 ns
-     - 0.1235 ns
+     - 0.1210 ns
+     - 0.1210 ns
+     - 0.1210 ns
    * - sf, -40 C
      - 0.7 V
-     - 1127 ns
-     - 1127 ns
-     - 1127 ns
+     - 1099 ns
+     - 1099 ns
+     - 1099 ns
    * - sf, -40 C
      - 1.8 V
-     - 0.1789 ns
-     - 0.1789 ns
-     - 0.1788 ns
+     - 0.1752 ns
+     - 0.1752 ns
+     - 0.1752 ns
    * - fs, 85 C
      - 0.7 V
-     - 0.9955 ns
-     - 0.9955 ns
-     - 0.9955 ns
+     - 0.9830 ns
+     - 0.9830 ns
+     - 0.9830 ns
    * - fs, 85 C
      - 1.8 V
-     - 0.1332 ns
-     - 0.1332 ns
-     - 0.1332 ns
+     - 0.1307 ns
+     - 0.1307 ns
+     - 0.1307 ns
 
 The level of RBL if a read were let on while PCHB is still low is given
 below, with the read current of that leaf at RBL = 0.9 VDD. MP does not
@@ -340,35 +343,35 @@ capacitance of the column and the precharge.
    * - fs, 85 C
      - 0.7 V
      - 1.53 fF
-     - 15.18 fF
+     - 14.80 fF
      - 3.12 nA
      - 0.146 uA
      - 1.9 mV
    * - fs, 85 C
      - 1.8 V
      - 1.29 fF
-     - 14.25 fF
+     - 13.87 fF
      - 3.12 nA
      - 109.7 uA
-     - 2.0 mV
+     - 2.1 mV
    * - ff, 85 C
      - 0.7 V
      - 1.31 fF
-     - 13.95 fF
+     - 13.57 fF
      - 1.87 nA
      - 1.59 uA
-     - 1.2 mV
+     - 1.3 mV
    * - ff, 85 C
      - 1.8 V
      - 1.52 fF
-     - 13.31 fF
+     - 12.93 fF
      - 1.87 nA
      - 162.9 uA
      - 1.3 mV
 
 The precharge adds about a tenth to the capacitance of the 16 leaves (9% at
 fs and 1.8 V). At 1.8 V its leakage is below a ten-thousandth of the read
-current and gives back 2.0 mV of the 150 mV swing in 10 ns. At 0.7 V and fs
+current and gives back 2.1 mV of the 150 mV swing in 10 ns. At 0.7 V and fs
 the leakage is 2% of the read current of one leaf.
 
 8. Solver settings and checks
@@ -390,24 +393,24 @@ these checks are given below.
      - Tenth of the step
      - Integration
    * - ss, -40 C, 0.7 V
-     - 502.7 ns
-     - 502.7 ns
-     - 497.6 ns
+     - 491.5 ns
+     - 491.5 ns
+     - 486.4 ns
    * - sf, -40 C, 0.7 V
-     - 1127 ns
-     - 1127 ns
-     - 1117 ns
+     - 1099 ns
+     - 1099 ns
+     - 1090 ns
    * - ss, -40 C, 1.8 V
-     - 0.1874 ns
-     - 0.1874 ns
+     - 0.1838 ns
+     - 0.1838 ns
      - not run
    * - sf, -40 C, 1.8 V
-     - 0.1789 ns
-     - 0.1788 ns
+     - 0.1752 ns
+     - 0.1752 ns
      - not run
 
 The integration, which has no time step, agrees with the transient within
-1%. On the five-finger candidate, copies of the deck for ss, -40 C, 0.7 V
+1.1%. On the five-finger candidate, copies of the deck for ss, -40 C, 0.7 V
 and Q = 1 with reltol 1e-4 and 1e-5 added stopped with "Too many iterations
 without convergence", so tighter tolerances were not used.
 

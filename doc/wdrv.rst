@@ -176,7 +176,7 @@ the kit's combined models at each corner, at 0.7 V and 1.8 V. The corners
 are tt at 27 C, ss and sf at -40 C, and ff and fs at 85 C, with WWL high at
 VDDH: 1.8 V at tt, 1.62 V at ss and sf, 1.98 V at ff and fs.
 
-The load is WBL of 16 extracted leaves, which is 0.589 fF of WBL wiring and
+The load is WBL of 16 extracted leaves, which was 0.589 fF of WBL wiring and
 the M4 junction of each leaf, and 1.352 fF of WBL wiring in the driver. The
 leaf's WBL track spans its whole height, so the column's metal is all drawn
 and no capacitor was added. Leaf 0 is written. The other 15 hold WL at VDD
@@ -197,7 +197,10 @@ both judging times.
 The solver runs with abstol 1e-15 A, gmin 1e-16 S, Gear's method and a
 maximum step of a hundredth of the settling time, one thread per ngspice
 run, and ngspice's defaults otherwise. The runs below were made with
-``taskset -c 2,3 studies/wdrv/wdrv_study.sh``.
+``taskset -c 2,3 studies/wdrv/wdrv_study.sh`` on the leaf before its rails
+were centred on its edges (GADSEL leaf cell study, Section 6). They were
+not repeated on the current leaf, whose WBL wiring is 0.566 fF (GADSEL
+write bench and write pulses, Section 4).
 
 5.2 Criteria
 ------------
@@ -416,8 +419,10 @@ not yet carried by the Liberty files or a setup and hold sweep
 5.7 Hand estimate
 -----------------
 
-The delay of the output stage was compared once with C V / I, using
-``taskset -c 2,3 studies/wdrv/wdrv_hand.sh`` at tt and 27 C. The capacitance is
+The delay of the output stage was compared with C V / I, using
+``taskset -c 4,5 studies/wdrv/wdrv_hand.sh tt 27`` on the views of commit
+6354118, after ``signoff extract signoff/gadsel.toml gadsel_bit8t
+gadsel_wdrv``. The capacitance is
 the charge that an ideal source puts on the WBL of the 16 extracted leaves
 from 0 V to VDD/2, divided by VDD/2, plus the 1.352 fF of WBL wiring in the
 driver. The current is the mean of the output nfet currents at VDS = VDD
@@ -436,24 +441,25 @@ WBL to VDD/2. The results are listed below.
      - Ratio
      - D to WBL fall (ns)
    * - 0.7 V
-     - 15.24 + 1.35
+     - 14.87 + 1.35
      - 3.65 / 2.44
-     - 1.91
-     - 2.36
-     - 1.24
-     - 9.56
+     - 1.86
+     - 2.32
+     - 1.25
+     - 9.52
    * - 1.8 V
-     - 14.82 + 1.35
+     - 14.45 + 1.35
      - 741 / 655
-     - 0.0209
-     - 0.0294
-     - 1.41
-     - 0.129
+     - 0.0204
+     - 0.0288
+     - 1.42
+     - 0.128
 
-The transient is 24% and 41% slower than the estimate, which leaves out
+The transient is 25% and 42% slower than the estimate, which leaves out
 the junction of the driver's own drains and the fall of the current below
-VDD/2 at 1.8 V. The D to WBL fall of the same run agrees with the study of
-Section 5.4 within 1% at 0.7 V (9.67 ns) and 7% at 1.8 V (0.139 ns).
+VDD/2 at 1.8 V. The D to WBL fall of the same run lies 2% below the study
+of Section 5.4 at 0.7 V (9.67 ns) and 8% below it at 1.8 V (0.139 ns).
+That study ran on the leaf before its rails were centred on its edges.
 
 6. Checks
 =========

@@ -180,9 +180,10 @@ the stored 0 rises at every corner, but at 27 C and -40 C it took 84 ms
 
 Every run uses Gear's method, abstol 1e-15 A and gmin 1e-16 S, a largest
 time step of a five hundredth of the transient (2 us), and ngspice's other
-defaults. ``studies/solver/deck_solver.sh`` ran every corner again with abstol and
-gmin ten times tighter and a step ten times shorter. The figures below are
-the ones that moved, and every other figure was equal.
+defaults. ``taskset -c 4,5 studies/solver/deck_solver.sh`` ran every corner
+again on the views of commit 6354118 with abstol and gmin ten times tighter
+and a step ten times shorter. The figures below are the ones that moved,
+and every other figure was equal.
 
 .. list-table::
    :header-rows: 1
@@ -190,14 +191,17 @@ the ones that moved, and every other figure was equal.
    * - Corner and supply
      - Bench settings
      - Tighter
+   * - fs, 0.7 V
+     - 116.2 us
+     - 116.3 us
    * - fs, 1.8 V
-     - 156.1 us
+     - 155.3 us
      - 157.4 us
    * - ff, 1.8 V
-     - 982.9 us
-     - 986.6 us
+     - 983.4 us
+     - 987.8 us
 
-The survival at fs, 85 C was compared once with a second method.
+The survival at fs, 85 C was compared with a second method.
 ``studies/wl_low/wl_low.sh`` estimates the time from the capacitance on Q (an AC
 run) and the net current into Q (operating points) of the same extracted
 leaf, and runs its own transient with RBL floating on 10 fF. The results
@@ -213,19 +217,23 @@ are given below.
      - C dV / I integrated
    * - 0.7 V
      - 116.2 us
-     - 113.5 us
-     - 108.5 us
-     - 105.6 us
+     - 115.7 us
+     - 107.6 us
+     - 107.1 us
    * - 1.8 V
-     - 156.1 us
-     - 152.4 us
-     - 201.2 us
-     - 159.9 us
+     - 155.3 us
+     - 158.5 us
+     - 201.3 us
+     - 166.7 us
 
 At 1.8 V the current into Q grows as Q rises, so the single-point estimate
-runs long and the integral over Q, which follows the current, agrees within
-3%. The runs were ``studies/wl_low/wl_low.sh build/extracted/gadsel_bit8t.spice fs
-85 V`` on the leaf that ``signoff extract`` extracts.
+runs 27% long. The integral over Q, which follows the current, lies 5% above
+the transient and 7% above the bench. At 0.7 V both estimates lie about 7%
+below the transient. The runs were ``taskset -c 4,5
+studies/wl_low/wl_low.sh build/extracted/gadsel_bit8t.spice fs 85 V`` on
+the leaf that ``signoff extract`` extracts from the views of commit
+6354118, with the kit header and solver settings of the benches. The bench
+figures are those of the deck_solver.sh run above.
 
 6. Not run
 ==========

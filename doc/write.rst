@@ -308,8 +308,9 @@ write of 1.
 The fault patches ``lib/sizes.tcl``, from which the layout and the schematic
 both draw M4, to the least width (0.42 um) and a gate length of 2.5 um. The
 layout needs no other change, and the patched leaf is clean in Magic's full
-rule deck beside taps. ``studies/write/device_sweep.sh M4 0.42 L`` gave the
-write-1 margins below at 0.7 V and the datasheet pulse.
+rule deck beside taps. ``taskset -c 4,5 studies/write/device_sweep.sh M4 0.42
+L``, with L at 0.15 um and at 2.5 um on the views of commit 6354118, gave the
+write-1 margins below (mV) at 0.7 V and the datasheet pulse.
 
 .. list-table::
    :header-rows: 1
@@ -323,15 +324,15 @@ write-1 margins below at 0.7 V and the datasheet pulse.
    * - 0.15 um
      - 376
      - 281
-     - 375
+     - 374
      - 389
      - 284
    * - 2.5 um
      - 102
      - 157
-     - 54
+     - 46
      - 144
-     - 95
+     - 98
 
 Before the pulse was set, at 30 us, lengths of 2.0 um and 3.0 um gave 142 mV
 and 13 mV at their worst corners, and at 3.0 um the write-0 search at ff
@@ -343,7 +344,8 @@ invL is open and only the weak M1 holds Q, and the falling WWL coupled the
 channel charge of the long gate onto Q, which fell from 0.61 V to -0.16 V
 within 0.6 ns. invR flipped back through M6 before M1 could restore Q, and
 the cell returned to 0 when WL rose. The same kick pulls Q down in a write
-of 0, so the write-0 margin of the patched leaf rises (656 mV at ff). The
+of 0, so the write-0 margin of the patched leaf rises (656 mV at ff in the
+run above). The
 drive of M4 does not decide the row, as review finding R5 expected.
 
 6. Solver check
@@ -352,11 +354,15 @@ drive of M4 does not decide the row, as review finding R5 expected.
 ``studies/solver/solver_check.sh`` runs the hold, leak and write benches at every
 corner without mismatch, the write bench at both supplies, with abstol and
 gmin as set and again ten times tighter on the same header and netlist. In
-its run on the chosen leaf and the final timing every write margin stayed
-within the 1 mV step of the search (412 mV against 413 mV for the write-0
-margin at fs, 0.7 V, and equal everywhere else), and every energy within
-0.1%. The hold and leak figures were those of the cell study (GADSEL leaf
-cell study, Section 5).
+its run with ``taskset -c 4,5`` on the views of commit 6354118 every write
+margin but one was equal in both settings. The write-0 margin at fs and
+0.7 V read 409 mV and then 406 mV, three steps of the 1 mV search, where the
+leaf before its rails were centred moved by one step (412 mV against
+413 mV). That margin is therefore settled only to about 3 mV, and it is
+listed as plan:solver:write0_fs. Every energy stayed within 0.11%, the
+largest move being energy0_fj at ss and 0.7 V (4.723 fJ against 4.728 fJ).
+The hold and leak figures of the same run are given in GADSEL leaf cell
+study, Section 5.
 
 7. Weaknesses
 =============
