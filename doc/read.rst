@@ -365,8 +365,9 @@ times tighter and the largest step ten times shorter. At ss, -40 C and
 0.7 V the operating point with gmin at 1e-17 S did not converge within
 ngspice's 100 iterations, and the transient operating point that ngspice
 falls back on lost every stored bit, which benches/read.tcl refuses. The tighter
-runs therefore raise the iteration limit to 1000. The figures that moved
-are given below, and every other figure was equal.
+runs therefore raise the iteration limit to 1000. The figures that moved in
+the run on the views of commit 6354118 are given below, and every other
+figure was equal.
 
 .. list-table::
    :header-rows: 1
@@ -377,27 +378,28 @@ are given below, and every other figure was equal.
      - Tighter
    * - fs, 0.7 V
      - t150_ns
-     - 16.53 ns
-     - 16.44 ns
+     - 16.17 ns
+     - 16.07 ns
    * - ss, 0.7 V
      - t150_ns
-     - 105.5 ns
-     - 105.1 ns
+     - 102.8 ns
+     - 102.4 ns
    * - ss, 0.7 V
-     - swing_mv
-     - 15.32 mV
-     - 15.33 mV
+     - drop0_mv
+     - 13.49 mV
+     - 13.5 mV
    * - ff, 1.8 V
      - leak_mv
-     - 1.106 mV
-     - 1.157 mV
+     - 1.421 mV
+     - 1.478 mV
    * - fs, 1.8 V
      - leak_mv
-     - 4.039 mV
-     - 4.091 mV
+     - 4.448 mV
+     - 4.505 mV
 
 The drop was compared once with a hand calculation at ss, -40 C and 0.7 V,
-10 ns after the edge, where it is a fiftieth of the supply
+10 ns after the edge, where it is a fiftieth of the supply, on the leaf
+drawn before the rails were centred
 (``tests/read.test``, read-hand-check). The read current from an operating
 point of the extracted leaf with WL low and RWL and RBL at VDD is
 30.07 nA, the capacitance of RBL on the extracted column at 100 MHz is
