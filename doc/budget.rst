@@ -457,3 +457,41 @@ with an empty HOME took the times below on 2 cores.
 A run of the commit before, 02a5b97, took 432 s and failed at its faults
 check, because the patch of m5_gate_open no longer applied to the leaf
 drawn in fingers. The patch was written again on the new drawing.
+
+10. Cost of the datasheet and CACE on the extracted leaf
+========================================================
+
+The leaf datasheet is drawn again from the signoff run in CI, and the CACE
+datasheets take the netlists of ``signoff extract``, which add about a
+second. The studies moved out of benches/ run outside CI. The
+clean-clone run of commit 62af16f under ``env -i`` with an empty HOME and
+Debian's default PATH took the times below on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 0, 13
+     - Debian packages present (gnuplot-nox included), cace 2.13.0 into
+       its environment
+   * - own tests
+     - 134
+     - 482 cases, 480 passed and the two listed misses
+   * - signoff
+     - 257
+     - spec 162 s, faults 95 s for 23 faults, the drawn checks of 8 cells
+       in 11 s
+   * - datasheet
+     - 0
+     - tables and three plots into build/datasheet, equal to
+       doc/datasheet.rst but for the commit
+   * - CACE at tt
+     - 28
+     - the leaf's four tt parameters on the extracted leaf, and read_tt
+       and read_0v7_tt
+   * - whole .ci/run
+     - 432
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
