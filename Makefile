@@ -22,7 +22,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 XSCHEMDECK := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory; set gadsel_deck 1'
-CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile
+CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile \
+            gadsel_rowend gadsel_guard
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
 DECKS    := gadsel_read_tb gadsel_wl_low_tb gadsel_truth_tb gadsel_we_hold_tb
 
@@ -115,6 +116,8 @@ build/mag/gadsel_wdrv_tap.mag: layout/filler.tcl build/mag/gadsel_wdrv.mag build
 build/mag/gadsel_pch_tap.mag: layout/filler.tcl build/mag/gadsel_pch.mag build/mag/gadsel_tap.mag
 build/mag/gadsel_tile.mag: layout/tile.tcl build/mag/gadsel_bit8t.mag build/mag/gadsel_tap.mag build/mag/gadsel_wdrv.mag \
                            build/mag/gadsel_pch.mag build/mag/gadsel_wdrv_tap.mag build/mag/gadsel_pch_tap.mag
+build/mag/gadsel_rowend.mag: layout/rowend.tcl build/mag/gadsel_bit8t.mag
+build/mag/gadsel_guard.mag: layout/guard.tcl build/mag/gadsel_tile.mag
 
 # ----------------------------------------------------------------------------
 # Netlists

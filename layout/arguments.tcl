@@ -95,6 +95,7 @@ proc gadsel::describe {kind} {
         tracks  { return "row lines, each a name and its bottom and top in um" }
         line    { return "a line name and its bottom and top in um" }
         span    { return "a bottom and a top in um" }
+        box     { return "a box x1 y1 x2 y2 in um, x2 right of x1 and y2 above y1" }
         rows    { return "row count, an even whole number of at least 2" }
         columns { return "list of columns, each bit or tap, with at least one bit" }
         folder  { return "folder of the built views" }
@@ -107,7 +108,7 @@ proc gadsel::describe {kind} {
 
 # A tap contact with its enclosure on both sides.
 proc gadsel::tap_least {} {
-    return [expr {[gadsel::rule licon.size] + 2 * [gadsel::rule licon.tap_encl_dir]}]
+    return [format %.6g [expr {[gadsel::rule licon.size] + 2 * [gadsel::rule licon.tap_encl_dir]}]]
 }
 
 proc gadsel::check {cell key value kind} {
@@ -160,6 +161,26 @@ proc gadsel::check {cell key value kind} {
             lassign $value low high
             if {[llength $value] != 2 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
                 gadsel::fail $cell "argument $key '$value' is not a bottom and a top in um"
+            }
+        }
+        box {
+            set numbers [expr {[string is list $value] && [llength $value] == 4}]
+            if {$numbers} {
+                foreach v $value {
+                    if {![string is double -strict $v]} { set numbers 0 }
+                }
+            }
+            if {!$numbers} {
+                gadsel::fail $cell "argument $key '$value' is not four numbers ([gadsel::describe box])"
+            }
+            lassign $value x1 y1 x2 y2
+            if {$x2 <= $x1 || $y2 <= $y1} {
+                gadsel::fail $cell "argument $key '$value' is empty: x2 must lie right of x1 and y2 above y1"
+            }
+            foreach v $value {
+                if {abs(round($v / [gadsel::rule grid]) * [gadsel::rule grid] - $v) > 1e-9} {
+                    gadsel::fail $cell "argument $key: $v um is off the [gadsel::rule grid] um grid"
+                }
             }
         }
         rows {

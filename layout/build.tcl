@@ -7,7 +7,8 @@
 
 namespace eval gadsel {
     # Cells with a generator, in the order that they must be built
-    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile}
+    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile \
+        gadsel_rowend gadsel_guard}
 }
 
 proc gadsel::build {cell out sizes} {
@@ -45,6 +46,12 @@ proc gadsel::build {cell out sizes} {
             set drawn [gadsel_tap name $cell {*}$gadsel::sizes::tap \
                 height [dict get $row height] well [dict get $row well] tracks [dict get $row tracks]]
         }
+        gadsel_rowend {
+            uplevel #0 {source layout/rowend.tcl}
+            set row [gadsel::built $out gadsel_bit8t]
+            set drawn [gadsel_rowend name $cell {*}$gadsel::sizes::tap \
+                height [dict get $row height] well [dict get $row well] tracks [dict get $row tracks]]
+        }
         gadsel_wdrv - gadsel_pch {
             # column cells take the leaf's pitch and its bitline tracks
             set generator [string range $cell 7 end]
@@ -68,6 +75,12 @@ proc gadsel::build {cell out sizes} {
             }
             set drawn [gadsel_tile name $cell cells $cells views [file normalize [file join $out mag]] \
                 rows 4 columns {bit bit tap bit}]
+        }
+        gadsel_guard {
+            # around the tile's outline until the tile passes its core box
+            uplevel #0 {source layout/guard.tcl}
+            set tile [gadsel::built $out gadsel_tile]
+            set drawn [gadsel_guard name $cell box [list 0 0 [dict get $tile width] [dict get $tile height]]]
         }
     }
 
