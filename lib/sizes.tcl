@@ -21,6 +21,10 @@ namespace eval gadsel::sizes {
         MP {w 0.84 l 0.15 fingers 2}
     }
 
+    # Tile arrangement between its dummy rows and columns, drawn by
+    # layout/tile.tcl and written as a schematic by xschem/tile_schematic.tcl
+    variable tile {rows 4 columns {bit bit tap bit}}
+
     variable bit8t {
         M1 {w 0.42 l 0.3  fingers 1}
         M2 {w 0.84 l 0.15 fingers 1}
