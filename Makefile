@@ -22,8 +22,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 XSCHEMDECK := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory; set gadsel_deck 1'
-CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile \
-            gadsel_rowend gadsel_guard
+CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_dummy gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap \
+            gadsel_rowend gadsel_guard gadsel_tile
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
 DECKS    := gadsel_read_tb gadsel_wl_low_tb gadsel_truth_tb gadsel_we_hold_tb
 
@@ -114,10 +114,11 @@ build/mag/gadsel_wdrv.mag: layout/wdrv.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_pch.mag: layout/pch.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_wdrv_tap.mag: layout/filler.tcl build/mag/gadsel_wdrv.mag build/mag/gadsel_tap.mag
 build/mag/gadsel_pch_tap.mag: layout/filler.tcl build/mag/gadsel_pch.mag build/mag/gadsel_tap.mag
-build/mag/gadsel_tile.mag: layout/tile.tcl build/mag/gadsel_bit8t.mag build/mag/gadsel_tap.mag build/mag/gadsel_wdrv.mag \
-                           build/mag/gadsel_pch.mag build/mag/gadsel_wdrv_tap.mag build/mag/gadsel_pch_tap.mag
 build/mag/gadsel_rowend.mag: layout/rowend.tcl build/mag/gadsel_bit8t.mag
-build/mag/gadsel_guard.mag: layout/guard.tcl build/mag/gadsel_tile.mag
+TILE_PARTS := $(addprefix build/mag/,gadsel_bit8t.mag gadsel_dummy.mag gadsel_tap.mag gadsel_rowend.mag gadsel_wdrv.mag \
+              gadsel_pch.mag gadsel_wdrv_tap.mag gadsel_pch_tap.mag)
+build/mag/gadsel_guard.mag: layout/guard.tcl layout/tile.tcl $(TILE_PARTS)
+build/mag/gadsel_tile.mag: layout/tile.tcl $(TILE_PARTS) build/mag/gadsel_guard.mag
 
 # ----------------------------------------------------------------------------
 # Netlists

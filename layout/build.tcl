@@ -7,8 +7,12 @@
 
 namespace eval gadsel {
     # Cells with a generator, in the order that they must be built
-    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile \
-        gadsel_rowend gadsel_guard}
+    variable generators {gadsel_pair gadsel_bit8t gadsel_dummy gadsel_tap gadsel_rowend gadsel_wdrv gadsel_pch
+        gadsel_wdrv_tap gadsel_pch_tap gadsel_guard gadsel_tile}
+
+    # Cells that the tile places
+    variable tile_parts {gadsel_bit8t gadsel_dummy gadsel_tap gadsel_rowend gadsel_pch gadsel_wdrv
+        gadsel_pch_tap gadsel_wdrv_tap}
 }
 
 proc gadsel::build {cell out sizes} {
@@ -67,20 +71,21 @@ proc gadsel::build {cell out sizes} {
             set drawn [gadsel_filler name $cell width [dict get [gadsel::built $out gadsel_tap] width] \
                 {*}[dict filter $row key height well line ptap ntap]]
         }
+        gadsel_guard {
+            # around the tile's core, which the tile plan gives before the
+            # tile is drawn
+            uplevel #0 {source layout/tile.tcl; source layout/guard.tcl}
+            set cells {}
+            foreach part $gadsel::tile_parts { dict set cells $part [gadsel::built $out $part] }
+            set plan [gadsel::tile_plan $cells [dict get $gadsel::sizes::tile rows] [dict get $gadsel::sizes::tile columns]]
+            set drawn [gadsel_guard name $cell box [list 0 0 [dict get $plan width] [dict get $plan height]]]
+        }
         gadsel_tile {
             uplevel #0 {source layout/tile.tcl}
             set cells {}
-            foreach part {gadsel_bit8t gadsel_tap gadsel_pch gadsel_wdrv gadsel_pch_tap gadsel_wdrv_tap} {
-                dict set cells $part [gadsel::built $out $part]
-            }
+            foreach part [concat $gadsel::tile_parts gadsel_guard] { dict set cells $part [gadsel::built $out $part] }
             set drawn [gadsel_tile name $cell cells $cells views [file normalize [file join $out mag]] \
-                rows 4 columns {bit bit tap bit}]
-        }
-        gadsel_guard {
-            # around the tile's outline until the tile passes its core box
-            uplevel #0 {source layout/guard.tcl}
-            set tile [gadsel::built $out gadsel_tile]
-            set drawn [gadsel_guard name $cell box [list 0 0 [dict get $tile width] [dict get $tile height]]]
+                {*}$gadsel::sizes::tile]
         }
     }
 

@@ -197,7 +197,7 @@ proc gadsel_tile {args} {
     gadsel::pin VSS metal1 $first 0 $last $rail [expr {$index + 1}] ground
     gadsel::pin VSS metal1 $first [expr {$total - $rail}] $last $total [expr {$index + 1}] ground
     set guard [dict get $cells gadsel_guard]
-    gadsel::pin VSS metal1 {*}[dict get $guard strap] [expr {$index + 1}] ground
+    gadsel::pin VSS metal1 {*}[dict get $guard segments left] [expr {$index + 1}] ground
 
     lassign [dict get $guard outer] x1 y1 x2 y2
     gadsel::outline $x1 $y1 $x2 $y2
