@@ -22,7 +22,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 XSCHEM   := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 XSCHEMTB := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 XSCHEMDECK := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory; set gadsel_deck 1'
-CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile
+CELLS    := gadsel_pair gadsel_tap gadsel_bit8t gadsel_dummy gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile
 BENCHES  := gadsel_hold_tb gadsel_leak_tb gadsel_drv_tb gadsel_write_tb
 DECKS    := gadsel_read_tb gadsel_wl_low_tb gadsel_truth_tb gadsel_we_hold_tb
 
@@ -108,6 +108,7 @@ build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/arguments.tcl layout/d
 
 build/mag/gadsel_pair.mag: layout/pair.tcl
 build/mag/gadsel_bit8t.mag: layout/bit8t.tcl
+build/mag/gadsel_dummy.mag: layout/bit8t.tcl
 build/mag/gadsel_tap.mag: layout/tap.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_wdrv.mag: layout/wdrv.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_pch.mag: layout/pch.tcl build/mag/gadsel_bit8t.mag

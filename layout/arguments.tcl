@@ -101,6 +101,7 @@ proc gadsel::describe {kind} {
         cells   { return "what the generators of the cells returned" }
         name    { return "cell name" }
         device  { return "device sizes w, l and fingers" }
+        flag    { return "0 or 1" }
     }
     return $kind
 }
@@ -179,6 +180,11 @@ proc gadsel::check {cell key value kind} {
         folder {
             if {![file isdirectory $value]} {
                 gadsel::fail $cell "argument $key: no folder $value"
+            }
+        }
+        flag {
+            if {$value ni {0 1}} {
+                gadsel::fail $cell "argument $key '$value' is not 0 or 1"
             }
         }
         fingers {

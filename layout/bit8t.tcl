@@ -100,13 +100,71 @@ proc gadsel::bit8t_centre {gate} {
 }
 
 # ----------------------------------------------------------------------------
+# Dummy ties
+# ----------------------------------------------------------------------------
+
+# Gates of an access device turned down under the n strip to a poly
+# contact at (x, y), whose li runs down to an mcon on the VSS rail.
+proc gadsel::bit8t_vss_tie {gates w yn1 x y} {
+    set half [expr {[gadsel::rule licon.size] / 2.0}]
+    set pad  [expr {$half + [gadsel::rule licon.poly_encl]}]
+    set far  [expr {$half + [gadsel::rule licon.poly_encl_dir]}]
+    foreach gate $gates {
+        gadsel::paint poly [lindex $gate 0] [expr {$y - $far}] [lindex $gate 1] [expr {$yn1 - $w}]
+    }
+    gadsel::paint poly [expr {min($x - $pad, [lindex $gates 0 0])}] [expr {$y - $far}] \
+        [expr {max($x + $pad, [lindex $gates end 1])}] [expr {$y + $far}]
+    gadsel::poly_contact $x $y y y
+    gadsel::paint locali [expr {$x - $half}] [expr {-$half}] [expr {$x + $half}] $y
+    gadsel::mcon $x 0 x
+}
+
+# Boxes {x1 y1 x2 y2} at least space apart, along x or along y.
+proc gadsel::bit8t_apart {box boxes space} {
+    lassign $box x1 y1 x2 y2
+    foreach other $boxes {
+        lassign $other u1 v1 u2 v2
+        if {$x1 < $u2 + $space - 1e-6 && $u1 < $x2 + $space - 1e-6 &&
+            $y1 < $v2 + $space - 1e-6 && $v1 < $y2 + $space - 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# x of the li riser from the WL contact row (low to high) up to the mcon
+# at top, nearest the contact at x0 within lo and hi, whose riser and row
+# clear the li boxes in blocks. Empty when none does.
+proc gadsel::bit8t_riser {x0 low high top lo hi blocks} {
+    set half  [expr {[gadsel::rule licon.size] / 2.0}]
+    set space [gadsel::rule li.space]
+    set grid  [gadsel::rule grid]
+    set steps [expr {int(max(abs($x0 - $lo), abs($hi - $x0)) / $grid) + 1}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        foreach x [list [expr {$x0 - $step * $grid}] [expr {$x0 + $step * $grid}]] {
+            if {$x < $lo - 1e-6 || $x > $hi + 1e-6} continue
+            set row [list [expr {min($x, $x0) - $half}] $low [expr {max($x, $x0) + $half}] $high]
+            set riser [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$top + $half}]]
+            if {[gadsel::bit8t_apart $row $blocks $space] && [gadsel::bit8t_apart $riser $blocks $space]} {
+                return [gadsel::snap $x]
+            }
+        }
+    }
+    return {}
+}
+
+# ----------------------------------------------------------------------------
 # Leaf
 # ----------------------------------------------------------------------------
 
+# dummy 1 draws the edge cell gadsel_dummy: the same frame and devices,
+# with WL on VDD and WWL and RWL on VSS and the three lines passing over.
 proc gadsel_bit8t {args} {
     set devices [dict get $gadsel::cells::devices gadsel_bit8t]
-    set a [gadsel::device_arguments gadsel_bit8t $args {}]
+    if {[llength $args] % 2 == 0 && ![dict exists $args dummy]} { lappend args dummy 0 }
+    set a [gadsel::device_arguments gadsel_bit8t $args {dummy flag}]
     set name [dict get $a name]
+    set dummy [dict get $a dummy]
     set sizes [dict create]
     set fingers [dict create]
     foreach device $devices {
@@ -360,23 +418,33 @@ proc gadsel_bit8t {args} {
     }
     gadsel::paint poly [lindex $g(M3) 0 0] $bar_bot [lindex $g(M5) end 1] $bar_top
     gadsel::poly_contact $cx2 [expr {$wl_y + $half}] x x
-    gadsel::mcon $cx2 [expr {$wl_y + $half}] x
-
-    # WWL: M4 fingers turned left over the first WBL contact
-    foreach gate $g(M4) {
-        gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y1 + $half + $far}]
+    if {!$dummy} {
+        gadsel::mcon $cx2 [expr {$wl_y + $half}] x
     }
-    gadsel::paint poly [expr {$x_wbl - $pad}] [expr {$y1 + $half - $far}] [lindex $g(M4) end 1] [expr {$y1 + $half + $far}]
-    gadsel::poly_contact $x_wbl [expr {$y1 + $half}] y x
-    gadsel::mcon $x_wbl [expr {$y1 + $half}] x
 
-    # RWL: M8 fingers turned right over the last RBL contact
-    foreach gate $g(M8) {
-        gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y2 + $half + $far}]
+    # The dummy turns M4 and M8 down under their bitline contacts, level
+    # with the WL contact, because the gap between the strips has no room
+    # for a path to VSS. Their gate tops end on the strip's end caps.
+    if {$dummy} {
+        gadsel::bit8t_vss_tie $g(M4) $w(M4) $yn1 $x_wbl [expr {$wl_y + $half}]
+        gadsel::bit8t_vss_tie $g(M8) $w(M8) $yn1 $x_rbl [expr {$wl_y + $half}]
+    } else {
+        # WWL: M4 fingers turned left over the first WBL contact
+        foreach gate $g(M4) {
+            gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y1 + $half + $far}]
+        }
+        gadsel::paint poly [expr {$x_wbl - $pad}] [expr {$y1 + $half - $far}] [lindex $g(M4) end 1] [expr {$y1 + $half + $far}]
+        gadsel::poly_contact $x_wbl [expr {$y1 + $half}] y x
+        gadsel::mcon $x_wbl [expr {$y1 + $half}] x
+
+        # RWL: M8 fingers turned right over the last RBL contact
+        foreach gate $g(M8) {
+            gadsel::paint poly [lindex $gate 0] $yn1 [lindex $gate 1] [expr {$y2 + $half + $far}]
+        }
+        gadsel::paint poly [lindex $g(M8) 0 0] [expr {$y2 + $half - $far}] [expr {$x_rbl + $pad}] [expr {$y2 + $half + $far}]
+        gadsel::poly_contact $x_rbl [expr {$y2 + $half}] y x
+        gadsel::mcon $x_rbl [expr {$y2 + $half}] x
     }
-    gadsel::paint poly [lindex $g(M8) 0 0] [expr {$y2 + $half - $far}] [expr {$x_rbl + $pad}] [expr {$y2 + $half + $far}]
-    gadsel::poly_contact $x_rbl [expr {$y2 + $half}] y x
-    gadsel::mcon $x_rbl [expr {$y2 + $half}] x
 
     # ------------------------------------------------------------------------
     # Storage nodes
@@ -431,6 +499,35 @@ proc gadsel_bit8t {args} {
         lappend levels [gadsel::snap $bottom]
     }
     set placed {}
+
+    # The WL riser of the dummy takes the lowest level first, so that the
+    # straps keep clear of its pads.
+    if {$dummy} {
+        set blocks {}
+        foreach net [dict keys $terms] {
+            foreach term [dict get $terms $net] {
+                lassign $term - - x - contact - ymid low
+                if {!$contact} continue
+                set bottom [expr {$ymid - $low / 2.0 + [gadsel::rule licon.diff_encl_dir] - $over}]
+                lappend blocks [list [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
+            }
+        }
+        foreach term [dict get $terms VSS] {
+            set x [lindex $term 2]
+            lappend blocks [list [expr {$x - $half}] [expr {-$half}] [expr {$x + $half}] $yn1]
+        }
+        foreach x [list $x_wbl $x_rbl] {
+            lappend blocks [list [expr {$x - $half}] [expr {-$half}] [expr {$x + $half}] [expr {$wl_y + $size + $over}]]
+        }
+        set riser_y [expr {[lindex $levels end] + $strap_height / 2.0}]
+        set keep [expr {2 * $reach_x + [gadsel::rule m1.space]}]
+        set riser_x [gadsel::bit8t_riser $cx2 $wl_y [expr {$wl_y + $size}] $riser_y \
+            [expr {$x_wbl + $keep}] [expr {$x_rbl - $keep}] $blocks]
+        if {$riser_x eq {}} {
+            gadsel::fail $name "no place under the n strip for the mcon that takes the WL contact of the dummy to VDD"
+        }
+        lappend placed [lindex $levels end] [expr {$riser_x - $reach_x}] [expr {$riser_x + $reach_x}]
+    }
     set via_y [dict create WBL [lindex [dict get $terms WBL] 0 6] RBL [lindex [dict get $terms RBL] end 6]]
     foreach net {WBL n1 n2 RBL} {
         if {[dict get $pieces $net] < 2} continue
@@ -479,6 +576,31 @@ proc gadsel_bit8t {args} {
         gadsel::mcon $x $yc x
         gadsel::via1 $x $yc x y
         gadsel::paint metal2 [expr {$x - [gadsel::rule m2.width] / 2.0}] 0 [expr {$x + [gadsel::rule m2.width] / 2.0}] $top
+    }
+
+    # ------------------------------------------------------------------------
+    # WL of the dummy
+    # ------------------------------------------------------------------------
+    # The WL contact runs on li to the riser, and from its mcon on metal2 to
+    # a via on the nearest VDD column under the rail.
+    if {$dummy} {
+        set x_vdd {}
+        foreach term [dict get $p_terms VDD] {
+            set x [lindex $term 2]
+            if {$x_vdd eq {} || abs($x - $riser_x) < abs($x_vdd - $riser_x)} { set x_vdd $x }
+        }
+        set via_half [expr {[gadsel::rule via1.size] / 2.0}]
+        set via_top [expr {$top - $base - $via_half}]
+        set m2w [expr {[gadsel::rule m2.width] / 2.0}]
+        gadsel::paint locali [expr {min($riser_x, $cx2) - $half}] $wl_y [expr {max($riser_x, $cx2) + $half}] [expr {$wl_y + $size}]
+        gadsel::paint locali [expr {$riser_x - $half}] $wl_y [expr {$riser_x + $half}] [expr {$riser_y + $half}]
+        gadsel::mcon $riser_x $riser_y x
+        gadsel::via1 $riser_x $riser_y x y
+        gadsel::paint metal2 [expr {$riser_x - $m2w}] $riser_y [expr {$riser_x + $m2w}] $via_top
+        # the jog is as high as the via's pad, which leaves no notch beside the riser
+        gadsel::paint metal2 [expr {min($riser_x, $x_vdd) - $m2w}] [expr {$via_top - $via_half}] \
+            [expr {max($riser_x, $x_vdd) + $m2w}] [expr {$via_top + $via_half}]
+        gadsel::via1 $x_vdd $via_top y x
     }
 
     # ------------------------------------------------------------------------

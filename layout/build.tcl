@@ -7,7 +7,7 @@
 
 namespace eval gadsel {
     # Cells with a generator, in the order that they must be built
-    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_tile}
+    variable generators {gadsel_pair gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_dummy gadsel_tile}
 }
 
 proc gadsel::build {cell out sizes} {
@@ -38,6 +38,13 @@ proc gadsel::build {cell out sizes} {
             uplevel #0 {source layout/bit8t.tcl}
             set drawn [gadsel_bit8t name $cell {*}$gadsel::sizes::bit8t]
             gadsel::site [file join $out lef gadsel_site.lef] [dict get $drawn height]
+        }
+        gadsel_dummy {
+            # the leaf's generator at the leaf's sizes, its gates on the rails
+            uplevel #0 {source layout/bit8t.tcl}
+            if {[catch {gadsel_bit8t name $cell dummy 1 {*}$gadsel::sizes::bit8t} drawn]} {
+                error "$cell, drawn at the sizes of the leaf: $drawn"
+            }
         }
         gadsel_tap {
             uplevel #0 {source layout/tap.tcl}
