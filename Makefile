@@ -109,6 +109,7 @@ build/mag/%.mag: layout/build.tcl layout/rules.tcl layout/arguments.tcl layout/d
 
 build/mag/gadsel_pair.mag: layout/pair.tcl
 build/mag/gadsel_bit8t.mag: layout/bit8t.tcl
+build/mag/gadsel_dummy.mag: layout/bit8t.tcl
 build/mag/gadsel_tap.mag: layout/tap.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_wdrv.mag: layout/wdrv.tcl build/mag/gadsel_bit8t.mag
 build/mag/gadsel_pch.mag: layout/pch.tcl build/mag/gadsel_bit8t.mag
