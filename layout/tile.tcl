@@ -134,12 +134,34 @@ proc gadsel_tile {args} {
     # ------------------------------------------------------------------------
     # Dummy column ties
     # ------------------------------------------------------------------------
-    # WBL of a dummy column is tied to the VSS rail above its first row and
-    # RBL to the VDD rail above its second, at both ends of the column.
+    # RBL of a dummy column meets the VDD rail on both outer edges of the
+    # rows. WBL runs on past them to the guard ring's strap, because every
+    # inner VSS rail has a WL track a bare spacing from it, too near for the
+    # pad of a via.
+    set guard [dict get $cells gadsel_guard]
+    lassign [dict get $guard segments bottom] - y1 - y2
+    set low [expr {($y1 + $y2) / 2.0}]
+    lassign [dict get $guard segments top] - y1 - y2
+    set high [expr {($y1 + $y2) / 2.0}]
     foreach x $dummies {
-        foreach {line edge} [list wbl 1 rbl 2 wbl [expr {$all - 1}] rbl [expr {$all - 2}]] {
-            gadsel::via1 [expr {$x + [dict get $leaf $line]}] [expr {$bottom + $edge * $height}] x y
+        set xw [expr {$x + [dict get $leaf wbl]}]
+        set xr [expr {$x + [dict get $leaf rbl]}]
+        gadsel::via1 $xr $bottom x y
+        gadsel::via1 $xr $above x y
+
+        # The via pad stands 10 nm past the rail, which leaves a notch
+        # against the rail of a periphery row beside it, so the pad's
+        # height runs on to that row.
+        if {$xr < $first} {
+            set pad [expr {[gadsel::rule via1.size] / 2.0}]
+            foreach y [list $bottom $above] {
+                gadsel::paint metal1 $xr [expr {$y - $pad}] $first [expr {$y + $pad}]
+            }
         }
+        gadsel::via1 $xw $low x y
+        gadsel::via1 $xw $high x y
+        gadsel::paint metal2 [expr {$xw - $m2w}] $low [expr {$xw + $m2w}] $bottom
+        gadsel::paint metal2 [expr {$xw - $m2w}] $above [expr {$xw + $m2w}] $high
     }
 
     # ------------------------------------------------------------------------
@@ -196,7 +218,6 @@ proc gadsel_tile {args} {
     }
     gadsel::pin VSS metal1 $first 0 $last $rail [expr {$index + 1}] ground
     gadsel::pin VSS metal1 $first [expr {$total - $rail}] $last $total [expr {$index + 1}] ground
-    set guard [dict get $cells gadsel_guard]
     gadsel::pin VSS metal1 {*}[dict get $guard segments left] [expr {$index + 1}] ground
 
     lassign [dict get $guard outer] x1 y1 x2 y2

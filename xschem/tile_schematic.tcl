@@ -131,7 +131,8 @@ proc tile::write {output} {
             set supply [dict create VDD VDD VSS VSS]
             switch -- $kind {
                 rowend {
-                    instance gadsel_rowend x_r${row}_e$column $x $y [dict merge $track $supply]
+                    instance gadsel_rowend x_r${row}_e$column $x $y \
+                        [dict merge $track $supply [dict create VPB VDD VNB VSS]]
                 }
                 tap {
                     instance gadsel_tap x_r${row}_t$column $x $y [dict merge $track $supply]
