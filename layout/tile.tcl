@@ -218,16 +218,18 @@ proc gadsel_tile {args} {
     }
     gadsel::pin VSS metal1 $first 0 $last $rail [expr {$index + 1}] ground
     gadsel::pin VSS metal1 $first [expr {$total - $rail}] $last $total [expr {$index + 1}] ground
-    gadsel::pin VSS metal1 {*}[dict get $guard segments left] [expr {$index + 1}] ground
+    gadsel::pin VSS metal1 {*}[lindex [dict values [dict get $guard segments]] 0] [expr {$index + 1}] ground
 
     lassign [dict get $guard outer] x1 y1 x2 y2
     gadsel::outline $x1 $y1 $x2 $y2
     magic::property LEFclass BLOCK
 
-    set bands {}
+    # The driver and precharge rows are rows of the tap rule too
+    set bands [list [list 0.000 [gadsel::snap $bottom]]]
     for {set row 0} {$row < $all} {incr row} {
         lappend bands [list [gadsel::snap [expr {$bottom + $row * $height}]] [gadsel::snap [expr {$bottom + ($row + 1) * $height}]]]
     }
+    lappend bands [list [gadsel::snap $above] [gadsel::snap $total]]
     return [dict create width [gadsel::snap [expr {$x2 - $x1}]] height [gadsel::snap [expr {$y2 - $y1}]] \
         rows $bands tap_limit [dict get $plan tap_limit] tap_reason [dict get $plan tap_reason] \
         guard [list 0 0 [gadsel::snap $width] [gadsel::snap $total]]]

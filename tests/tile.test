@@ -10,6 +10,8 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 namespace eval :: [list source [file join $gadsel::test::root layout rules.tcl]]
 namespace eval :: [list source [file join $gadsel::test::root layout arguments.tcl]]
+namespace eval :: [list source [file join $gadsel::test::root layout draw.tcl]]
+namespace eval :: [list source [file join $gadsel::test::root layout tile.tcl]]
 
 proc built {cells} {
     set out [gadsel::test::scratch]
@@ -21,7 +23,7 @@ proc built {cells} {
     return [list $out {}]
 }
 
-set parts {gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap}
+set parts {gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_wdrv_tap gadsel_pch_tap gadsel_dummy gadsel_rowend gadsel_guard}
 lassign [built [concat $parts gadsel_tile]] out
 
 # ----------------------------------------------------------------------------
@@ -41,30 +43,113 @@ proc instances {folder} {
     return $found
 }
 
-test tile-counts {twelve leaves, four taps and a precharge and a driver row with one filler each} -body {
+# Six rows of eight cells: two dummy rows, and in every row two row ends,
+# two dummy columns, a tap strip and three leaf columns
+test tile-counts {twelve leaves, eighteen dummies, six taps, twelve row ends, the periphery and the ring} -body {
     set counts {}
     foreach instance [instances $out] { dict incr counts [lindex $instance 0] }
     lsort -stride 2 -index 0 $counts
-} -result {gadsel_bit8t 12 gadsel_pch 3 gadsel_pch_tap 1 gadsel_tap 4 gadsel_wdrv 3 gadsel_wdrv_tap 1}
+} -result {gadsel_bit8t 12 gadsel_dummy 18 gadsel_guard 1 gadsel_pch 3 gadsel_pch_tap 1 gadsel_rowend 12 gadsel_tap 6 gadsel_wdrv 3 gadsel_wdrv_tap 1}
 
-# Rows 0 and 2 and the precharge row are mirrored, so every row meets the
-# next on a shared rail and both periphery rows meet a VDD edge.
-test tile-mirrors {rows 0 and 2 and the precharge row are mirrored, rows 1 and 3 and the drivers upright} -body {
+# Rows 0, 2 and 4 and the precharge row are mirrored, so every row meets
+# the next on a shared rail and both periphery rows meet a VDD edge.
+test tile-mirrors {rows 0, 2 and 4 and the precharge row are mirrored, rows 1, 3 and 5 and the drivers upright} -body {
     set rows {}
     foreach instance [instances $out] {
         lassign $instance cell name mirrored
         if {[regexp {^x_(r\d|drv|pch)_} $name -> row]} { dict lappend rows $row $mirrored }
     }
-    lmap row {drv r0 r1 r2 r3 pch} { list $row [lsort -unique [dict get $rows $row]] }
-} -result {{drv 0} {r0 1} {r1 0} {r2 1} {r3 0} {pch 1}}
+    lmap row {drv r0 r1 r2 r3 r4 r5 pch} { list $row [lsort -unique [dict get $rows $row]] }
+} -result {{drv 0} {r0 1} {r1 0} {r2 1} {r3 0} {r4 1} {r5 0} {pch 1}}
 
-test tile-columns {each row holds leaf, leaf, tap strip and leaf, left to right} -body {
-    set columns {}
-    foreach instance [lsort -real -index 3 [lsearch -all -inline -regexp [instances $out] {x_r1_}]] {
-        lappend columns [lindex $instance 0]
+test tile-dummy-rows {the outer rows hold dummies where the leaf rows hold leaves} -body {
+    set cells {}
+    foreach instance [instances $out] {
+        lassign $instance cell name
+        if {[regexp {^x_(r[05])_c\d$} $name -> row]} { dict lappend cells $row $cell }
     }
-    set columns
-} -result {gadsel_bit8t gadsel_bit8t gadsel_tap gadsel_bit8t}
+    lmap row {r0 r5} { list $row [lsort -unique [dict get $cells $row]] }
+} -result {{r0 gadsel_dummy} {r5 gadsel_dummy}}
+
+# ----------------------------------------------------------------------------
+# Tile plan
+# ----------------------------------------------------------------------------
+# Cells as the leaf, the tap strip (0.8 um) and the row end (0.76 um) are
+# drawn. The longest run between strips is a dummy and two leaves, 9.24 um,
+# so the tap limit is 9.24 / 2 + 0.8 = 5.42 um by hand.
+
+set plan_cells [dict create \
+    gadsel_bit8t {width 3.08 height 3.635} gadsel_dummy {width 3.08 height 3.635} \
+    gadsel_tap {width 0.8 height 3.635} gadsel_rowend {width 0.76 height 3.635} \
+    gadsel_wdrv {height 4.63} gadsel_pch {height 2.885}]
+
+test tile-plan-columns {the plan closes the leaf columns with dummies and row ends} -body {
+    dict get [gadsel::tile_plan $plan_cells 4 {bit bit tap bit}] kinds
+} -result {rowend dummy bit bit tap bit dummy rowend}
+
+test tile-plan-limit {the tap limit is half the longest run plus the widest strip} -body {
+    set plan [gadsel::tile_plan $plan_cells 4 {bit bit tap bit}]
+    list [dict get $plan tap_limit] [dict get $plan tap_reason]
+} -result {5.420 {half the longest run of 9.240 um between two tap strips plus the widest strip of 0.800 um}}
+
+# A run of a dummy and three leaves, 12.32 um, gives 6.16 + 0.8 = 6.96 um,
+# wherever it stands
+test tile-plan-longest-left {the longest run on the left sets the limit} -body {
+    dict get [gadsel::tile_plan $plan_cells 4 {bit bit bit tap bit}] tap_limit
+} -result 6.960
+
+test tile-plan-longest-right {the longest run on the right sets the limit} -body {
+    dict get [gadsel::tile_plan $plan_cells 4 {bit tap bit bit bit}] tap_limit
+} -result 6.960
+
+test tile-plan-extent {the plan's width and height are those of the cells in it} -body {
+    set plan [gadsel::tile_plan $plan_cells 4 {bit bit tap bit}]
+    list [format %.3f [dict get $plan width]] [format %.3f [dict get $plan height]] [dict get $plan first] [format %.3f [dict get $plan last]]
+} -result {17.720 29.325 3.84 13.880}
+
+test tile-drawn-plan {the drawn tile gives the rule its rows, its limit and the guard box} -body {
+    namespace eval :: [list source [file join $out layout gadsel_tile.tcl]]
+    set drawn $gadsel::drawn(gadsel_tile)
+    list [llength [dict get $drawn rows]] [dict get $drawn tap_limit] [dict get $drawn guard]
+} -result {8 5.420 {0 0 17.720 29.325}}
+
+# ----------------------------------------------------------------------------
+# Tile schematic
+# ----------------------------------------------------------------------------
+
+test tile-schematic-current {the committed schematic is the one the generator writes} -body {
+    set file [file join [gadsel::test::scratch] gadsel_tile.sch]
+    exec tclsh [file join $gadsel::test::root xschem tile_schematic.tcl] $file
+    set handle [open $file]
+    set written [read $handle]
+    close $handle
+    set handle [open [file join $gadsel::test::root xschem gadsel_tile.sch]]
+    set committed [read $handle]
+    close $handle
+    expr {$written eq $committed}
+} -result 1
+
+test tile-schematic-missing-symbol {a plan with a symbol that does not exist fails} -body {
+    set folder [gadsel::test::scratch]
+    file mkdir [file join $folder xschem] [file join $folder lib]
+    file copy [file join $gadsel::test::root xschem tile_schematic.tcl] [file join $folder xschem]
+    set handle [open [file join $folder lib sizes.tcl] w]
+    puts $handle {namespace eval gadsel::sizes { variable tile {rows 2 columns {bit}} }}
+    close $handle
+    list [catch {exec tclsh [file join $folder xschem tile_schematic.tcl] [file join $folder out.sch]} message] \
+        [string match "*tile schematic: no symbol*gadsel_rowend.sym*" $message]
+} -result {1 1}
+
+test tile-schematic-odd {an odd row count fails} -body {
+    set folder [gadsel::test::scratch]
+    file mkdir [file join $folder xschem] [file join $folder lib]
+    file copy [file join $gadsel::test::root xschem tile_schematic.tcl] [file join $folder xschem]
+    set handle [open [file join $folder lib sizes.tcl] w]
+    puts $handle {namespace eval gadsel::sizes { variable tile {rows 3 columns {bit}} }}
+    close $handle
+    list [catch {exec tclsh [file join $folder xschem tile_schematic.tcl] [file join $folder out.sch]} message] \
+        [string match "*3 rows, an odd count*" $message]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Tiler arguments
@@ -99,9 +184,9 @@ test tile-columns-taps-only {columns without a leaf are refused} -body {
     tile_arguments {columns {tap tap}}
 } -returnCodes error -match glob -result {*with at least one bit}
 
-test tile-parts-missing {a tile built before its fillers is refused, naming the first missing part} -body {
+test tile-parts-missing {a tile built before its edge cells is refused, naming the first missing part} -body {
     lassign [built {gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch gadsel_tile}] folder output
-    list [file exists [file join $folder mag gadsel_tile.mag]] [string match {*gadsel_pch_tap is not built*} $output]
+    list [file exists [file join $folder mag gadsel_tile.mag]] [string match {*gadsel_dummy is not built*} $output]
 } -result {0 1}
 
 # ----------------------------------------------------------------------------
