@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 200 200 400 300
+<< psubdiff >>

@@ -108,6 +108,7 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 | Folder    | Contents |
 |-----------|----------|
 | layout/   | Magic Tcl generators, one cell a file (filler.tcl draws both periphery fillers, tile.tcl the tiling proof), rules.tcl with the kit rule values, arguments.tcl with the size rules that the schematics apply too, draw.tcl with shared drawing, build.tcl as the Magic driver, saved.tcl with the check of the saved views |
+| rules/    | taps.tcl, the tap and guard ring rule that Magic runs on a saved layout against the tap plan of its tiler |
 | lib/      | sizes.tcl with every device size, modes.tcl with the line levels of every mode and the write order, timing.tcl with the access timing and the WL-low limit, truth.tcl with the truth bench's copy of Table 1 and its sequence, extract.tcl with the netlist reader and well-tie judge, bench.tcl, ngspice.tcl and butterfly.tcl for the benches, header.tcl printing the kit header of a study deck, datasheet.py writing the leaf datasheet and its plots from a signoff run |
 | xschem/   | Schematics, symbols, testbenches (the read, WL-low, truth and WE testbenches run by signoff as decks) and xschemrc |
 | benches/  | The benches that signoff runs: command benches hold.tcl, leak.tcl and write.tcl, and the judging scripts read.tcl, wl_low.tcl, truth.tcl and we_hold.tcl of the deck benches |
