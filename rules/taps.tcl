@@ -27,6 +27,7 @@ namespace eval gadsel::taps {
         {^timestamp -?\d+$}
         {^<< [\w ]+ >>$}
         {^rect -?\d+ -?\d+ -?\d+ -?\d+$}
+        {^tri -?\d+ -?\d+ -?\d+ -?\d+ \S+$}
         {^use +\S+ +\S+( +\S+)?$}
         {^array -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+$}
         {^transform -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+$}
@@ -173,6 +174,11 @@ proc gadsel::taps::plan {path cell} {
 # a cell whose coordinates are all even at a coarser scale without a
 # magscale line, so the unit is taken from each saved file.
 proc gadsel::taps::flatten {layout scratch} {
+    variable ndiff
+    variable pdiff
+    variable ptap
+    variable ntap
+    set measured [concat $ndiff $pdiff $ptap $ntap]
     set folder [file normalize [file dirname $layout]]
     set cell [file rootname [file tail $layout]]
     set flat gadsel_taps_flat
@@ -212,7 +218,7 @@ proc gadsel::taps::flatten {layout scratch} {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             dict lappend layers $layer [list $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^tri } $line]} {
+        } elseif {[regexp {^tri } $line] && $layer in $measured} {
             error "the flattened $cell holds a non-Manhattan shape on $layer, which the rule does not measure"
         }
     }

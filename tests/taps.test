@@ -28,7 +28,7 @@ proc rule {layout plan {environment {}} {rcfile {}}} {
     return [list $status $output]
 }
 
-proc case {name {plan {}}} {
+proc drawn_case {name {plan {}}} {
     variable cases
     variable plans
     if {$plan eq {}} { set plan $plans }
@@ -55,7 +55,7 @@ proc refused {result} {
 # ----------------------------------------------------------------------------
 
 test taps-limit {a diffusion 5.005 um from its tap is past 5 um, one at 4.995 um is not} -body {
-    lassign [case limit] status output
+    lassign [drawn_case limit] status output
     list $status [figure $output tap_violations] [findings $output tap]
 } -result {0 1 {{tap: n diffusion (3.000, 5.000) to (5.505, 6.000) um in row 1 is 5.005 um from the nearest substrate tap of its row, past 5.0 um}}}
 
@@ -66,24 +66,24 @@ test taps-limit {a diffusion 5.005 um from its tap is past 5 um, one at 4.995 um
 # lies 9.75 um from both taps, while either end is only 8.5 um from its
 # nearer tap.
 test taps-nearest {the nearest tap counts, on either side, and the point farthest from both} -body {
-    lassign [case nearest] status output
+    lassign [drawn_case nearest] status output
     lmap line [findings $output tap] { regexp -inline {row \d+ is \S+ um} $line }
 } -result {{{row 0 is 6.500 um}} {{row 2 is 6.500 um}} {{row 4 is 9.750 um}}}
 
 test taps-wells {each diffusion is measured only against taps of its own well} -body {
-    lassign [case wells] status output
+    lassign [drawn_case wells] status output
     findings $output tap
 } -result {{tap: n diffusion (18.000, 0.500) to (19.000, 1.000) um in row 0 is 18.500 um from the nearest substrate tap of its row, past 5.0 um} {tap: p diffusion (1.000, 2.500) to (2.000, 3.000) um in row 0 is 19.000 um from the nearest n-well tap of its row, past 5.0 um}}
 
 # Row 0 lost its n-well tap. Row 1 shares the n-well across the rail at
 # 4 um, and its tap lies 1.5 um to the side of the p diffusion of row 0.
 test taps-mirrored {a row whose tap is gone fails though the mirrored row beside it has one} -body {
-    lassign [case mirrored] status output
+    lassign [drawn_case mirrored] status output
     list [figure $output tap_violations] [findings $output tap]
 } -result {1 {{tap: p diffusion (1.000, 3.000) to (2.000, 3.500) um in row 0, which holds no n-well tap}}}
 
 test taps-no-row {diffusions across a rail or outside every row are violations} -body {
-    lassign [case norow] status output
+    lassign [drawn_case norow] status output
     list [figure $output tap_violations] [llength [lsearch -all [findings $output tap] {*lies in no row}]]
 } -result {2 2}
 
@@ -94,39 +94,39 @@ test taps-no-row {diffusions across a rail or outside every row are violations} 
 # outline at 0 to 10 um, and a row with its own substrate tap inside.
 
 test ring-good {a closed ring of one piece passes} -body {
-    lassign [case ring_good] status output
+    lassign [drawn_case ring_good] status output
     list $status [figure $output violations] [findings $output ring]
 } -result {0 0 {}}
 
 test ring-open {a ring with one side missing is open} -body {
-    lassign [case ring_open] status output
+    lassign [drawn_case ring_open] status output
     list [figure $output ring_violations] [findings $output ring]
 } -result {1 {{ring: the ring around (2.000, 2.000) to (8.000, 8.000) um is open, a path leads from the guard box to the outside}}}
 
 test ring-corner {a ring with a gap of 0.2 um at a corner is open} -body {
-    lassign [case ring_corner] status output
+    lassign [drawn_case ring_corner] status output
     list [figure $output ring_violations] [llength [lsearch -all [findings $output ring] {*is open*}]]
 } -result {1 1}
 
 test ring-double {two concentric rings are two pieces} -body {
-    lassign [case ring_double] status output
+    lassign [drawn_case ring_double] status output
     list [figure $output ring_violations] [findings $output ring]
 } -result {1 {{ring: the ring around (2.000, 2.000) to (8.000, 8.000) um is 2 pieces: (0.000, 0.000) to (10.000, 10.000), (1.000, 1.000) to (9.000, 9.000)}}}
 
 # The two halves meet only at corner points, which block a path but join
 # no diffusion.
 test ring-touch {a ring of two halves meeting at corners is closed and two pieces} -body {
-    lassign [case ring_touch] status output
+    lassign [drawn_case ring_touch] status output
     list [figure $output ring_violations] [llength [lsearch -all [findings $output ring] {*2 pieces*}]] [llength [lsearch -all [findings $output ring] {*open*}]]
 } -result {1 1 0}
 
 test ring-missing {a plan with a guard box and no ring around it is a violation} -body {
-    lassign [case ring_missing] status output
+    lassign [drawn_case ring_missing] status output
     list [figure $output ring_violations] [findings $output ring]
 } -result {1 {{ring: no substrate diffusion lies around the guard box (2.000, 2.000) to (8.000, 8.000) um}}}
 
 test ring-no-guard {a plan without a guard box counts the ring as missing} -body {
-    lassign [case limit] status output
+    lassign [drawn_case limit] status output
     list [figure $output ring_violations] [findings $output ring]
 } -result {1 {{ring: the plan names no guard box, so the layout has no guard ring}}}
 
@@ -139,43 +139,52 @@ test fail-layout-missing {a missing layout fails} -body {
 } -match glob -result {1 0 {taps: cannot run: no readable layout at *taps_none.mag}}
 
 test fail-layout-garbled {a layout with a garbled line fails} -body {
-    refused [case garbled]
+    refused [drawn_case garbled]
 } -match glob -result {1 0 {taps: cannot run: *line 6 is no line of a Magic layout: 'rect 200 200 400'}}
 
 test fail-layout-cut {a layout cut short fails} -body {
-    refused [case cut]
+    refused [drawn_case cut]
 } -match glob -result {1 0 {*does not end with '<< end >>'*}}
 
 test fail-layout-child {a layout whose child cell is missing fails} -body {
-    refused [case orphan]
+    refused [drawn_case orphan]
 } -match glob -result {1 0 {*uses taps_nochild, which is not in*}}
 
+test fail-layout-slanted {a slanted edge on a diffusion fails} -body {
+    refused [drawn_case diagonal]
+} -match glob -result {1 0 {*non-Manhattan shape on ndiff*}}
+
+test taps-slanted-metal {a slanted edge on a layer that the rule does not read is passed over} -body {
+    lassign [drawn_case slant] status output
+    list $status [figure $output tap_violations]
+} -result {0 0}
+
 test fail-plan-missing {a missing plan fails} -body {
-    refused [case limit [file join $cases none.tcl]]
+    refused [drawn_case limit [file join $cases none.tcl]]
 } -match glob -result {1 0 {taps: cannot run: no readable plan at *none.tcl}}
 
 test fail-plan-rows {a plan without rows fails} -body {
-    refused [case limit [file join $cases norows.tcl]]
+    refused [drawn_case limit [file join $cases norows.tcl]]
 } -match glob -result {1 0 {*has no rows}}
 
 test fail-plan-limit {a plan without tap_limit fails} -body {
-    refused [case limit [file join $cases nolimit.tcl]]
+    refused [drawn_case limit [file join $cases nolimit.tcl]]
 } -match glob -result {1 0 {*has no tap_limit}}
 
 test fail-plan-overlap {a plan whose rows overlap fails} -body {
-    refused [case limit [file join $cases overlap.tcl]]
+    refused [drawn_case limit [file join $cases overlap.tcl]]
 } -match glob -result {1 0 {*rows 0 {0 4} and 1 {3 8}*overlap}}
 
 test fail-plan-garbled {a plan that is not Tcl fails} -body {
-    refused [case limit [file join $cases garbled.tcl]]
+    refused [drawn_case limit [file join $cases garbled.tcl]]
 } -match glob -result {1 0 {*sets no gadsel::drawn(taps_limit)*}}
 
 test fail-plan-other {a plan of another cell fails} -body {
-    refused [case limit [file join $cases other.tcl]]
+    refused [drawn_case limit [file join $cases other.tcl]]
 } -match glob -result {1 0 {*sets no gadsel::drawn(taps_limit)*}}
 
 test fail-guard-outside {a guard box reaching past the outline fails} -body {
-    refused [case ring_good [file join $cases outside.tcl]]
+    refused [drawn_case ring_good [file join $cases outside.tcl]]
 } -match glob -result {1 0 {*is not inside the outline*}}
 
 test fail-kit {Magic without the sky130A set-up fails} -body {

@@ -11,6 +11,8 @@ set gadsel::drawn(taps_norow)    {rows {{0 4} {4 8}} tap_limit 5.0 tap_reason {d
 set gadsel::drawn(taps_garbled)  {rows {{0 4}} tap_limit 5.0 tap_reason {garbled layout}}
 set gadsel::drawn(taps_cut)      {rows {{0 4}} tap_limit 5.0 tap_reason {layout cut short}}
 set gadsel::drawn(taps_orphan)   {rows {{0 4}} tap_limit 5.0 tap_reason {child cell missing}}
+set gadsel::drawn(taps_diagonal) {rows {{0 4}} tap_limit 5.0 tap_reason {slanted diffusion edge}}
+set gadsel::drawn(taps_slant)    {rows {{0 4}} tap_limit 5.0 tap_reason {slanted metal edge}}
 
 foreach ring {good open corner double touch missing} {
     set gadsel::drawn(taps_ring_$ring) {rows {{3 7}} tap_limit 5.0 tap_reason {one row inside the ring} guard {2 2 8 8}}

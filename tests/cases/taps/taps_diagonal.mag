@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 200 200 400 300
+tri 400 200 500 300 se
+<< psubdiff >>
+rect 0 200 100 300
+<< end >>

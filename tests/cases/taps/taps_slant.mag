@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 200 200 400 300
+<< psubdiff >>
+rect 0 200 100 300
+<< metal1 >>
+tri 400 200 500 300 se
+<< end >>
