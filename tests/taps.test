@@ -207,82 +207,54 @@ test fail-netlist-missing {a netlist named but missing fails} -body {
 # ----------------------------------------------------------------------------
 # gadsel_tile
 # ----------------------------------------------------------------------------
-# The plan of the lone tile: the driver row, four leaf rows and the
-# precharge row, and a limit from its columns. A run of leaf columns
-# between two tap strips counts half, and one at the edge of the tile,
-# with a strip on one side only, counts whole.
+# The built tile with the plan that its tiler wrote: the driver row, two
+# dummy rows, four leaf rows, the precharge row, a tap limit of 5.42 um and
+# the guard box.
 
-namespace eval :: {
-    foreach cell {gadsel_bit8t gadsel_tap gadsel_wdrv gadsel_pch} {
-        source [file join $gadsel::test::root build layout $cell.tcl]
-    }
-}
+set tile_layout [file join $gadsel::test::root build mag gadsel_tile.mag]
+set tile_plan   [file join $gadsel::test::root build layout gadsel_tile.tcl]
 
-proc tile_plan {limit reason {folder {}}} {
-    set leaf [dict get $::gadsel::drawn(gadsel_bit8t) height]
-    set bottom [dict get $::gadsel::drawn(gadsel_wdrv) height]
-    set rows [list [list 0 $bottom]]
-    for {set row 0} {$row < 4} {incr row} {
-        lappend rows [list [expr {$bottom + $row * $leaf}] [expr {$bottom + ($row + 1) * $leaf}]]
-    }
-    set top [expr {$bottom + 4 * $leaf}]
-    lappend rows [list $top [expr {$top + [dict get $::gadsel::drawn(gadsel_pch) height]}]]
-    if {$folder eq {}} { set folder [gadsel::test::scratch] }
-    set path [file join $folder gadsel_tile.tcl]
-    set handle [open $path w]
-    puts $handle [list set gadsel::drawn(gadsel_tile) [list rows $rows tap_limit $limit tap_reason $reason]]
-    close $handle
-    return $path
-}
-
-proc lone_limit {columns} {
-    set bit [dict get $::gadsel::drawn(gadsel_bit8t) width]
-    set strip [dict get $::gadsel::drawn(gadsel_tap) width]
-    set runs {0}
-    foreach column $columns {
-        if {$column eq "tap"} {
-            lappend runs 0
-        } else {
-            lset runs end [expr {[lindex $runs end] + 1}]
-        }
-    }
-    set last [expr {[llength $runs] - 1}]
-    set widest 0
-    for {set i 0} {$i <= $last} {incr i} {
-        set share [expr {$i == 0 || $i == $last ? 1.0 : 0.5}]
-        set widest [expr {max($widest, [lindex $runs $i] * $bit * $share)}]
-    }
-    format %.3f [expr {$widest + $strip}]
-}
-
-test tile-limit {the lone tile's limit is its two leaf columns left of the strip and the strip} -body {
-    lone_limit {bit bit tap bit}
-} -result 6.960
-
-test tile-taps {the current tile meets the limit of its own columns} -body {
-    set limit [lone_limit {bit bit tap bit}]
-    lassign [rule [file join $gadsel::test::root build mag gadsel_tile.mag] [tile_plan $limit "two leaf columns between the tile edge and its strip"]] status output
-    list $status [figure $output tap_violations] [findings $output tap] [figure $output ring_violations]
-} -result {0 0 {} 1}
-
-# x_r2_t2 is the tap of the third leaf row, which is mirrored and shares the
-# n-well of the row below it.
-test tile-tap-deleted {the tile with one tap of a mirrored row deleted fails in that row only} -body {
+# A copy of the built cells with the tap of one row cut from the tile
+proc tile_without {instance} {
     set folder [gadsel::test::scratch]
     foreach file [glob [file join $gadsel::test::root build mag *.mag]] { file copy $file $folder }
     set path [file join $folder gadsel_tile.mag]
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set cut [regsub -line {^use gadsel_tap +x_r2_t2\n(timestamp .*\n)?transform .*\nbox .*\n} $text {} text]
+    set cut [regsub -line "^use gadsel_tap +$instance\n(timestamp .*\n)?transform .*\nbox .*\n" $text {} text]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-    set plan [tile_plan [lone_limit {bit bit tap bit}] "two leaf columns between the tile edge and its strip" $folder]
-    lassign [rule $path $plan] status output
+    list $cut $path
+}
+
+test tile-clean {the tile meets its own tap plan and has one closed ring} -body {
+    lassign [rule $tile_layout $tile_plan] status output
+    list $status [figure $output tap_violations] [figure $output ring_violations] [findings $output tap] [findings $output ring]
+} -result {0 0 0 {} {}}
+
+# x_r2_t4 is the tap strip of tile row 2, which is mirrored and shares its
+# n-well with row 1 and its substrate rail with row 3. Row 2 is row 3 of
+# the plan, whose row 0 is the driver row.
+test tile-tap-deleted {the tile with the tap of a mirrored row deleted fails in that row only} -body {
+    lassign [tile_without x_r2_t4] cut path
+    lassign [rule $path $tile_plan] status output
     set lines [findings $output tap]
-    list $cut $status [llength $lines] [llength [lsearch -all $lines {*in row 3, which holds no*}]]
-} -result {1 0 6 6}
+    list $cut $status [llength $lines] [llength [lsearch -all $lines {*in row 3 is *}]] [figure $output ring_violations]
+} -result {1 0 6 6 0}
+
+# Hand check. Without its tap strip, row 2 keeps only the n-well taps of
+# its row ends. The right row end starts at 16.96 um and its tap at 0.155
+# um in it, so at 17.115 um. The left row end is mirrored, so its tap ends
+# at 0.760 - 0.155 = 0.605 um. The point of the middle leaf's p diffusion
+# farthest from both lies half way, at 8.860 um, which is 8.255 um from
+# either tap.
+test tile-hand-check {the middle leaf of the row without its strip is 8.255 um from the row end taps, by hand} -body {
+    lassign [tile_without x_r2_t4] cut path
+    lassign [rule $path $tile_plan] status output
+    lsearch -all -inline [findings $output tap] {*p diffusion (7.685,*}
+} -result {{tap: p diffusion (7.685, 12.460) to (9.435, 12.880) um in row 3 is 8.255 um from the nearest n-well tap of its row, past 5.420 um}}
 
 # signoff runs the corners of a bench at once, and Magic opens a cell that
 # another Magic holds read-only, without making it the edit cell.
@@ -301,24 +273,9 @@ test tile-locked {the rule runs while another Magic holds the tile open} -body {
     close $handle
     set holder [exec magic -dnull -noconsole -rcfile $gadsel::test::rcfile $script < /dev/null > /dev/null 2>@1 &]
     for {set wait 0} {$wait < 200 && ![file exists $ready]} {incr wait} { after 100 }
-    lassign [rule [file join $gadsel::test::root build mag gadsel_tile.mag] [tile_plan [lone_limit {bit bit tap bit}] "two leaf columns between the tile edge and its strip"]] status output
+    lassign [rule $tile_layout $tile_plan] status output
     exec kill $holder
     list [file exists $ready] $status [figure $output tap_violations]
 } -result {1 0 0}
-
-# Hand check. With the limit of an array of tiles, half of three leaf
-# columns (4.62 um) and the strip (0.80 um), the lone tile's left column
-# has no strip to its left. Its n diffusion starts at x = 27 units (0.135
-# um) in gadsel_bit8t.mag, and the substrate tap of gadsel_tap.mag at 39
-# units (0.195 um) in the strip placed at 6.160 um, so 6.355 - 0.135 =
-# 6.220 um. Its p diffusion starts at 153 units (0.765 um), and the n-well
-# tap at the same 6.355 um, so 5.590 um.
-test tile-array-limit {the left column of the lone tile is past the limit of an arrayed tile, by hand} -body {
-    lassign [rule [file join $gadsel::test::root build mag gadsel_tile.mag] [tile_plan 5.42 "half of three leaf columns and the strip"]] status output
-    set lines [findings $output tap]
-    set rows [lsort -unique [lmap line $lines { lindex [regexp -inline {row \d+} $line] 0 }]]
-    set seen [lsort -unique [lmap line $lines { lrange [regexp -inline {^tap: (.) diffusion \(([0-9.]+),.* is (\S+) um} $line] 1 end }]]
-    list [llength $lines] $rows $seen
-} -result {8 {{row 1} {row 2} {row 3} {row 4}} {{n 0.135 6.220} {p 0.765 5.590}}}
 
 cleanupTests
