@@ -428,11 +428,16 @@ are serious.
      - A tap rule held to the kit's 15 um latch-up distance cannot catch a
        missing tap, since the mirrored row keeps its own tap about 1 um away
        in the shared n-well.
-     - The tap and guard-ring rule ``rules/taps.tcl``, held to the tiler's
-       own tap plan, with its faults tap_missing and guard_segment_missing,
-       built with the guard ring and the dummy cells.
-     - Open. signoff/pending holds plan:own:taps_rule,
-       plan:fault:tap_missing and plan:fault:guard_segment_missing.
+     - The tap and guard-ring rule ``rules/taps.tcl``, which measures each
+       diffusion only against the taps between its own row's rails, within
+       the limit of the tiler's tap plan, and needs one closed guard ring.
+       It runs as the bench taps on gadsel_tile with its dummies, row ends
+       and ring, held to 0 by the own row taps_rule (GADSEL tiling cells,
+       Section 5). ``tests/taps.test`` holds a deleted tap in a mirrored
+       row and cases just past and just inside the limit.
+     - Closed. The faults tap_missing (the tap strip of mirrored row 2)
+       and guard_segment_missing (the ring's right side) are caught by
+       spec:taps_rule in the faults check of ``make``.
    * - T2
      - The precharge and driver rows break over every tap strip, which
        opens an n-well gap (nwell.2a) and cuts PCHB, WE and the outer rail.
@@ -451,8 +456,11 @@ are serious.
    * - T4
      - An odd row count puts a VSS edge against the precharge or driver
        row.
-     - The tile generator refuses an odd row count (``tests/tile.test``,
-       tile-rows-odd). The rule lies in ``layout/arguments.tcl``, where the
-       tiler of the 8x8 array will take it.
+     - The tile generator refuses an odd row count, and with its two
+       dummy rows the tile has six rows, an even count (``tests/tile.test``,
+       tile-rows-odd and tile-mirrors). The tile schematic's generator
+       refuses an odd count too (tile-schematic-odd). The rule lies in
+       ``layout/arguments.tcl``, where the tiler of the 8x8 array will take
+       it.
      - Closed for the tile. The array tiler is not built yet
        (plan:cell:gadsel_array8x8).

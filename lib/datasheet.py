@@ -14,7 +14,7 @@ import sys
 import tomllib
 
 CORNER_ORDER = ["tt", "ss", "ff", "sf", "fs"]
-WHERE = re.compile(r"(\w+) vdd=([0-9.]+)(?: sample ([0-9]+))?")
+WHERE = re.compile(r"(\w+)(?: vdd=([0-9.]+))?(?: sample ([0-9]+))?")
 AREA = re.compile(r"the bounding box of (\w+)")
 
 # Benches in the order of the datasheet, with the title of each table
@@ -26,6 +26,7 @@ BENCHES = [
     ("wl_low", "WL held low"),
     ("truth", "Control levels and data"),
     ("we_hold", "Write order"),
+    ("taps", "Tap and guard ring rule"),
     ("layout", "Layout"),
 ]
 
@@ -91,7 +92,8 @@ def read_values(path):
         match = WHERE.fullmatch(place)
         area = AREA.fullmatch(place)
         if match:
-            corner, vdd, sample = match.group(1), number(match.group(2), where), match.group(3)
+            corner, vdd, sample = match.group(1), match.group(2), match.group(3)
+            vdd = None if vdd is None else number(vdd, where)
             sample = int(sample) if sample else None
         elif area:
             corner, vdd, sample = None, None, None
@@ -190,14 +192,14 @@ def judge(row, vdd, entries, corners):
     for corner, supply, sample, value, text, given in entries:
         if given != unit:
             raise DatasheetError(f"{name}: unit '{given}' where the row states '{unit}'")
-        if vdd is not None and (supply is None or abs(supply - vdd) > 1e-9):
+        if (vdd is None) != (supply is None) or (vdd is not None and abs(supply - vdd) > 1e-9):
             continue
         if corner is not None and corner not in wanted:
             raise DatasheetError(f"{name}: a figure at {corner}, which the row does not name")
         if (sample is None) != (samples is None):
             raise DatasheetError(f"{name}: sample {sample} at {corner} does not fit the row")
         found.setdefault(corner, []).append((value, text, sample))
-    if vdd is None:
+    if vdd is None and None in found:
         if list(found) != [None] or len(found[None]) != 1:
             raise DatasheetError(f"{name}: expected one figure, found {sum(map(len, found.values()))}")
         wanted = [None]
@@ -393,7 +395,7 @@ def table(entries, corners, lines):
     for entry in entries:
         row = entry["row"]
         name = row["name"] + (", stretch" if row.get("stretch") else "")
-        lines += [f"   * - {name} ({row['about']})", f"     - {shown(entry['vdd'])}",
+        lines += [f"   * - {name} ({row['about']})", cell("" if entry["vdd"] is None else shown(entry["vdd"])),
                   f"     - {limit_text(entry)}"]
         for corner in corners:
             figure = entry["figures"].get(corner)
@@ -413,7 +415,10 @@ def table(entries, corners, lines):
 def document(config, report, tables, missing, commit, run, plots):
     corners = [corner["name"] for corner in config["corner"]]
     temperature = {corner["name"]: corner["temp"] for corner in config["corner"]}
-    scripts = {bench["name"]: bench.get("command", bench.get("post", "")).split()[-1] for bench in config["bench"]}
+    scripts = {}
+    for bench in config["bench"]:
+        words = bench.get("command", bench.get("post", "")).split()
+        scripts[bench["name"]] = next((word for word in words if word.endswith((".tcl", ".py"))), words[0] if words else "")
     lines = [
         ".. " + "-" * 76,
         ".. datasheet.rst  Signed-off figures of the GADSEL leaf",

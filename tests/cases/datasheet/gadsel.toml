@@ -28,3 +28,16 @@ unit   = "mV"
 about  = "write-0 margin at 1.8 V"
 cell   = "gadsel_bit8t"
 at     = {vdd = 1.8}
+
+[[bench]]
+name       = "taps"
+cell       = "gadsel_tile"
+command    = "magic -dnull -noconsole -rcfile rc rules/taps.tcl < /dev/null"
+no_corners = "a rule on drawn geometry"
+
+[[spec]]
+name   = "taps_rule"
+figure = "taps.violations"
+max    = 0
+about  = "tap and ring violations"
+cell   = "gadsel_tile"

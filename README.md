@@ -115,7 +115,7 @@ such as a pyenv build, often lacks it; `.ci/run` then takes Debian's
 | studies/  | Sizing studies, hand checks and solver checks, run by hand outside CI, one folder a topic with a README naming its command and document: cell_study, write, wl_low, wdrv, pch, solver, ngspice |
 | signoff/  | gadsel.toml, the locked limits copy, pending |
 | tests/    | tcltest files, faults/ with the planted patches and truth_modes.tcl, which writes the twenty truth patches, misses |
-| doc/      | Leaf datasheet (written by `make datasheet`), design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling cells |
+| doc/      | Leaf datasheet (written by `make datasheet`), design review table, CI budget, hold and leakage benches, cell study, write bench and pulses, mode map, write driver, precharge, read bench, maximum WL-low time, truth bench, tiling and edge cells with the tap and guard ring rule |
 
 ## Figures
 
@@ -135,7 +135,10 @@ cores (`taskset -c 0,1`).
 | gadsel_pch.area_um2                  | 8.8858 um2    |
 | gadsel_wdrv_tap.area_um2             | 3.99 um2      |
 | gadsel_pch_tap.area_um2              | 2.5242 um2    |
-| gadsel_tile.area_um2                 | 221.43 um2    |
+| gadsel_dummy.area_um2                | 11.196 um2    |
+| gadsel_rowend.area_um2               | 2.7626 um2    |
+| gadsel_guard.area_um2                | 597.97 um2    |
+| gadsel_tile.area_um2                 | 597.97 um2    |
 
 The leaf is 3.08 um by 3.635 um between its rail centres at the sizes of
 the cell study (GADSEL leaf cell study, Section 1), and the tap is 0.80 um
