@@ -495,3 +495,43 @@ Debian's default PATH took the times below on 2 cores.
    * - whole .ci/run
      - 432
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+11. Cost of the edge cells and the tap rule
+===========================================
+
+The dummy, the row end and the guard ring add three cells to the drawn
+checks, the tile grows from twelve to 49 row cells, the tap rule runs as
+a bench of five runs of about 0.4 s, and its two faults rebuild the guard
+ring and the tile. The clean-clone run of commit c608985 under ``env -i``
+with an empty HOME and Debian's default PATH took the times below on 2
+cores, while other work shared the machine's other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of .ci/run
+     - Seconds
+     - Contents
+   * - install, CACE install
+     - 0, 12
+     - Debian packages present, cace 2.13.0 into its environment
+   * - own tests
+     - 165
+     - 549 cases, 547 passed and the two listed misses
+   * - signoff
+     - 277
+     - spec 175 s with the tap rule, faults 101 s for 25 faults, the drawn
+       checks of 11 cells in 16 s
+   * - datasheet
+     - 0
+     - equal to doc/datasheet.rst but for the commit
+   * - CACE at tt
+     - 24
+     - as in Section 10
+   * - whole .ci/run
+     - 478
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, 2 cores
+
+The same commit under ``env -i HOME=/root`` with the pyenv interpreter
+first on PATH, as on the project's CI machine, took 477 s on cores 2 and 3
+at the same time.
