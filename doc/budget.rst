@@ -500,7 +500,7 @@ Debian's default PATH took the times below on 2 cores.
 ===========================================
 
 The dummy, the row end and the guard ring add three cells to the drawn
-checks, the tile grows from twelve to 49 row cells, the tap rule runs as
+checks, the tile grows from 16 to 48 row cells, the tap rule runs as
 a bench of five runs of about 0.4 s, and its two faults rebuild the guard
 ring and the tile. The clean-clone run of commit c608985 under ``env -i``
 with an empty HOME and Debian's default PATH took the times below on 2
