@@ -12,7 +12,16 @@ GADSEL mode map
 The mode map, lib/modes.tcl, is the one table of the levels that the five
 lines of gadsel_bit8t take in each mode. It follows Table 1 of Single-ended,
 robust 8T SRAM cell for low-voltage operation (Section 2). A 1 is VDD, and on
-WWL it is VDDH. The levels are listed below.
+WWL it is VDDH.
+
+VDDH is a rail of its own that feeds only the WWL driver. It is 1.8 V at tt,
+1.62 V at ss and sf and 1.98 V at ff and fs, and it keeps that level when VDD
+is lowered to 0.7 V, so WWL must not be taken from the 0.7 V rail. With WWL at
+VDD in the 0.7 V mode, the write of 1 fails at ss and the write of 0 fails at
+fs, even with WBL at its rail, and the write-0 margin at ss misses the
+specification.
+
+The levels of each line in each mode are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,8 @@ dummies, taps and a guard ring.
 ## Leaf ports
 
 The leaf gadsel_bit8t has the nine ports below, in the order of its
-subcircuit. A 1 is VDD, and VDDH on WWL (GADSEL mode map, Section 1).
+subcircuit. A 1 is VDD, and VDDH on WWL. VDDH is the separate WWL rail, kept
+at its level at both supplies (GADSEL mode map, Section 1).
 
 | Port | Direction | Function | Hold level |
 |------|-----------|----------|------------|
